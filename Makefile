@@ -1,0 +1,53 @@
+BUILD   := build
+PYTHON  ?= python3
+BENCH   ?= whole
+CORNER  ?= tt
+CONFIGS := $(wildcard signoff/heltock*.toml)
+RTL     := rtl/heltock_dsp.sv
+
+.PHONY: all rtl lint netlist test sim signoff clean
+
+all: lint rtl netlist
+
+# LOGIC
+lint: $(BUILD)/rtl/lint.ok
+
+$(BUILD)/rtl/lint.ok: $(RTL)
+	mkdir -p $(@D)
+	verilator --lint-only -Wall $(RTL)
+	yosys -q -p "read_slang $(RTL); synth -top heltock_dsp; check -assert" -l $(BUILD)/rtl/synth.log
+	touch $@
+
+rtl: $(BUILD)/rtl/heltock_cosim.vvp $(BUILD)/rtl/heltock_dsp_tb.vvp
+
+$(BUILD)/rtl/heltock_cosim.vvp: benches/whole/heltock_cosim.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/rtl/heltock_dsp_tb.vvp: $(RTL) benches/logic/heltock_dsp_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# NETLIST
+# One flat file of the four blocks and the core, for plain ngspice runs.
+netlist: $(BUILD)/spice/heltock.spice
+
+$(BUILD)/spice/heltock.spice: spice/input_buffer.spice spice/ring_pair.spice spice/sampler.spice spice/clock_tree.spice spice/heltock_core.spice
+	mkdir -p $(@D)
+	cat $^ > $@
+
+# TESTS
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	SIGNOFF_DIR=$(BUILD)/logic sh benches/logic/run_logic.sh
+	grep -q "^failures = 0$$" $(BUILD)/logic/logic.log
+	grep -q "^unknown_outputs = 0$$" $(BUILD)/logic/logic.log
+
+sim: rtl
+	signoff sim signoff/heltock.toml $(BENCH) --corner $(CORNER)
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,160 @@
+Heltock input buffer transfer, headroom and power
+
+* SUPPLY AND BIAS
+vsup vdd 0 pwl(0 0 100n {vdd})
+ibias vdd ibias 20u
+
+* INPUTS ABOUT VCM
+vdp psource vcm dc 0
+vdn nsource vcm dc 0
+rsp psource vinp 1k
+rsn nsource vinn 1k
+
+xdut vinp vinn ibias vcm ctrlp ctrln vdd 0 input_buffer
+
+* RING AUXILIARY LOAD
+.subckt aux_load ctrl vdd
+xa1 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa2 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa3 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa4 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa5 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa6 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa7 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa8 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa9 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa10 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa11 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa12 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa13 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa14 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa15 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa16 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa17 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa18 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa19 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa20 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa21 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xa22 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+cwire ctrl 0 20f
+.ends aux_load
+
+xloadp ctrlp vdd aux_load
+xloadn ctrln vdd aux_load
+
+* CONTROL CURRENT MONITORS
+* Each monitor is a copy of the control diode whose drain follows the control
+* voltage, so it carries Ictl and shows the diode's threshold. It has its own
+* supply to keep it out of the block's power. Under mismatch the monitor and the
+* diode differ by their own thresholds, so offset is taken at the mirror output
+* with --schematic (build/dev_buffer/mc.sp).
+vmon vmon 0 pwl(0 0 100n {vdd})
+vmonp vmon monsp 0
+vmonn vmon monsn 0
+emonp mondp 0 ctrlp 0 1
+emonn mondn 0 ctrln 0 1
+xmonp mondp ctrlp monsp monsp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmonn mondn ctrln monsn monsn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set noaskquit
+save v(vdd) v(vcm) v(ctrlp) v(ctrln) i(vsup) i(vmonp) i(vmonn)
+save v(xdut.sp) v(xdut.sn) v(xdut.fp) v(xdut.fn) v(xdut.pbias) v(xdut.rs)
+save @m.xmonp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xmonn.msky130_fd_pr__pfet_01v8_lvt[vth]
+
+* ZERO INPUT
+tran 5n 1u uic
+meas tran vcm_v avg v(vcm) from=0.8u to=1u
+meas tran ipz avg i(vmonp) from=0.8u to=1u
+meas tran inz avg i(vmonn) from=0.8u to=1u
+meas tran isup avg i(vsup) from=0.8u to=1u
+meas tran vsupply avg v(vdd) from=0.8u to=1u
+meas tran vrs avg v(xdut.rs) from=0.8u to=1u
+let power = -isup*vsupply*1e3
+let rep = vsupply - vrs
+set vcm_zero = "$&vcm_v"
+set vdd_zero = "$&vsupply"
+set ip_zero = "$&ipz"
+set in_zero = "$&inz"
+set power_zero = "$&power"
+set ds_replica = "$&rep"
+
+* FULL SCALE, BOTH POLARITIES
+foreach polarity 1 -1
+  let dp = 0.2*$polarity
+  let dn = -0.2*$polarity
+  alter vdp dc=$&dp
+  alter vdn dc=$&dn
+  tran 5n 1u uic
+  meas tran ip avg i(vmonp) from=0.8u to=1u
+  meas tran in avg i(vmonn) from=0.8u to=1u
+  meas tran vgp avg v(ctrlp) from=0.8u to=1u
+  meas tran vgn avg v(ctrln) from=0.8u to=1u
+  meas tran vsp avg v(xdut.sp) from=0.8u to=1u
+  meas tran vsn avg v(xdut.sn) from=0.8u to=1u
+  meas tran vfp avg v(xdut.fp) from=0.8u to=1u
+  meas tran vfn avg v(xdut.fn) from=0.8u to=1u
+  meas tran vpb avg v(xdut.pbias) from=0.8u to=1u
+  meas tran vcm_fs avg v(vcm) from=0.8u to=1u
+  meas tran vthp avg @m.xmonp.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
+  meas tran vthn avg @m.xmonn.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
+  let odp = $vdd_zero - vgp - abs(vthp)
+  let odn = $vdd_zero - vgn - abs(vthn)
+  let ds1 = $vdd_zero - vsp
+  let ds2 = $vdd_zero - vsn
+  let ds3 = vgp - vfp
+  let ds4 = vgn - vfn
+  echo "polarity $polarity: vsp=$&vsp vsn=$&vsn vgp=$&vgp vgn=$&vgn vfp=$&vfp vfn=$&vfn vthp=$&vthp vthn=$&vthn vpb=$&vpb"
+  if $polarity > 0
+    set ip_max = "$&ip"
+    set in_min = "$&in"
+    set od_pos = "$&odp $&odn"
+    set ds_pos = "$&ds1 $&ds2 $&ds3 $&ds4 $&vcm_fs $&vpb"
+  else
+    set ip_min = "$&ip"
+    set in_max = "$&in"
+    set od_neg = "$&odp $&odn"
+    set ds_neg = "$&ds1 $&ds2 $&ds3 $&ds4 $&vcm_fs $&vpb"
+  end
+end
+
+* OVER RANGE, POSITIVE PIN AT VDD AND NEGATIVE PIN AT 0 V
+let top = $vdd_zero - $vcm_zero
+let bottom = -$vcm_zero
+alter vdp dc=$&top
+alter vdn dc=$&bottom
+tran 5n 1u uic
+meas tran iptop avg i(vmonp) from=0.8u to=1u
+meas tran inbottom avg i(vmonn) from=0.8u to=1u
+
+* FIGURES
+compose odset values $od_pos $od_neg
+compose dsset values $ds_pos $ds_neg $ds_replica
+let slope = ($ip_max - $ip_min + $in_max - $in_min)/0.8
+let slope_us = slope*1e6
+let ictl_zero_p_ua = $ip_zero*1e6
+let ictl_zero_n_ua = $in_zero*1e6
+let ictl_max_p_ua = $ip_max*1e6
+let ictl_min_p_ua = $ip_min*1e6
+let ictl_max_n_ua = $in_max*1e6
+let ictl_min_n_ua = $in_min*1e6
+let aux_overdrive_min_v = vecmin(odset)
+let ds_min_v = vecmin(dsset)
+let ictl_overrange_top_ua = iptop*1e6
+let ictl_overrange_bottom_ua = inbottom*1e6
+echo "vcm_v = $vcm_zero"
+echo "ictl_zero_p_ua = $&ictl_zero_p_ua"
+echo "ictl_zero_n_ua = $&ictl_zero_n_ua"
+echo "ictl_max_p_ua = $&ictl_max_p_ua"
+echo "ictl_min_p_ua = $&ictl_min_p_ua"
+echo "ictl_max_n_ua = $&ictl_max_n_ua"
+echo "ictl_min_n_ua = $&ictl_min_n_ua"
+echo "slope_us = $&slope_us"
+echo "aux_overdrive_min_v = $&aux_overdrive_min_v"
+echo "ds_min_v = $&ds_min_v"
+echo "ictl_overrange_top_ua = $&ictl_overrange_top_ua"
+echo "ictl_overrange_bottom_ua = $&ictl_overrange_bottom_ua"
+echo "buffer_power_mw = $power_zero"
+.endc
+
+.end

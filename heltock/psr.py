@@ -1,0 +1,48 @@
+import math
+import sys
+
+from heltock.waves import MeasureError, frequency, parse_window, read_wrdata, run_post
+
+# Windows of the psr bench: base supply, the two stepped supplies, then
+# +50 mV and -50 mV differential input at the base supply.
+WINDOWS = ["150n:250n", "300n:400n", "450n:550n", "600n:700n", "750n:850n"]
+STEP = 0.09       # V
+KDIFF_INPUT = 0.1  # V between the two Kdiff segments
+CEILING_DB = 120.0
+
+
+def rejection(base, stepped, plus, minus):
+    """Supply rejection from (fp, fn) pairs in Hz.
+
+    base and each entry of stepped are at zero input; plus and minus are at
+    +-50 mV differential input at the base supply.
+    """
+    kdiff = ((plus[0] - plus[1]) - (minus[0] - minus[1])) / KDIFF_INPUT
+    if kdiff <= 0:
+        raise MeasureError(f"differential gain {kdiff / 1e6:.3g} MHz/V is not positive")
+    worst = None
+    for fp, fn in stepped:
+        shift_p, shift_n = fp - base[0], fn - base[1]
+        common = (shift_p + shift_n) / 2
+        referred = abs(shift_p - shift_n) / kdiff
+        db = CEILING_DB if referred == 0 else min(CEILING_DB, 20 * math.log10(STEP / referred))
+        mismatch = abs(shift_p - shift_n) / abs(common) * 100 if common else float("inf")
+        if worst is None or db < worst["rejection_db"]:
+            worst = {"rejection_db": db, "common_shift_mhz": abs(common) / 1e6,
+                     "mismatch_pct": mismatch, "input_referred_mv": referred * 1e3}
+    worst["kdiff_mhz_per_v"] = kdiff / 1e6
+    return worst
+
+
+def measure(path, *windows):
+    windows = [parse_window(w) for w in (windows or WINDOWS)]
+    if len(windows) != 5:
+        raise ValueError("the psr bench has five segments")
+    time, wave = read_wrdata(path, ["tap_p", "tap_n"])
+    pairs = [(frequency(time, wave["tap_p"], *w), frequency(time, wave["tap_n"], *w))
+             for w in windows]
+    return rejection(pairs[0], pairs[1:3], pairs[3], pairs[4])
+
+
+if __name__ == "__main__":
+    sys.exit(run_post("psr", measure, None, sys.argv[1:]))

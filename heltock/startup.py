@@ -1,0 +1,44 @@
+import sys
+
+import numpy as np
+
+from heltock.waves import MeasureError, read_wrdata, run_post
+
+RAMP_END = 1e-6
+
+
+def oscillating_since(time, value, swing, after, count=3):
+    """Time of the count-th zero crossing after `after` that has the full swing on both sides.
+
+    A crossing counts only when the differential tap has reached at least
+    `swing` in magnitude since the crossing before it and reaches it again
+    before the next one.
+    """
+    sign = value >= 0
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    stamps = time[index] - value[index] * (time[index + 1] - time[index]) / (
+        value[index + 1] - value[index])
+    bounds = np.concatenate(([0], index + 1, [len(value)]))
+    peaks = [np.max(np.abs(value[a:b])) if b > a else 0.0 for a, b in zip(bounds[:-1], bounds[1:])]
+    counted = 0
+    for k, stamp in enumerate(stamps):
+        if stamp < after:
+            continue
+        if peaks[k] >= swing and peaks[k + 1] >= swing:
+            counted += 1
+            if counted == count:
+                return stamp
+    raise MeasureError(f"only {counted} full-swing crossings after {after:.3e} s")
+
+
+def measure(path):
+    """Start-up delay: the later ring's third full-swing crossing after the ramp."""
+    time, wave = read_wrdata(path, ["tap_p", "tap_n", "supply"])
+    vdd = wave["supply"][-1]
+    later = max(oscillating_since(time, wave[ring], 0.8 * vdd, RAMP_END)
+                for ring in ("tap_p", "tap_n"))
+    return {"delay_ns": (later - RAMP_END) * 1e9}
+
+
+if __name__ == "__main__":
+    sys.exit(run_post("startup", measure, None, sys.argv[1:]))

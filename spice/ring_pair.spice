@@ -1,0 +1,89 @@
+* DELAY CELL
+* outp follows inp, so the ring takes its one inversion at the wrap.
+.subckt ring_cell inp inn outp outn ctrl vdd vss
+xinp outn inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; overpowers latch and aux
+xinn outp inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; overpowers latch and aux
+xlatchp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak latch, low floor
+xlatchn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak latch, low floor
+xauxp outp ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 nf=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54  ; sets tuning slope
+xauxn outn ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 nf=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54  ; sets tuning slope
+.ends ring_cell
+
+.subckt ring_pair ctrlp ctrln tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tpb0 tpb1 tpb2 tpb3 tpb4 tpb5 tpb6 tpb7 tpb8 tpb9 tpb10
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tnb0 tnb1 tnb2 tnb3 tnb4 tnb5 tnb6 tnb7 tnb8 tnb9 tnb10 vdd vss
+
+* RING_P
+xp0 tpb10 tp10 tp0 tpb0 ctrlp vdd vss ring_cell  ; crossed wrap
+xp1 tp0 tpb0 tp1 tpb1 ctrlp vdd vss ring_cell
+xp2 tp1 tpb1 tp2 tpb2 ctrlp vdd vss ring_cell
+xp3 tp2 tpb2 tp3 tpb3 ctrlp vdd vss ring_cell
+xp4 tp3 tpb3 tp4 tpb4 ctrlp vdd vss ring_cell
+xp5 tp4 tpb4 tp5 tpb5 ctrlp vdd vss ring_cell
+xp6 tp5 tpb5 tp6 tpb6 ctrlp vdd vss ring_cell
+xp7 tp6 tpb6 tp7 tpb7 ctrlp vdd vss ring_cell
+xp8 tp7 tpb7 tp8 tpb8 ctrlp vdd vss ring_cell
+xp9 tp8 tpb8 tp9 tpb9 ctrlp vdd vss ring_cell
+xp10 tp9 tpb9 tp10 tpb10 ctrlp vdd vss ring_cell
+
+* RING_N
+xn0 tnb10 tn10 tn0 tnb0 ctrln vdd vss ring_cell  ; crossed wrap
+xn1 tn0 tnb0 tn1 tnb1 ctrln vdd vss ring_cell
+xn2 tn1 tnb1 tn2 tnb2 ctrln vdd vss ring_cell
+xn3 tn2 tnb2 tn3 tnb3 ctrln vdd vss ring_cell
+xn4 tn3 tnb3 tn4 tnb4 ctrln vdd vss ring_cell
+xn5 tn4 tnb4 tn5 tnb5 ctrln vdd vss ring_cell
+xn6 tn5 tnb5 tn6 tnb6 ctrln vdd vss ring_cell
+xn7 tn6 tnb6 tn7 tnb7 ctrln vdd vss ring_cell
+xn8 tn7 tnb7 tn8 tnb8 ctrln vdd vss ring_cell
+xn9 tn8 tnb8 tn9 tnb9 ctrln vdd vss ring_cell
+xn10 tn9 tnb9 tn10 tnb10 ctrln vdd vss ring_cell
+
+* ESTIMATED WIRE LOADS
+* Stage-to-stage wires are 2 fF. The wrap nets (tap 10) run the length of the ring and carry 6 fF.
+cwire_tp0 tp0 vss 2f
+cwire_tpb0 tpb0 vss 2f
+cwire_tp1 tp1 vss 2f
+cwire_tpb1 tpb1 vss 2f
+cwire_tp2 tp2 vss 2f
+cwire_tpb2 tpb2 vss 2f
+cwire_tp3 tp3 vss 2f
+cwire_tpb3 tpb3 vss 2f
+cwire_tp4 tp4 vss 2f
+cwire_tpb4 tpb4 vss 2f
+cwire_tp5 tp5 vss 2f
+cwire_tpb5 tpb5 vss 2f
+cwire_tp6 tp6 vss 2f
+cwire_tpb6 tpb6 vss 2f
+cwire_tp7 tp7 vss 2f
+cwire_tpb7 tpb7 vss 2f
+cwire_tp8 tp8 vss 2f
+cwire_tpb8 tpb8 vss 2f
+cwire_tp9 tp9 vss 2f
+cwire_tpb9 tpb9 vss 2f
+cwire_tp10 tp10 vss 6f
+cwire_tpb10 tpb10 vss 6f
+cwire_tn0 tn0 vss 2f
+cwire_tnb0 tnb0 vss 2f
+cwire_tn1 tn1 vss 2f
+cwire_tnb1 tnb1 vss 2f
+cwire_tn2 tn2 vss 2f
+cwire_tnb2 tnb2 vss 2f
+cwire_tn3 tn3 vss 2f
+cwire_tnb3 tnb3 vss 2f
+cwire_tn4 tn4 vss 2f
+cwire_tnb4 tnb4 vss 2f
+cwire_tn5 tn5 vss 2f
+cwire_tnb5 tnb5 vss 2f
+cwire_tn6 tn6 vss 2f
+cwire_tnb6 tnb6 vss 2f
+cwire_tn7 tn7 vss 2f
+cwire_tnb7 tnb7 vss 2f
+cwire_tn8 tn8 vss 2f
+cwire_tnb8 tnb8 vss 2f
+cwire_tn9 tn9 vss 2f
+cwire_tnb9 tnb9 vss 2f
+cwire_tn10 tn10 vss 6f
+cwire_tnb10 tnb10 vss 6f
+cwire_ctrlp ctrlp vss 10f
+cwire_ctrln ctrln vss 10f
+.ends ring_pair

@@ -1,0 +1,145 @@
+import numpy as np
+import pytest
+from conftest import tone, write_wrdata
+
+from heltock import psr, ring, startup, whole
+from heltock.waves import MeasureError
+
+
+# WHOLE
+def whole_file(path, f_p, f_n, word, time):
+    columns = {"tap_p": tone(time, f_p), "tap_n": tone(time, f_n)}
+    valid = ((time > 1.5e-6) & (time < 1.51e-6)).astype(float)
+    for k in range(11, -1, -1):
+        columns[f"c{k}"] = valid * ((word >> k) & 1)
+    columns["valid"] = valid
+    columns["overload"] = np.zeros_like(time)
+    return write_wrdata(path, time, **columns)
+
+
+def test_whole_expected_word(tmp_path):
+    time = np.linspace(0, 1.8e-6, 180001)
+    # 60 against 40 MHz: d = 4.4 a sample, 601.6 LSB
+    figures = whole.measure(whole_file(tmp_path / "w.txt", 60e6, 40e6, 602, time))
+    assert figures["code_lsb"] == 602
+    assert figures["code_expected_lsb"] == pytest.approx(601.5625, abs=0.05)
+    assert figures["code_error_lsb"] == pytest.approx(0.4375, abs=0.05)
+
+
+def test_whole_swapped_rings_show(tmp_path):
+    time = np.linspace(0, 1.8e-6, 180001)
+    figures = whole.measure(whole_file(tmp_path / "w.txt", 40e6, 60e6, 602, time))
+    assert figures["code_error_lsb"] > 1000
+
+
+def test_whole_negative_word(tmp_path):
+    time = np.linspace(0, 1.8e-6, 180001)
+    figures = whole.measure(whole_file(tmp_path / "w.txt", 40e6, 60e6, -602 & 0xFFF, time))
+    assert figures["code_lsb"] == -602
+    assert figures["code_error_lsb"] < 1
+
+
+def test_whole_without_words_fails(tmp_path):
+    time = np.linspace(0, 1.8e-6, 180001)
+    path = whole_file(tmp_path / "w.txt", 60e6, 40e6, 602, time)
+    text = open(path).read().splitlines()
+    names = text[0].split()
+    column = names.index("valid")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "0"
+    open(path, "w").write("\n".join([text[0]] + [" ".join(r) for r in rows]) + "\n")
+    with pytest.raises(MeasureError):
+        whole.measure(path)
+
+
+# PSR
+def test_rejection_known_answer():
+    base = (50e6, 50e6)
+    plus, minus = (52.5e6, 47.5e6), (47.5e6, 52.5e6)      # 100 MHz/V
+    small = (51.0e6, 50.99e6)                              # 0.1 mV referred
+    large = (49.0e6, 49.05e6)                              # 0.5 mV referred
+    for stepped in ([small, large], [large, small]):
+        worst = psr.rejection(base, stepped, plus, minus)
+        assert worst["rejection_db"] == pytest.approx(20 * np.log10(90 / 0.5), abs=0.01)
+        assert worst["kdiff_mhz_per_v"] == pytest.approx(100, rel=1e-9)
+        assert worst["common_shift_mhz"] == pytest.approx(0.975, rel=1e-6)
+        assert worst["mismatch_pct"] == pytest.approx(0.05 / 0.975 * 100, rel=1e-6)
+
+
+def test_rejection_gain_sign():
+    with pytest.raises(MeasureError):
+        psr.rejection((50e6, 50e6), [(51e6, 51e6)], (47.5e6, 52.5e6), (52.5e6, 47.5e6))
+
+
+def test_psr_file(tmp_path, uneven_time):
+    time = uneven_time
+    segments = [(50e6, 50e6), (51e6, 50.99e6), (49e6, 49.05e6), (52.5e6, 47.5e6), (47.5e6, 52.5e6)]
+    edges = [0, 250e-9, 400e-9, 550e-9, 700e-9, 1e-5]
+    f_p = np.select([(time >= a) & (time < b) for a, b in zip(edges, edges[1:])], [s[0] for s in segments])
+    f_n = np.select([(time >= a) & (time < b) for a, b in zip(edges, edges[1:])], [s[1] for s in segments])
+    step = np.diff(time, prepend=0)
+    tap_p = np.sin(2 * np.pi * np.cumsum(f_p * step))
+    tap_n = np.sin(2 * np.pi * np.cumsum(f_n * step))
+    path = write_wrdata(tmp_path / "psr.txt", time, tap_p=tap_p, tap_n=tap_n)
+    worst = psr.measure(path)
+    assert worst["rejection_db"] == pytest.approx(45.1, abs=0.3)
+
+
+# RING
+def ring_file(path, time, segments):
+    edges = [0, 200e-9, 350e-9, 500e-9, 1e-5]
+    pick = [(time >= a) & (time < b) for a, b in zip(edges, edges[1:])]
+    step = np.diff(time, prepend=0)
+    f_p = np.select(pick, [s[0] for s in segments])
+    f_n = np.select(pick, [s[1] for s in segments])
+    return write_wrdata(path, time, tap_p=np.sin(2 * np.pi * np.cumsum(f_p * step)),
+                        tap_n=np.sin(2 * np.pi * np.cumsum(f_n * step)))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_ring_figures(tmp_path, uneven_time, swap):
+    segments = [(70e6, 30e6), (31e6, 69e6), (90e6, 10e6), (12e6, 88e6)]
+    if swap:
+        segments = [(b, a) for a, b in segments[:2]] + segments[2:]
+    figures = ring.measure(ring_file(tmp_path / "ring.txt", uneven_time, segments))
+    assert figures["fmin_mhz"] == pytest.approx(30, rel=1e-3)
+    assert figures["fmax_mhz"] == pytest.approx(70, rel=1e-3)
+    assert figures["overrange_mhz"] == pytest.approx(90, rel=1e-3)
+
+
+def test_ring_dead_at_rail_fails(tmp_path, uneven_time):
+    segments = [(70e6, 30e6), (31e6, 69e6), (5e6, 10e6), (12e6, 88e6)]
+    with pytest.raises(MeasureError):
+        ring.measure(ring_file(tmp_path / "ring.txt", uneven_time, segments))
+
+
+# STARTUP
+def startup_wave(time, start, hertz):
+    """Ring growing from noise to full swing from `start` on."""
+    grow = np.clip((time - start) / 30e-9, 0, 1)
+    return 1.7 * grow * np.sin(2 * np.pi * hertz * (time - start)) + 0.001
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_startup_later_ring(tmp_path, order):
+    time = np.linspace(0, 1.4e-6, 280001)
+    starts = [1.02e-6, 1.10e-6][::1 - 2 * order]
+    path = write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, starts[0], 50e6),
+                        tap_n=startup_wave(time, starts[1], 50e6),
+                        supply=np.minimum(time / 1e-6, 1) * 1.62)
+    # The later ring crosses every 10 ns from 1.10 us on, and its peaks reach
+    # 80% of 1.62 V from the one at 25 ns, so the crossings at 30, 40 and
+    # 50 ns count: 150 ns after the ramp.
+    assert startup.measure(path)["delay_ns"] == pytest.approx(150, abs=0.5)
+
+
+def test_startup_dead_ring_fails(tmp_path):
+    time = np.linspace(0, 1.4e-6, 140001)
+    path = write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, 1.02e-6, 50e6),
+                        tap_n=0.2 * np.sin(2 * np.pi * 50e6 * time),
+                        supply=np.minimum(time / 1e-6, 1) * 1.62)
+    with pytest.raises(MeasureError):
+        startup.measure(path)

@@ -1,0 +1,34 @@
+# Design notes
+
+Each entry is a failure met while designing, its cause and its fix.
+
+## Logic
+
+- **Word saturated inside the input range.** With the plan's word gain of 1/16, the logic testbench's widest-span case (rings at 85 and 20 MHz, 14.3 counts a sample) read 2047 where 2234 was due, so every input above about 0.366 V gave the same word. Cause: the gain was set for the typical span only, and the rows allow a wider one. Fix: the sinc2 output is scaled by 7/128, which gives 1955 LSB at the widest span; the testbench keeps the case and a project goal bounds logic.span_word.
+- **Phase decode assumed inverting stages.** The plan's decoder inverted alternate taps, but our delay cell does not invert (outp follows inp) and the ring takes its one inversion at a crossed wrap. Cause: the cell's polarity was fixed after the plan was written. Fix: the decoder reads the 11 taps as a circular thermometer code directly; the testbench builds its tap patterns the same way.
+
+## Input buffer
+
+- **Ictl spread over corners with a fixed vcm.** With vcm from ibias in a poly resistor, Ictl at zero input ran from 17 uA (fast_hot) to 41 uA (slow_cold), and at slow_cold and +full scale it was capped near 51 uA because the mirror output had only 0.14 V left. Cause: the follower's Vsg and the NMOS diode's Vgs move differently over process and temperature, and the control diode needs about 1.16 V at slow_cold. Fix: vcm comes from a quarter-scale replica of one side, so zero input gives Ictl = Ics/2 at every corner (28.5 to 30.3 uA); the resistor is split into the transfer resistor and mirror degeneration. Note that vcm now moves from 0.32 V (slow_cold) to 0.61 V (fast_hot).
+- **Follower-pair offset too high.** The first sizing gave sigma(Vos) = 2.08 mV. Cause: resistor and Ics mismatch, and a plain NMOS mirror whose offset appears four times larger at the input. Fix: wider resistors (w = 5.73), Ics of 150/5, degenerated mirrors; 1.17 mV at tt from 30 fixed-seed samples.
+- **Control diode sets a 4% ring-to-ring current mismatch.** The interface diode (w = 2, l = 0.5) and the small auxiliary devices have sigma(Vth) near 11 mV, which is about 16 mV input-referred between the rings. Cause: device area fixed by the interface. Not fixed yet: it eats into the 5% mismatch budget of supply rejection, which the psr bench measures on three samples a corner.
+- **Bench monitors loaded the supply.** The first power figure was 27 uA too high because the Ictl monitors drew from the block's supply. Fix: the monitors have their own supply.
+
+## Ring pair
+
+- **Rings far too fast.** The first cell (latch 0.55/0.35, auxiliary w = 1) ran at 158 to 263 MHz. Cause: the strong latch, not the control current, set the speed. Fix: a weak long latch (0.42/3) and small auxiliary devices.
+- **Three-edge mode.** With a latch length of 4 um one ring stayed in a three-edge mode for 500 ns after a 20 ns ramp. Fix: latch length 3 um; rings started in three- and five-edge states fall back to the fundamental within one period.
+- **Full circuit 20% faster than the block bench.** With the real buffer and samplers the first cut reached 87.8 MHz at full scale and 103 MHz over range at fast_hot, -40 C (rows 85 and 100 MHz). Cause: the block bench loaded each tap with a plain NMOS gate, which is heavier than the StrongARM input while its tail is off, and Ictl over range is higher at -40 C. Fix: auxiliary width from 0.55 to 0.48 um.
+
+## Sampler and clock tree
+
+- **Memory offset through the SR latch.** Driving the NAND latch straight from the StrongARM nodes gave a memory offset above 5 mV, so a decision repeated the one before. Cause: the NAND gate capacitance follows the stored state. Fix: one buffer inverter on each latch node.
+- **Slow decision at slow_cold.** A standard-threshold input pair took 3.75 ns at ss, 1.62 V, -40 C. Fix: low-threshold input pair and smaller latch devices (1.35 ns).
+- **StrongARM starves at low common mode.** The taps cross near 0.6 to 0.8 V, and at slow_cold the StrongARM makes no decision within 5 ns at a 0.6 V common mode even with 200 mV of input. A double-tail latch decided there, but the specification asks for StrongARM latches, so we keep the StrongARM. The effect is a bubble on a tap close to its crossing, which the count-of-ones decoder absorbs; the whole bench at each corner measures the result. Not fixed: a PMOS-input StrongARM or a higher tap crossing level would remove it.
+- **Logic clock lagged.** clk_logic trailed the sampler clocks by 78 ps behind a leaf of equal size. Fix: a leaf twice the size that takes two places on its branch (29 ps at tt).
+
+## Benches
+
+- **Rings started late from the balanced operating point.** In the first ring bench both rings took about 350 ns to leave the operating point after a 20 ns supply ramp, inside the first measurement window. Fix: the ring, psr and whole benches start the rings with an initial condition on tap 0; start-up itself is the start-up bench's job.
+- **Slow ring had too few edges in a window.** At slow_cold a 28 MHz ring gave two rising edges in 100 ns. Fix: the ring bench measures from two rising edges upward, which a 20 MHz ring always gives in 100 ns.
+- **Benches past their CPU line.** With the 22 samplers clocked, the whole circuit costs about 0.8 s of one core a simulated ns, not the 0.35 s of the generic probe, and a 20 ps step cap tied the step count to the run length. Fix: a 100 ps cap, and shorter runs (whole 1.65 us, ring 650 ns, start-up 1.25 us).
