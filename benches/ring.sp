@@ -10,7 +10,7 @@ vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 * INPUT SEGMENTS
 * +full scale, -full scale, vinp at vdd with vinn at 0, then the reverse.
 * The sources float on vcm, so the rail segments use vcm as found by the
-* operating point. heltock.ring holds the matching windows.
+* start of the run. heltock.ring holds the matching windows.
 .param vcm_level = 0.45
 vsignal_p signal_p vcm pwl(0 0.2 200n 0.2 201n -0.2 350n -0.2
 + 351n {vdd - vcm_level} 500n {vdd - vcm_level} 501n {-vcm_level})
@@ -27,8 +27,11 @@ rsource_n signal_n vinn 1k
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let common = v(vcm)
+* A plain operating point fails at fast_hot on the balanced rings, so vcm is
+* read at the start of a short transient, which honours the kick.
+save vcm
+tran 100p 1n
+let common = v(vcm)[0]
 alterparam vcm_level = $&common
 reset
 save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 vinp vinn
