@@ -22,9 +22,9 @@ and the test or run that covers it.
      - The buffer works in current. Each follower drives a poly resistor,
        an NMOS mirror copies that current into a diode-connected PMOS at vdd,
        and its gate is the control line.
-     - Buffer bench at every corner (auxiliary overdrive, Ictl, current
-       source headroom); rows ring_fmin and ring_fmax. Row sndr is not built
-       yet.
+     - Buffer bench at every corner, with project rows buffer_overdrive
+       (at least 0.15 V) and buffer_headroom (at least 0.1 V); rows
+       ring_fmin and ring_fmax. Row sndr is not built yet.
    * - Supply rejection did not close: with a ground-referenced gate a
        90 mV step moves each ring by 9 MHz or more, and a follower offset on
        the curved tuning adds 5 to 21 mV input-referred at slow_cold.
@@ -71,17 +71,18 @@ and the test or run that covers it.
      - Minor
      - The bench sources 20 uA into an NMOS diode, with an NMOS-to-PMOS
        turnaround.
-     - Buffer bench current-source headroom.
+     - Project row buffer_headroom.
    * - The function row passes when both rings sit at their floor, because
        the word and its edge-count prediction are both near 0.
      - Minor
      - The whole bench also prints the word at +0.2 V.
-     - Project goal on whole.code_lsb at every corner.
+     - Project row function_word (whole.code_lsb from 300 to 1000 LSB at
+       every corner) and a goal on it.
    * - The word clips inside the input range at a corner that meets every
        row. Rings at 85 and 20 MHz give 14.3 counts a sample, which is 2234 LSB
        with a gain of 1/16, above the 12-bit limit of 2047.
      - Serious
      - The sinc2 output is scaled by 7/128. The widest span then gives
        1955 LSB, and rounding noise rises by 1.2 dB.
-     - Widest-span cases of the logic testbench and the project goal on
-       logic.span_word (at most 2046).
+     - Widest-span cases of the logic testbench and the project row
+       logic_span (logic.span_word at most 2046).

@@ -11,7 +11,37 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (junction areas and estimated wire loads, no layout yet), simulated in ngspice by `signoff run signoff/heltock.toml` in the CI run of commit 5d915b7 (`bash .ci/run` on a fresh clone). Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. None comes from a model or an extracted layout yet.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench |
+|---|---|---|---|---|---|---|
+| Ring frequency | either ring, ±0.4 V, -40 and 85 C | 24.0 (slow_cold, -40 C) | 31.8 to 69.0 | 80.3 (fast_hot, -40 C) | 20 to 85 MHz | ring |
+| Ring frequency over range | one pin at vdd, the other at 0 V | 69.5 | 84.4 | 96.4 (fast_hot, -40 C) | below 100 MHz | ring |
+| DC supply rejection | ±90 mV step, input-referred, 3 mismatch samples | 31.9 (tt, sample 3) | 31.9 to 42.5 | 54.7 | at least 30 dB | psr |
+| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 22.8 | 22.9 to 26.8 | 40.0 (slow_cold, 85 C) | at most 200 ns | startup |
+| Sampler clock to output | 5 mV input, dfxtp_1 D-pin load, -40 and 85 C | 0.37 | 0.55 to 0.57 | 1.35 (slow_cold, -40 C) | at most 2 ns | sampler |
+| Analog power | whole circuit, +0.2 V input | 0.84 (slow_cold) | 1.10 | 1.38 (fast_hot) | at most 2.5 mW at tt | whole |
+| Word error against edge count | +0.2 V, RTL in d_cosim | 0.09 | 0.09 | 1.08 (slow_cold) | at most 4 LSB | whole |
+| Mean word | +0.2 V | 519 (slow_cold) | 525 | 561 (fast_hot) | 300 to 1000 LSB (project row) | whole |
+| Unknown output bits after reset | Icarus | | 0 | | 0 | logic |
+| Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | logic |
+
+Rows not built yet (SNDR and the stretch rows from the model, the model's agreement, the cocotb bench, the routed logic's slack and violations) stand in signoff/pending, which CI prints.
+
+The input buffer bench (no locked row; the plan asks for at least 0.15 V of auxiliary overdrive and 0.1 V across every current source, which are project rows) gives in the same run:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vcm (V) | 0.485 | 0.317 | 0.610 |
+| Ictl at zero input (uA) | 30.3 | 28.5 | 29.9 |
+| Ictl at -0.2 V / +0.2 V on the pin (uA) | 15.0 / 45.2 | 13.5 / 43.2 | 14.4 / 45.2 |
+| Ictl slope (uA/V) | 75.4 | 74.4 | 76.9 |
+| Ictl with the pin at vdd / at 0 V (uA) | 58.0 / 0.8 | 53.7 / 6.2 | 59.1 / 0.02 |
+| Smallest auxiliary overdrive at ±full scale (V) | 0.378 | 0.274 | 0.453 |
+| Smallest current-source drain-source voltage at ±full scale (V) | 0.485 | 0.260 | 0.610 |
+| Buffer power (mW, with the 20 uA bias) | 0.417 | 0.354 | 0.462 |
+
+Note that vcm comes from a replica of one side, so that zero input gives Ictl = Ics/2 at every corner, and it moves from 0.32 to 0.61 V over the corners. The input driver must follow it.
 
 ## Set-up
 
@@ -43,7 +73,15 @@ The logic registers the latch outputs on the falling clock edge. The word is the
 
 | Bench | Deck | What it prints | Corners | CPU a run |
 |---|---|---|---|---|
-BENCH_TABLE
+| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 9.1 to 12.1 |
+| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz | 3 corners x 2 temperatures | 1.9 to 2.9 |
+| startup | benches/startup.sp | delay_ns | 3 corners x 2 temperatures at 1.62 V | 2.7 to 3.1 |
+| psr | benches/psr.sp | rejection_db, common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 3.5 to 4.8 |
+| sampler | benches/sampler.sp | delay_ns (worst of both polarities and edges) | 3 corners x 2 temperatures | 0.5 to 0.8 |
+| buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
+| logic | benches/logic/run_logic.sh | failures, unknown_outputs, span_word | once | under 0.1 |
+
+CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench, at 0.5 to 0.8 minutes, is at or just past its line of 0.5. The CI run of commit 5d915b7 took 26 minutes on this machine, 16 of them in the spec check.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire. The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus.
 

@@ -4,7 +4,7 @@ Each entry is a failure met while designing, its cause and its fix.
 
 ## Logic
 
-- **Word saturated inside the input range.** With the plan's word gain of 1/16, the logic testbench's widest-span case (rings at 85 and 20 MHz, 14.3 counts a sample) read 2047 where 2234 was due, so every input above about 0.366 V gave the same word. Cause: the gain was set for the typical span only, and the rows allow a wider one. Fix: the sinc2 output is scaled by 7/128, which gives 1955 LSB at the widest span; the testbench keeps the case and a project goal bounds logic.span_word.
+- **Word saturated inside the input range.** With the plan's word gain of 1/16, the logic testbench's widest-span case (rings at 85 and 20 MHz, 14.3 counts a sample) read 2047 where 2234 was due, so every input above about 0.366 V gave the same word. Cause: the gain was set for the typical span only, and the rows allow a wider one. Fix: the sinc2 output is scaled by 7/128, which gives 1955 LSB at the widest span; the testbench keeps the case and the project row logic_span bounds logic.span_word.
 - **Phase decode assumed inverting stages.** The plan's decoder inverted alternate taps, but our delay cell does not invert (outp follows inp) and the ring takes its one inversion at a crossed wrap. Cause: the cell's polarity was fixed after the plan was written. Fix: the decoder reads the 11 taps as a circular thermometer code directly; the testbench builds its tap patterns the same way.
 
 ## Input buffer
@@ -32,3 +32,4 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Rings started late from the balanced operating point.** In the first ring bench both rings took about 350 ns to leave the operating point after a 20 ns supply ramp, inside the first measurement window. Fix: the ring, psr and whole benches start the rings with an initial condition on tap 0; start-up itself is the start-up bench's job.
 - **Slow ring had too few edges in a window.** At slow_cold a 28 MHz ring gave two rising edges in 100 ns. Fix: the ring bench measures from two rising edges upward, which a 20 MHz ring always gives in 100 ns.
 - **Benches past their CPU line.** With the 22 samplers clocked, the whole circuit costs about 0.8 s of one core a simulated ns, not the 0.35 s of the generic probe, and a 20 ps step cap tied the step count to the run length. Fix: a 100 ps cap, and shorter runs (whole 1.65 us, ring 650 ns, start-up 1.25 us).
+- **Goals on bench figures did not run.** The first CI run ended SIGNOFF FAIL because goals on whole.code_lsb, logic.failures and logic.span_word found no such figure. Cause: a goal sees only row figures (spec.ROW), one value a row. Fix: these bounds are project rows, which hold at every corner; a goal repeats the bound on the word. The buffer bench, which no row used, was not run at all; its headroom figures are now project rows too.
