@@ -1,3 +1,6 @@
+import os
+import sys
+
 import numpy as np
 
 
@@ -11,13 +14,14 @@ def read_wrdata(path, names):
     try:
         with open(path) as handle:
             header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
+            body = handle.readlines()
+        if not header or not body:
+            raise MeasureError(f"{path} is empty")
+        data = np.loadtxt(body, ndmin=2)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     except ValueError as error:
         raise MeasureError(f"{path} has a line that is not a row of numbers") from error
-    if not header or data.size == 0:
-        raise MeasureError(f"{path} is empty")
     if data.shape[1] != len(header):
         raise MeasureError(f"{path} has {data.shape[1]} columns under {len(header)} names")
     if not np.all(np.isfinite(data)):
@@ -90,8 +94,6 @@ def parse_window(text):
 
 def run_post(bench, measure, names, argv):
     """Shared main of the post scripts: figures from SIGNOFF_DIR/BENCH.txt."""
-    import os
-    import sys
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = measure(os.path.join(folder, f"{bench}.txt"), *argv)

@@ -81,7 +81,7 @@ The logic registers the latch outputs on the falling clock edge. The word is the
 | buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
 | logic | benches/logic/run_logic.sh | failures, unknown_outputs, span_word | once | under 0.1 |
 
-CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench, at 0.5 to 0.8 minutes, is at or just past its line of 0.5. The CI run of commit 5d915b7 took 26 minutes on this machine, 16 of them in the spec check.
+CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench, at 0.5 to 0.8 minutes, is at or just past its line of 0.5. The CI run of commit 5d915b7 took 18 minutes on this machine, 16 of them in the spec check.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire. The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus.
 
