@@ -31,5 +31,5 @@ Each entry is a failure met while designing, its cause and its fix.
 
 - **Rings started late from the balanced operating point.** In the first ring bench both rings took about 350 ns to leave the operating point after a 20 ns supply ramp, inside the first measurement window. Fix: the ring, psr and whole benches start the rings with an initial condition on tap 0; start-up itself is the start-up bench's job.
 - **Slow ring had too few edges in a window.** At slow_cold a 28 MHz ring gave two rising edges in 100 ns. Fix: the ring bench measures from two rising edges upward, which a 20 MHz ring always gives in 100 ns.
-- **Benches past their CPU line.** With the 22 samplers clocked, the whole circuit costs about 0.8 s of one core a simulated ns, not the 0.35 s of the generic probe, and a 20 ps step cap tied the step count to the run length. Fix: a 100 ps cap, and shorter runs (whole 1.65 us, ring 650 ns, start-up 1.25 us).
+- **Benches past their CPU line.** The first whole run (1.8 us) took about 30 minutes of one core and the first fast_hot ring run over 20, on a machine running other simulations. Cause: a 20 ps step cap tied the step count to the run length, and at fast_hot the ring bench's plain operating point failed and fell back to a slow transient one. Fix: a 100 ps cap, shorter runs (whole 1.65 us, ring 650 ns, start-up 1.25 us), and vcm read from the start of a short transient. In CI the whole bench now takes 9 to 12 minutes and the ring bench 2 to 3.
 - **Goals on bench figures did not run.** The first CI run ended SIGNOFF FAIL because goals on whole.code_lsb, logic.failures and logic.span_word found no such figure. Cause: a goal sees only row figures (spec.ROW), one value a row. Fix: these bounds are project rows, which hold at every corner; a goal repeats the bound on the word. The buffer bench, which no row used, was not run at all; its headroom figures are now project rows too.
