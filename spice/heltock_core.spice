@@ -39,4 +39,52 @@ xsn7 tn7 tnb7 ck18 qn7 qnb7 vdd vss sampler
 xsn8 tn8 tnb8 ck19 qn8 qnb8 vdd vss sampler
 xsn9 tn9 tnb9 ck20 qn9 qnb9 vdd vss sampler
 xsn10 tn10 tnb10 ck21 qn10 qnb10 vdd vss sampler
+
+* TAP ROUTES
+* About 60 um from the ring pair's edge to each sampler; they belong to no
+* block, so their estimated loads stay here.
+croute_tp0 tp0 vss 8f
+croute_tpb0 tpb0 vss 8f
+croute_tp1 tp1 vss 8f
+croute_tpb1 tpb1 vss 8f
+croute_tp2 tp2 vss 8f
+croute_tpb2 tpb2 vss 8f
+croute_tp3 tp3 vss 8f
+croute_tpb3 tpb3 vss 8f
+croute_tp4 tp4 vss 8f
+croute_tpb4 tpb4 vss 8f
+croute_tp5 tp5 vss 8f
+croute_tpb5 tpb5 vss 8f
+croute_tp6 tp6 vss 8f
+croute_tpb6 tpb6 vss 8f
+croute_tp7 tp7 vss 8f
+croute_tpb7 tpb7 vss 8f
+croute_tp8 tp8 vss 8f
+croute_tpb8 tpb8 vss 8f
+croute_tp9 tp9 vss 8f
+croute_tpb9 tpb9 vss 8f
+croute_tp10 tp10 vss 8f
+croute_tpb10 tpb10 vss 8f
+croute_tn0 tn0 vss 8f
+croute_tnb0 tnb0 vss 8f
+croute_tn1 tn1 vss 8f
+croute_tnb1 tnb1 vss 8f
+croute_tn2 tn2 vss 8f
+croute_tnb2 tnb2 vss 8f
+croute_tn3 tn3 vss 8f
+croute_tnb3 tnb3 vss 8f
+croute_tn4 tn4 vss 8f
+croute_tnb4 tnb4 vss 8f
+croute_tn5 tn5 vss 8f
+croute_tnb5 tnb5 vss 8f
+croute_tn6 tn6 vss 8f
+croute_tnb6 tnb6 vss 8f
+croute_tn7 tn7 vss 8f
+croute_tnb7 tnb7 vss 8f
+croute_tn8 tn8 vss 8f
+croute_tnb8 tnb8 vss 8f
+croute_tn9 tn9 vss 8f
+croute_tnb9 tnb9 vss 8f
+croute_tn10 tn10 vss 8f
+croute_tnb10 tnb10 vss 8f
 .ends heltock_core
