@@ -5,7 +5,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/heltock*.toml)
 RTL     := rtl/heltock_dsp.sv
 
-.PHONY: all rtl lint netlist test sim signoff clean
+.PHONY: all rtl lint netlist test sim crossings signoff clean
 
 all: lint rtl netlist
 
@@ -45,6 +45,13 @@ test: rtl
 
 sim: rtl
 	signoff sim signoff/heltock.toml $(BENCH) --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI: the benches at the corners of the specification's ranges that
+# the CI corners leave out, once each. The README records the result.
+crossings: all
+	mkdir -p $(BUILD)
+	signoff sim benches/crossings/crossings.toml ring sampler -j 4 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

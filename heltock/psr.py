@@ -3,9 +3,11 @@ import sys
 
 from heltock.waves import MeasureError, frequency, parse_window, read_wrdata, run_post
 
-# Windows of the psr bench: base supply, the two stepped supplies, then
-# +50 mV and -50 mV differential input at the base supply.
-WINDOWS = ["150n:250n", "300n:400n", "450n:550n", "600n:700n", "750n:850n"]
+# Windows of the psr bench: base supply and the two stepped supplies at zero
+# input, +50 mV and -50 mV differential input at the base supply, then base
+# and stepped supplies again at +0.1 V.
+WINDOWS = ["150n:250n", "300n:400n", "450n:550n", "600n:700n", "750n:850n",
+           "950n:1050n", "1100n:1200n", "1250n:1350n"]
 STEP = 0.09       # V
 KDIFF_INPUT = 0.1  # V between the two Kdiff segments
 CEILING_DB = 120.0
@@ -14,7 +16,7 @@ CEILING_DB = 120.0
 def rejection(base, stepped, plus, minus):
     """Supply rejection from (fp, fn) pairs in Hz.
 
-    base and each entry of stepped are at zero input; plus and minus are at
+    base and each entry of stepped are at one input; plus and minus are at
     +-50 mV differential input at the base supply.
     """
     kdiff = ((plus[0] - plus[1]) - (minus[0] - minus[1])) / KDIFF_INPUT
@@ -36,12 +38,16 @@ def rejection(base, stepped, plus, minus):
 
 def measure(path, *windows):
     windows = [parse_window(w) for w in (windows or WINDOWS)]
-    if len(windows) != 5:
-        raise ValueError("the psr bench has five segments")
+    if len(windows) != 8:
+        raise MeasureError("the psr bench has eight segments")
     time, wave = read_wrdata(path, ["tap_p", "tap_n"])
     pairs = [(frequency(time, wave["tap_p"], *w), frequency(time, wave["tap_n"], *w))
              for w in windows]
-    return rejection(pairs[0], pairs[1:3], pairs[3], pairs[4])
+    zero = rejection(pairs[0], pairs[1:3], pairs[3], pairs[4])
+    offset = rejection(pairs[5], pairs[6:8], pairs[3], pairs[4])
+    worst = min(zero, offset, key=lambda figures: figures["rejection_db"])
+    return {**worst, "rejection_zero_db": zero["rejection_db"],
+            "rejection_offset_db": offset["rejection_db"]}
 
 
 if __name__ == "__main__":

@@ -72,29 +72,54 @@ def test_rejection_gain_sign():
         psr.rejection((50e6, 50e6), [(51e6, 51e6)], (47.5e6, 52.5e6), (52.5e6, 47.5e6))
 
 
-def test_psr_file(tmp_path, uneven_time):
-    time = uneven_time
-    segments = [(50e6, 50e6), (51e6, 50.99e6), (49e6, 49.05e6), (52.5e6, 47.5e6), (47.5e6, 52.5e6)]
-    edges = [0, 250e-9, 400e-9, 550e-9, 700e-9, 1e-5]
-    f_p = np.select([(time >= a) & (time < b) for a, b in zip(edges, edges[1:])], [s[0] for s in segments])
-    f_n = np.select([(time >= a) & (time < b) for a, b in zip(edges, edges[1:])], [s[1] for s in segments])
-    step = np.diff(time, prepend=0)
-    tap_p = np.sin(2 * np.pi * np.cumsum(f_p * step))
-    tap_n = np.sin(2 * np.pi * np.cumsum(f_n * step))
-    path = write_wrdata(tmp_path / "psr.txt", time, tap_p=tap_p, tap_n=tap_n)
-    worst = psr.measure(path)
-    assert worst["rejection_db"] == pytest.approx(45.1, abs=0.3)
-
-
-# RING
-def ring_file(path, time, segments):
-    edges = [0, 200e-9, 350e-9, 500e-9, 1e-5]
+def psr_file(path, time, segments):
+    edges = [0, 250e-9, 400e-9, 550e-9, 700e-9, 850e-9, 1050e-9, 1200e-9, 1e-5]
     pick = [(time >= a) & (time < b) for a, b in zip(edges, edges[1:])]
     step = np.diff(time, prepend=0)
     f_p = np.select(pick, [s[0] for s in segments])
     f_n = np.select(pick, [s[1] for s in segments])
     return write_wrdata(path, time, tap_p=np.sin(2 * np.pi * np.cumsum(f_p * step)),
                         tap_n=np.sin(2 * np.pi * np.cumsum(f_n * step)))
+
+
+@pytest.mark.parametrize("worse", ["zero", "offset"])
+def test_psr_file(tmp_path, uneven_time, worse):
+    # 0.5 mV referred at one input, 1 mV at the other, with 100 MHz/V
+    half = [(50e6, 50e6), (51e6, 50.99e6), (49e6, 49.05e6)]
+    one = [(60e6, 40e6), (61e6, 40.9e6), (59.2e6, 39.2e6)]
+    zero, offset = (one, half) if worse == "zero" else (half, one)
+    kdiff = [(52.5e6, 47.5e6), (47.5e6, 52.5e6)]
+    figures = psr.measure(psr_file(tmp_path / "psr.txt", uneven_time, zero + kdiff + offset))
+    assert figures["rejection_db"] == pytest.approx(39.08, abs=0.3)
+    assert figures["input_referred_mv"] == pytest.approx(1.0, abs=0.03)
+    assert figures[f"rejection_{worse}_db"] == pytest.approx(39.08, abs=0.3)
+    better = "offset" if worse == "zero" else "zero"
+    assert figures[f"rejection_{better}_db"] == pytest.approx(45.1, abs=0.3)
+
+
+def test_psr_short_file_fails(tmp_path, uneven_time):
+    time = uneven_time[uneven_time < 1.1e-6]
+    segments = [(50e6, 50e6)] * 3 + [(52.5e6, 47.5e6), (47.5e6, 52.5e6)] + [(50e6, 50e6)] * 3
+    with pytest.raises(MeasureError):
+        psr.measure(psr_file(tmp_path / "psr.txt", time, segments))
+
+
+# RING
+def ring_file(path, time, segments, levels_p=None, levels_n=None):
+    """Taps of both rings, tap k of each crossing at its own level."""
+    edges = [0, 200e-9, 350e-9, 500e-9, 1e-5]
+    pick = [(time >= a) & (time < b) for a, b in zip(edges, edges[1:])]
+    step = np.diff(time, prepend=0)
+    columns = {}
+    for ring, index, levels in (("p", 0, levels_p), ("n", 1, levels_n)):
+        phase = 2 * np.pi * np.cumsum(np.select(pick, [s[index] for s in segments]) * step)
+        columns[f"tap_{ring}"] = 1.2 * np.sin(phase)
+        for k in range(11):
+            level = 0.4 if levels is None else levels[k]
+            swing = 0.6 * np.sin(phase - np.pi * k / 11)
+            columns[f"t{ring}{k}"] = level + swing
+            columns[f"t{ring}b{k}"] = level - swing
+    return write_wrdata(path, time, **columns)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -106,6 +131,32 @@ def test_ring_figures(tmp_path, uneven_time, swap):
     assert figures["fmin_mhz"] == pytest.approx(30, rel=1e-3)
     assert figures["fmax_mhz"] == pytest.approx(70, rel=1e-3)
     assert figures["overrange_mhz"] == pytest.approx(90, rel=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_ring_crossing_levels(tmp_path, uneven_time, swap):
+    segments = [(70e6, 30e6), (31e6, 69e6), (90e6, 10e6), (12e6, 88e6)]
+    # ring_p spans 0.30 to 0.42 V, ring_n 0.35 to 0.38 V
+    levels_p = [0.30 + 0.012 * k for k in range(11)][::-1 if swap else 1]
+    levels_n = [0.35 + 0.003 * k for k in range(11)]
+    if swap:
+        levels_p, levels_n = levels_n, levels_p
+    figures = ring.measure(ring_file(tmp_path / "ring.txt", uneven_time, segments,
+                                     levels_p, levels_n))
+    assert figures["crossing_min_v"] == pytest.approx(0.30, abs=1e-3)
+    assert figures["crossing_max_v"] == pytest.approx(0.42, abs=1e-3)
+    assert figures["crossing_spread_v"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_ring_missing_tap_fails(tmp_path, uneven_time):
+    segments = [(70e6, 30e6), (31e6, 69e6), (90e6, 10e6), (12e6, 88e6)]
+    path = ring_file(tmp_path / "ring.txt", uneven_time, segments)
+    lines = open(path).read().splitlines()
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != "tnb7"]
+    open(path, "w").write("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        ring.measure(path)
 
 
 def test_ring_dead_at_rail_fails(tmp_path, uneven_time):
