@@ -3,7 +3,7 @@ Heltock supply rejection with the rings running
 
 * SUPPLY STEPS
 * 90 mV each way from the corner's supply, inward where a step would leave
-* 1.62 to 1.98 V, at zero input and again at +0.1 V. heltock.psr holds the
+* 1.62 to 1.98 V, at zero input and again at +20 mV. heltock.psr holds the
 * matching windows.
 .param step_up = {vdd + 0.09 <= 1.98 + 1e-6 ? 0.09 : -0.09}
 .param step_down = {vdd - 0.09 >= 1.62 - 1e-6 ? -0.09 : 0.09}
@@ -16,13 +16,13 @@ vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 
 * INPUT SEGMENTS
 * Zero input for the first steps, +50 mV then -50 mV differential at the base
-* supply for Kdiff, then +0.1 V for the same steps again. Rings that pulled
+* supply for Kdiff, then +20 mV for the same steps again. Rings that pulled
 * each other into lock at zero input would hide their mismatch there.
 vsignal_p signal_p vcm pwl(0 0 550n 0 551n 0.025 700n 0.025 701n -0.025 850n -0.025
-+ 851n 0.05)
++ 851n 0.01)
 rsource_p signal_p vinp 1k
 vsignal_n signal_n vcm pwl(0 0 550n 0 551n -0.025 700n -0.025 701n 0.025 850n 0.025
-+ 851n -0.05)
++ 851n -0.01)
 rsource_n signal_n vinn 1k
 
 * START-UP KICK

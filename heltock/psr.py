@@ -5,7 +5,7 @@ from heltock.waves import MeasureError, frequency, parse_window, read_wrdata, ru
 
 # Windows of the psr bench: base supply and the two stepped supplies at zero
 # input, +50 mV and -50 mV differential input at the base supply, then base
-# and stepped supplies again at +0.1 V.
+# and stepped supplies again at +20 mV.
 WINDOWS = ["150n:250n", "300n:400n", "450n:550n", "600n:700n", "750n:850n",
            "950n:1050n", "1100n:1200n", "1250n:1350n"]
 STEP = 0.09       # V
@@ -41,7 +41,7 @@ def measure(path, *windows):
     if len(windows) != 8:
         raise MeasureError("the psr bench has eight segments")
     time, wave = read_wrdata(path, ["tap_p", "tap_n"])
-    pairs = [(frequency(time, wave["tap_p"], *w), frequency(time, wave["tap_n"], *w))
+    pairs = [tuple(frequency(time, wave[tap], *w, least=2) for tap in ("tap_p", "tap_n"))
              for w in windows]
     zero = rejection(pairs[0], pairs[1:3], pairs[3], pairs[4])
     offset = rejection(pairs[5], pairs[6:8], pairs[3], pairs[4])
