@@ -62,12 +62,12 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 |---|---|---|---|
 | input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors, control diodes at vdd |
 | ring_pair | spice/ring_pair.spice | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vdd vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
-| sampler | spice/sampler.spice | inp inn clk q qb vdd vss | StrongARM latch, buffer inverters, NAND SR latch |
-| clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | four-inversion tree, balanced, one leaf for the logic |
+| sampler | spice/sampler.spice | inp inn clk q qb vdd vss | PMOS-input StrongARM latch that evaluates while clk is low, one inverter a side, NAND SR latch |
+| clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | three inversions to each sampler clock (ck0..ck21 are clk inverted), four to clk_logic, balanced |
 | heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the four blocks joined; included by the benches, never listed as a cell |
 | heltock_dsp | rtl/heltock_dsp.sv | clk rst_n phase_p[10:0] phase_n[10:0] code[11:0] valid overload test_phase_p[10:0] test_phase_n[10:0] | decode, modulo-22 difference, subtraction, sinc² by 50, 12-bit word |
 
-The logic registers the latch outputs on the falling clock edge. The word is the sinc² output (DC gain 2500) times 7/128, rounded and saturated, so the widest ring span that the rows allow (85 against 20 MHz) still fits in 12 bits.
+The samplers evaluate while clk is high and reset from its falling edge, on which the logic registers the latch outputs. The word is the sinc² output (DC gain 2500) times 7/128, rounded and saturated, so the widest ring span that the rows allow (85 against 20 MHz) still fits in 12 bits.
 
 ## Benches
 
@@ -77,13 +77,13 @@ The logic registers the latch outputs on the falling clock edge. The word is the
 | ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz | 3 corners x 2 temperatures | 1.9 to 2.9 |
 | startup | benches/startup.sp | delay_ns | 3 corners x 2 temperatures at 1.62 V | 2.7 to 3.1 |
 | psr | benches/psr.sp | rejection_db, common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 3.5 to 4.8 |
-| sampler | benches/sampler.sp | delay_ns (worst of both polarities and edges) | 3 corners x 2 temperatures | 0.5 to 0.8 |
+| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.4 to 0.6 |
 | buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
 | logic | benches/logic/run_logic.sh | failures, unknown_outputs, span_word | once | under 0.1 |
 
-CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench, at 0.5 to 0.8 minutes, is at or just past its line of 0.5. The CI run of commit 5d915b7 took 18 minutes on this machine, 16 of them in the spec check.
+CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench is within its line of 1. The sampler's figure is from single runs of its present deck at each corner, two at a time on a shared machine, not from CI. The CI run of commit 5d915b7 took 18 minutes on this machine, 16 of them in the spec check.
 
-Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire. The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus.
+Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire. The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.2 and 0.8 V of common mode, the ends of the taps' crossing range. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus.
 
 ## Views
 

@@ -22,10 +22,13 @@ Each entry is a failure met while designing, its cause and its fix.
 
 ## Sampler and clock tree
 
-- **Memory offset through the SR latch.** Driving the NAND latch straight from the StrongARM nodes gave a memory offset above 5 mV, so a decision repeated the one before. Cause: the NAND gate capacitance follows the stored state. Fix: one buffer inverter on each latch node.
+- **Memory offset through the SR latch.** Driving the NAND latch straight from the StrongARM nodes gave a memory offset above 5 mV, so a decision repeated the one before. Cause: the NAND gate capacitance follows the stored state. Fix: one buffer inverter on each latch node. The PMOS-input latch keeps them, and with alternating 0.5 mV inputs it still flips every decision at tt 85 C and at slow_cold -40 C.
 - **Slow decision at slow_cold.** A standard-threshold input pair took 3.75 ns at ss, 1.62 V, -40 C. Fix: low-threshold input pair and smaller latch devices (1.35 ns).
-- **StrongARM starves at low common mode.** The taps cross near 0.6 to 0.8 V, and at slow_cold the StrongARM makes no decision within 5 ns at a 0.6 V common mode even with 200 mV of input. A double-tail latch decided there, but the specification asks for StrongARM latches, so we keep the StrongARM. The effect is a bubble on a tap close to its crossing, which the count-of-ones decoder absorbs; the whole bench at each corner measures the result. Not fixed: a PMOS-input StrongARM or a higher tap crossing level would remove it.
-- **Logic clock lagged.** clk_logic trailed the sampler clocks by 78 ps behind a leaf of equal size. Fix: a leaf twice the size that takes two places on its branch (29 ps at tt).
+- **StrongARM starves at low common mode.** The taps cross between about 0.3 and 0.75 V, and at slow_cold the NMOS-input StrongARM made no decision within 5 ns at a 0.6 V common mode even with 200 mV of input. At 0.40 V it made none on 5 mV within 25 ns at slow_cold -40 C, tt -40 C and fast_hot 85 C, while the bench held its inputs at vdd/2. Cause: the NMOS input pair is below threshold at the taps' crossing levels, and the converter only worked because the taps slew through that dead zone. Fix: a PMOS-input StrongARM on an inverted clock, and a sampler bench that takes 5 mV at 0.2 and 0.8 V of common mode.
+- **PMOS-input latch slow at slow_cold.** The first PMOS-input cut, with standard-threshold cross-coupled pairs (PMOS 0.84/0.15, NMOS 0.42/0.15), took 2.64 ns at a 0.8 V common mode and 1.87 ns at 0.2 V (ss, 1.62 V, -40 C). Cause: with its source on dp and its body at vdd, the standard PMOS of the cross-coupled pair needs about 1.1 V there, so the latch nodes only began to rise once dp had nearly reached the supply, and the NMOS pair only regenerated from about 0.65 V. Fix: low-threshold devices in both cross-coupled pairs (1.84 ns), a 3 um tail and minimum output inverters.
+- **Wide input pair slowed the rings.** A 1.2/0.35 input pair gave 1.44 ns at 0.8 V, but ring.fmin_mhz at tt -40 C fell from 20.17 to 19.55 MHz. Cause: we had sized the pair by its small-signal input capacitance at a fixed common mode (0.65 fF against 0.72 fF for the old nfet_01v8_lvt 1/0.15 pair, averaged over a clock period), while a tap swings rail to rail and sees the full gate of the pair while it is low and the tail is on. Over four full-swing edges, two in evaluation and two in reset, the pair drew 1.75 fF against the old pair's 0.98 fF. Fix: a 0.84/0.35 pair (1.22 fF) and a 0.6 um PMOS cross-coupled pair, which decide in 1.65 ns at 0.8 V and 1.02 ns at 0.2 V at slow_cold -40 C. The ring then gives 20.00 MHz at tt -40 C, 3 kHz short of the row. With the old sampler it had 0.17 MHz in hand after the tap route loads were added, so the ring's auxiliary current still has to be re-centred.
+- **Common mode above 0.85 V.** At 0.86 V the decision takes 2.05 ns at slow_cold -40 C, because the input pair runs out of overdrive under the tail at 1.62 V. At slow_cold -40 C it meets 2 ns from 0 to 0.85 V (1.97 ns), and the other corners meet it from 0 to 1.0 V, so the taps must cross below 0.85 V.
+- **Logic clock lagged.** clk_logic trailed the sampler clocks by 78 ps behind a leaf of equal size. Fix: a leaf twice the size that takes two places on its branch (29 ps at tt). The tree for the PMOS-input samplers has three inversions to each sampler and four to the logic, whose last two stages take a leaf's place, and the logic's falling edge trails the samplers' rising edge by 19 ps at tt, 27 C.
 
 ## Benches
 
