@@ -3,8 +3,8 @@
 * ROOT
 * Three inversions to every sampler, so the samplers evaluate while clk is
 * high and reset from its falling edge.
-xnroot trunk clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the clock input
-xproot trunk clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the clock input
+xnroot trunk clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six branches, light clock input
+xproot trunk clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six branches, light clock input
 
 * BRANCHES
 xnbranch0 branch0 trunk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives four leaves

@@ -1,7 +1,7 @@
 .subckt sampler inp inn clk q qb vdd vss
 
 * STRONGARM LATCH
-* The taps cross between 0.2 and 0.8 V, where an NMOS pair is off at the cold
+* The taps cross low (0.3 to 0.75 V), where an NMOS pair is off at the cold
 * corners, so the input pair is PMOS and the latch evaluates while clk is low.
 * The side with the lower input draws more current and pulls its node high,
 * so outn rising means inp above inn.
