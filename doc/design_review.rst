@@ -86,3 +86,98 @@ and the test or run that covers it.
        1955 LSB, and rounding noise rises by 1.2 dB.
      - Widest-span cases of the logic testbench and the project row
        logic_span (logic.span_word at most 2046).
+
+First cut and revised plan
+--------------------------
+
+The first cut was reviewed by reading its netlists, benches and CI
+waveforms, and by running its own decks under changed conditions (the
+sampler at 0.40 and 0.55 V of common mode, the ring deck at sf, fs and at ff
+with 1.62 V and -40 C, the start-up deck with a 10 ns ramp). The revised plan
+was then read against the first cut for faults between the blocks, by hand
+estimates only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sampler bench held its inputs at vdd/2, but the taps cross at
+       0.3 to 0.75 V. There the NMOS-input StrongARM made no decision on
+       5 mV within 25 ns at slow_cold, tt and fast_hot.
+     - Serious
+     - PMOS-input StrongARM, which decides within 2 ns from 0 to 0.85 V of
+       common mode at every corner.
+     - Ring bench prints the lowest and highest crossing level of the 22
+       taps, bounded by project rows ring_crossing_low (0.2 V) and
+       ring_crossing_high (0.8 V); the sampler bench takes its 5 mV input at
+       0.2 and 0.8 V (row sampler_delay).
+   * - Tap 0, on the 6 fF wrap wire, crossed 0.2 to 0.3 V higher than the
+       other taps, a fixed phase error.
+     - Serious
+     - Every link carries the same load in the schematic; the layout folds
+       each ring so that its wrap is no longer than its other links.
+     - Project row ring_crossing_spread (mean crossing levels within a ring
+       at most 0.05 V apart), on the extracted pair.
+   * - Supply rejection held at two sigma (worst of nine samples 31.9 dB).
+     - Serious
+     - The dominant mismatch was found by turning it on one device group at a
+       time and sized down; the control diode is an array of unit devices.
+     - Row supply_rejection (three corners, three samples) and the 20-sample
+       run of `make mismatch` at tt, recorded in the README.
+   * - After a 10 ns supply ramp the bias took about 400 ns to come up, the
+       rings met the start-up definition only after 245 to 290 ns, and ctrlp
+       rose 0.9 V above vdd.
+     - Serious
+     - Short devices on pbias, so that ibias charges it within tens of
+       nanoseconds, and a capacitor that holds each control line below vdd
+       while its diode is still off.
+     - Project row startup_fast (10 ns ramp, same definition and bound as
+       the row startup).
+   * - The sampler bench included the cell library by a machine path.
+     - Minor
+     - The hand-written D-pin load of benches/common.
+     - CI on a fresh clone.
+   * - The function rows rest on one word a corner.
+     - Minor
+     - None in the whole bench, whose length the CPU budget sets.
+     - Row model_agreement, not built yet.
+   * - Over range was thinnest at ff, 1.62 V, -40 C.
+     - Minor
+     - None needed beyond the re-centring below.
+     - `make crossings`, recorded in the README.
+   * - A PMOS-input StrongARM resets its nodes low, which through two
+       inverters forces q = qb = 1 in every reset, and evaluates on the
+       logic's capture edge.
+     - Serious
+     - One inverter a side into the NAND latch; three inversions from clk
+       to the samplers and four to the logic, its leaf re-balanced.
+     - Rows function and function_word; the sampler bench triggers on the
+       evaluating edge.
+   * - Interleaved rings pull each other into lock near zero input, a dead
+       band that no row at zero input or full scale can see.
+     - Serious
+     - Grounded shields between the rings' nodes and between their tap
+       bundles in the layout.
+     - Project row deadband (inputs 0, ±2, ±5, ±10, ±20 mV on the
+       extracted pair); the psr bench repeats its steps at +20 mV.
+   * - The tap routes to the samplers belong to no block, and with the
+       drawn links they pull fmin below 20 MHz.
+     - Serious
+     - 8 fF route loads in heltock_core, a node budget before drawing, and
+       the auxiliary current re-centred on the extracted pair.
+     - Rows ring_fmin, ring_fmax and ring_overrange on the extracted pair.
+   * - Unit control diodes move the mirror ratio, and splitting alone does
+       not cut mismatch.
+     - Serious
+     - The unit count is set from the three-sigma need and the current is
+       restored by the mirror gain.
+     - Row ring_overrange and `make crossings` (ff, 1.62 V, -40 C).
+   * - The CPU table left out runs.
+     - Serious
+     - Every run counted, each bench's time-out a factor of two over its
+       slowest run.
+     - The README's run table, from the final CI run.
