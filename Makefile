@@ -5,7 +5,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/heltock*.toml)
 RTL     := rtl/heltock_dsp.sv
 
-.PHONY: all rtl lint netlist test sim signoff clean
+.PHONY: all rtl lint netlist layout layout-png test sim signoff clean
 
 all: lint rtl netlist
 
@@ -35,6 +35,22 @@ netlist: $(BUILD)/spice/heltock.spice
 $(BUILD)/spice/heltock.spice: spice/input_buffer.spice spice/ring_pair.spice spice/sampler.spice spice/clock_tree.spice spice/heltock_core.spice
 	mkdir -p $(@D)
 	cat $^ > $@
+
+# LAYOUT
+# Magic draws the ring pair from the kit's device generators; the folder is
+# emptied first because Magic would load and add to old cells.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ring_pair.gds
+
+$(BUILD)/layout/ring_pair.gds: layout/ring_pair.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring_pair.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
+layout-png: $(BUILD)/layout/ring_pair.gds
+	$(PYTHON) layout/plot.py $< doc/ring_pair_layout.png
 
 # TESTS
 test: rtl

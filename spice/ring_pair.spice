@@ -38,53 +38,4 @@ xn8 tn7 tnb7 tn8 tnb8 ctrln vdd vss ring_cell
 xn9 tn8 tnb8 tn9 tnb9 ctrln vdd vss ring_cell
 xn10 tn9 tnb9 tn10 tnb10 ctrln vdd vss ring_cell
 
-* ESTIMATED WIRE LOADS
-* Budget before drawing: every link carries the same 4 fF, the wrap included,
-* for the link, the cell's own wiring and the tap's stub to the block edge.
-cwire_tp0 tp0 vss 4f
-cwire_tpb0 tpb0 vss 4f
-cwire_tp1 tp1 vss 4f
-cwire_tpb1 tpb1 vss 4f
-cwire_tp2 tp2 vss 4f
-cwire_tpb2 tpb2 vss 4f
-cwire_tp3 tp3 vss 4f
-cwire_tpb3 tpb3 vss 4f
-cwire_tp4 tp4 vss 4f
-cwire_tpb4 tpb4 vss 4f
-cwire_tp5 tp5 vss 4f
-cwire_tpb5 tpb5 vss 4f
-cwire_tp6 tp6 vss 4f
-cwire_tpb6 tpb6 vss 4f
-cwire_tp7 tp7 vss 4f
-cwire_tpb7 tpb7 vss 4f
-cwire_tp8 tp8 vss 4f
-cwire_tpb8 tpb8 vss 4f
-cwire_tp9 tp9 vss 4f
-cwire_tpb9 tpb9 vss 4f
-cwire_tp10 tp10 vss 4f
-cwire_tpb10 tpb10 vss 4f
-cwire_tn0 tn0 vss 4f
-cwire_tnb0 tnb0 vss 4f
-cwire_tn1 tn1 vss 4f
-cwire_tnb1 tnb1 vss 4f
-cwire_tn2 tn2 vss 4f
-cwire_tnb2 tnb2 vss 4f
-cwire_tn3 tn3 vss 4f
-cwire_tnb3 tnb3 vss 4f
-cwire_tn4 tn4 vss 4f
-cwire_tnb4 tnb4 vss 4f
-cwire_tn5 tn5 vss 4f
-cwire_tnb5 tnb5 vss 4f
-cwire_tn6 tn6 vss 4f
-cwire_tnb6 tnb6 vss 4f
-cwire_tn7 tn7 vss 4f
-cwire_tnb7 tnb7 vss 4f
-cwire_tn8 tn8 vss 4f
-cwire_tnb8 tnb8 vss 4f
-cwire_tn9 tn9 vss 4f
-cwire_tnb9 tnb9 vss 4f
-cwire_tn10 tn10 vss 4f
-cwire_tnb10 tnb10 vss 4f
-cwire_ctrlp ctrlp vss 10f
-cwire_ctrln ctrln vss 10f
 .ends ring_pair

@@ -1,0 +1,354 @@
+# Magic batch script, run from the output folder by "make layout":
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ring_pair.tcl
+# Units are um; every coordinate lands on the 5 nm grid.
+
+# GEOMETRY
+set W 8.0          ;# cell pitch
+set H 6.45         ;# cell height, vss rail at 0, vdd rail at H
+set stages 11
+set row_a 6        ;# stages 0..5 run to the right in row A, 6..10 come back in row B
+
+# link tracks and cross-couplings, cell frame
+set track_a 2.0    ;# left spine to the next left gate
+set track_b_in 2.5 ;# last stretch into the right gate
+set track_b 3.0    ;# right spine to the next cell
+set hop_a 3.5      ;# right spine to the left latch gate (bottom bar)
+set hop_b 4.56     ;# left spine to the right latch gate (top bar)
+set ctrl_y 5.91
+
+# device centres, left half; the right half is the mirror about W/2
+set spine 3.65     ;# left spine centre
+set nmos_x 3.295
+set nmos_y 0.9
+set latch_x 1.93
+set latch_y 4.03
+set aux_x 3.255
+set aux_y 5.35
+set gate_jog 3.0   ;# left gate via, moved off the spine's via
+set jog_b 3.8      ;# where a right link drops from track_b to track_b_in
+set stub_x {4.35 5.2} ;# tap stubs of the left and right spine
+
+# BASIC DRAWING
+# A transform maps cell coordinates into the cell being edited:
+# {dx dy flip}, flip 0 keeps the cell as drawn, 1 turns it by 180 degrees.
+set xf {0 0 0}
+
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc place_point {x y} {
+    lassign $::xf dx dy flip
+    if {$flip} { return [list [expr {$dx + $::W - $x}] [expr {$dy - $y}]] }
+    return [list [expr {$dx + $x}] [expr {$dy + $y}]]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    lassign [place_point $x1 $y1] ax ay
+    lassign [place_point $x2 $y2] bx by
+    set xl [grid [expr {min($ax, $bx)}]]
+    set xh [grid [expr {max($ax, $bx)}]]
+    set yl [grid [expr {min($ay, $by)}]]
+    set yh [grid [expr {max($ay, $by)}]]
+    box values ${xl}um ${yl}um ${xh}um ${yh}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# wire of width w between two points on one axis
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
+    } else {
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    }
+}
+
+# via1 with its metal extended along y (vertical) or x
+proc via1 {x y {dir y}} {
+    if {$dir eq "y"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# m1 rail over a tap strip; type psc (substrate) or nsc (well)
+proc tap_rail {contact x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
+    set diff [expr {$contact eq "psc" ? "psd" : "nsd"}]
+    rect $diff [expr {$x1 + 0.2}] [expr {$y - 0.125}] [expr {$x2 - 0.2}] [expr {$y + 0.125}]
+    rect li [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
+}
+
+# DEVICES
+# Drawn by the kit's generators, one cell each, with the block's own guard
+# ring in place of a ring per device.
+proc device {name kind w l bottom} {
+    load $name -silent
+    box values 0 0 0 0
+    set params [sky130::${kind}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params guard 0
+    dict set params botc $bottom
+    sky130::${kind}_draw $params
+    save $name
+}
+
+device ring_nin sky130_fd_pr__nfet_01v8 1 0.15 0
+device ring_latch sky130_fd_pr__pfet_01v8 0.42 3 1
+device ring_aux sky130_fd_pr__pfet_01v8_lvt 0.48 0.5 0
+
+# DELAY CELL
+# Two mirrored halves, each an input NMOS, a latch PMOS and an auxiliary PMOS
+# on one output spine. The cross-couplings are drawn per stage, not here.
+load ring_cell -silent
+set xf {0 0 0}
+
+foreach side {0 1} {
+    # mirror x about the cell centre for the right half
+    set m [expr {$side ? -1 : 1}]
+    set o [expr {$side ? $W : 0}]
+    proc hx {x} "return \[expr {$o + $m * \$x}\]"
+
+    # a generator without its bottom gate contact centres the device, not the gate
+    getcell ring_nin child 0 0 parent [grid [hx $nmos_x]]um [grid [expr {$nmos_y + 0.155}]]um
+    getcell ring_latch child 0 0 parent [grid [hx $latch_x]]um [grid $latch_y]um
+    getcell ring_aux child 0 0 parent [grid [hx $aux_x]]um [grid [expr {$aux_y + 0.18}]]um
+
+    # output spine: input drain, latch drain, auxiliary drain
+    rect m1 [hx [expr {$spine - 0.07}]] [expr {$nmos_y - 0.5}] [hx [expr {$spine + 0.07}]] [expr {$aux_y + 0.24}]
+
+    # sources to the rails
+    rect m1 [hx [expr {$nmos_x - 0.335}]] 0 [hx [expr {$nmos_x - 0.105}]] [expr {$nmos_y - 0.4}]
+    rect m1 [hx [expr {$latch_x - 1.76}]] $latch_y [hx [expr {$latch_x - 1.62}]] $H
+    rect m1 [hx [expr {$aux_x - 0.51}]] $aux_y [hx [expr {$aux_x - 0.37}]] $H
+
+    # auxiliary gate onto the control line
+    rect m1 [hx [expr {$aux_x - 0.23}]] [expr {$ctrl_y - 0.13}] [hx [expr {$aux_x + 0.23}]] [expr {$ctrl_y + 0.13}]
+    via1 [hx $aux_x] $ctrl_y x
+}
+
+# left input gate up to track_a, moved left clear of the spine's via
+rect m1 [expr {$nmos_x - 0.145}] [expr {$nmos_y + 0.66}] [expr {$nmos_x + 0.145}] [expr {$track_a + 0.18}]
+rect m1 [expr {$gate_jog - 0.18}] [expr {$track_a - 0.18}] [expr {$nmos_x + 0.145}] [expr {$track_a + 0.18}]
+via1 $gate_jog $track_a
+# right input gate up to track_b_in
+set nmos_r [expr {$W - $nmos_x}]
+rect m1 [expr {$nmos_r - 0.145}] [expr {$nmos_y + 0.66}] [expr {$nmos_r + 0.145}] [expr {$track_b_in + 0.18}]
+via1 $nmos_r $track_b_in
+
+# spine vias of the outgoing links, offset away from the input gates
+via1 [expr {$spine + 0.11}] $track_a x
+rect m1 [expr {$spine - 0.07}] [expr {$track_a - 0.13}] [expr {$spine + 0.29}] [expr {$track_a + 0.13}]
+via1 [expr {$W - $spine - 0.11}] $track_b x
+
+# control line; rails, taps and wells belong to the ring, since rows overlap
+wire m2 0.14 0 $ctrl_y $W $ctrl_y
+save ring_cell
+
+# RING
+# One ring in one cell, drawn for ring_p and placed mirrored for ring_n.
+# Row A holds stages 0..5 (cell frame as drawn), row B stages 10..6 turned by
+# 180 degrees under it, half a pitch in from each end, so the turn (5 to 6)
+# and the wrap (10 to 0) are alike.
+proc stage_origin {k} {
+    if {$k < $::row_a} { return [list [expr {$k * $::W}] 0 0] }
+    set column [expr {$::stages - 1 - $k}]
+    return [list [expr {($column + 0.5) * $::W}] 0 1]
+}
+
+# Each cell's left spine ("a") and right spine ("b") carry tp/tpb in turn, so
+# every link runs a to a and b to b without a crossing; the schematic's
+# crossed wrap falls out of the odd stage count.
+proc spine_net {ring k side} {
+    set true [expr {($k % 2 == 0) == ($side eq "b")}]
+    return [expr {$true ? "t${ring}$k" : "t${ring}b$k"}]
+}
+
+load ring_half -silent
+for {set k 0} {$k < $stages} {incr k} {
+    lassign [stage_origin $k] x0 y0 flip
+    set xf [list $x0 $y0 $flip]
+    set orient [expr {$flip ? "180" : "0"}]
+    if {$flip} {
+        getcell ring_cell child 0 0 parent [grid [expr {$x0 + $W}]]um 0um 180
+    } else {
+        getcell ring_cell child 0 0 parent [grid $x0]um 0um
+    }
+
+    # cross-couplings: right spine to the left latch gate, left spine to the right one
+    via1 [expr {$latch_x + 1.27}] $hop_a x
+    via1 [expr {$W - $spine - 0.11}] $hop_a x
+    wire m2 0.14 [expr {$latch_x + 1.27}] $hop_a [expr {$W - $spine - 0.11}] $hop_a
+    via1 [expr {$spine + 0.11}] $hop_b x
+    via1 [expr {$W - $latch_x - 1.27}] $hop_b x
+    wire m2 0.14 [expr {$spine + 0.11}] $hop_b [expr {$W - $latch_x - 1.27}] $hop_b
+}
+
+# in-row links, stage k to k+1, in the frame of stage k
+set xf {0 0 0}
+for {set k 0} {$k < $stages - 1} {incr k} {
+    if {$k == $row_a - 1} continue
+    lassign [stage_origin $k] x0 y0 flip
+    set xf [list $x0 $y0 $flip]
+    wire m2 0.14 [expr {$spine + 0.11}] $track_a [expr {$W + $gate_jog}] $track_a
+    wire m2 0.14 [expr {$W - $spine - 0.11}] $track_b [expr {$W + $jog_b}] $track_b
+    wire m2 0.14 [expr {$W + $jog_b}] $track_b [expr {$W + $jog_b}] $track_b_in
+    wire m2 0.14 [expr {$W + $jog_b}] $track_b_in [expr {2 * $W - $nmos_x}] $track_b_in
+}
+
+# turn, stage 5 (row A) to stage 6 (row B), in the frame of stage 5
+set xf [list [expr {($row_a - 1) * $W}] 0 0]
+set turn_a [expr {$spine + 0.25}]
+set turn_b [expr {$W - 2.3}]
+wire m2 0.14 [expr {$spine + 0.11}] $track_a $turn_a $track_a
+wire m2 0.14 $turn_a $track_a $turn_a [expr {-$track_a}]
+wire m2 0.14 $turn_a [expr {-$track_a}] [expr {$W / 2 - $gate_jog}] [expr {-$track_a}]
+wire m2 0.14 [expr {$W - $spine - 0.11}] $track_b $turn_b $track_b
+wire m2 0.14 $turn_b $track_b $turn_b [expr {-$track_b}]
+wire m2 0.14 $turn_b [expr {-$track_b}] [expr {$W / 2 - $jog_b}] [expr {-$track_b}]
+wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b}] [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}]
+wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}] [expr {$nmos_x - $W / 2}] [expr {-$track_b_in}]
+
+# wrap, stage 10 (row B) to stage 0 (row A), in the frame of stage 0
+set xf {0 0 0}
+set from_a [expr {$W / 2 + $W - $spine - 0.11}]
+set from_b [expr {$W / 2 + $spine + 0.11}]
+set wrap_b [expr {$gate_jog - 0.4}]
+wire m2 0.14 $from_a [expr {-$track_a}] $gate_jog [expr {-$track_a}]
+wire m2 0.14 $gate_jog [expr {-$track_a}] $gate_jog $track_a
+wire m2 0.14 $from_b [expr {-$track_b}] $wrap_b [expr {-$track_b}]
+wire m2 0.14 $wrap_b [expr {-$track_b}] $wrap_b $track_b_in
+wire m2 0.14 $wrap_b $track_b_in [expr {$W - $nmos_x}] $track_b_in
+
+# TAP STUBS
+# Every node leaves on metal3 straight up to the top edge, from its outgoing
+# link beside the spine.
+set top_edge 8.0
+for {set k 0} {$k < $stages} {incr k} {
+    lassign [stage_origin $k] x0 y0 flip
+    set xf [list $x0 $y0 $flip]
+    foreach side {a b} x $stub_x y [list $track_a $track_b] {
+        lassign [place_point $x $y] gx gy
+        via2 $x $y
+        set xf {0 0 0}
+        wire m3 0.3 $gx $gy $gx [expr {$top_edge - 0.15}]
+        set xf [list $x0 $y0 $flip]
+    }
+}
+set xf [list [expr {($row_a - 1) * $W}] 0 0]
+wire m2 0.14 [expr {$spine + 0.11}] $track_a [lindex $stub_x 0] $track_a
+
+# rails, taps and wells of both rows
+set xf {0 0 0}
+set row_b_start [expr {$W / 2}]
+set row_b_end [expr {($row_a - 0.5) * $W}]
+tap_rail psc 0 [expr {$row_a * $W}] 0
+tap_rail nsc 0 [expr {$row_a * $W}] $H
+tap_rail nsc $row_b_start $row_b_end [expr {-$H}]
+rect nwell 0 1.74 [expr {$row_a * $W}] [expr {$H + 0.35}]
+rect nwell $row_b_start [expr {-$H - 0.35}] $row_b_end -1.74
+
+save ring_half
+
+# RING PAIR
+# ring_p as drawn, ring_n its mirror image about the control channel.
+load ring_pair -silent
+set xf {0 0 0}
+set half_width [expr {$row_a * $W}]
+set shield_p [expr {$half_width + 0.8}]
+set ctrlp_x [expr {$half_width + 1.6}]
+set centre [expr {$half_width + 2.4}]
+set ctrln_x [expr {$half_width + 3.2}]
+set shield_n [expr {$half_width + 4.0}]
+set right_edge [expr {2 * $centre}]
+set bottom_edge [expr {-$top_edge}]
+getcell ring_half child 0 0 parent 0um 0um
+getcell ring_half child 0 0 parent [grid $right_edge]um 0um h
+
+# mirror of a point about the channel centre
+proc mirror {x} { return [expr {2 * $::centre - $x}] }
+
+# CHANNEL
+# Metal3 lines, top to bottom of the block: vss shield, ctrlp, vdd, ctrln, vss shield.
+foreach x [list $shield_p $ctrlp_x $centre $ctrln_x $shield_n] {
+    wire m3 0.3 $x [expr {-$H - 0.3}] $x [expr {$top_edge - 0.15}]
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# supply rails run across the channel to the spine
+wire m1 0.48 -1.0 0 [expr {$right_edge + 1.0}] 0
+wire m1 0.48 $half_width $H [mirror $half_width] $H
+wire m1 0.48 [expr {($row_a - 0.5) * $W}] [expr {-$H}] [mirror [expr {($row_a - 0.5) * $W}]] [expr {-$H}]
+stack $shield_p 0
+stack $shield_n 0
+stack $centre $H
+stack $centre [expr {-$H}]
+
+# control lines of both rows out to their channel line
+foreach y [list $ctrl_y [expr {-$ctrl_y}]] {
+    set from [expr {$y > 0 ? $half_width : ($row_a - 0.5) * $W}]
+    wire m2 0.14 $from $y $ctrlp_x $y
+    via2 $ctrlp_x $y
+    wire m2 0.14 [mirror $from] $y $ctrln_x $y
+    via2 $ctrln_x $y
+}
+
+# GUARD RING
+# One substrate ring round both rings, on vss through the rail.
+set ring_x0 -1.0
+set ring_x1 [expr {$right_edge + 1.0}]
+set ring_y [expr {$top_edge - 0.5}]
+box values [grid $ring_x0]um [grid [expr {-$ring_y}]]um [grid $ring_x1]um [grid $ring_y]um
+sky130::subconn_guard_draw
+foreach x [list $ring_x0 $ring_x1] {
+    rect mcon [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
+}
+
+# PORTS
+# Labels on metal3 at the top edge, in the schematic's names.
+set port_index 0
+proc port_label {name x} {
+    set y [expr {$::top_edge - 0.15}]
+    box values [grid [expr {$x - 0.15}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.15}]]um
+    label $name c m3
+    port make [incr ::port_index]
+}
+
+port_label ctrlp $ctrlp_x
+port_label ctrln $ctrln_x
+for {set k 0} {$k < $stages} {incr k} {
+    lassign [stage_origin $k] x0 y0 flip
+    set xf [list $x0 $y0 $flip]
+    foreach side {a b} x $stub_x {
+        lassign [place_point $x 0] gx gy
+        port_label [spine_net p $k $side] $gx
+        port_label [spine_net n $k $side] [mirror $gx]
+    }
+}
+set xf {0 0 0}
+port_label vdd $centre
+port_label vss $shield_p
+
+save ring_pair
+gds write ring_pair.gds
+quit -noprompt
