@@ -26,7 +26,7 @@ set aux_x 3.255
 set aux_y 5.35
 set gate_jog 3.0   ;# left gate via, moved off the spine's via
 set jog_b 3.8      ;# where a right link drops from track_b to track_b_in
-set stub_x {4.35 5.2} ;# tap stubs of the left and right spine
+set stub_x {4.35 6.6} ;# tap stubs of the left and right spine
 
 # BASIC DRAWING
 # A transform maps cell coordinates into the cell being edited:
@@ -97,21 +97,23 @@ proc tap_rail {contact x1 x2 y} {
 # DEVICES
 # Drawn by the kit's generators, one cell each, with the block's own guard
 # ring in place of a ring per device.
-proc device {name kind w l bottom} {
+proc device {name kind w l top bottom} {
     load $name -silent
     box values 0 0 0 0
     set params [sky130::${kind}_defaults]
     dict set params w $w
     dict set params l $l
     dict set params guard 0
+    dict set params topc $top
     dict set params botc $bottom
     sky130::${kind}_draw $params
     save $name
 }
 
-device ring_nin sky130_fd_pr__nfet_01v8 1 0.15 0
-device ring_latch sky130_fd_pr__pfet_01v8 0.42 3 1
-device ring_aux sky130_fd_pr__pfet_01v8_lvt 0.48 0.5 0
+device ring_nin sky130_fd_pr__nfet_01v8 1 0.15 1 0
+device ring_latch_bottom sky130_fd_pr__pfet_01v8 0.42 3 0 1
+device ring_latch_top sky130_fd_pr__pfet_01v8 0.42 3 1 0
+device ring_aux sky130_fd_pr__pfet_01v8_lvt 0.48 0.5 1 0
 
 # DELAY CELL
 # Two mirrored halves, each an input NMOS, a latch PMOS and an auxiliary PMOS
@@ -125,9 +127,14 @@ foreach side {0 1} {
     set o [expr {$side ? $W : 0}]
     proc hx {x} "return \[expr {$o + $m * \$x}\]"
 
-    # a generator without its bottom gate contact centres the device, not the gate
+    # A generator with one gate contact centres the device, not the gate.
+    # Each latch keeps only the contact its cross-coupling lands on.
     getcell ring_nin child 0 0 parent [grid [hx $nmos_x]]um [grid [expr {$nmos_y + 0.155}]]um
-    getcell ring_latch child 0 0 parent [grid [hx $latch_x]]um [grid $latch_y]um
+    if {$side} {
+        getcell ring_latch_top child 0 0 parent [grid [hx $latch_x]]um [grid [expr {$latch_y + 0.18}]]um
+    } else {
+        getcell ring_latch_bottom child 0 0 parent [grid [hx $latch_x]]um [grid [expr {$latch_y - 0.18}]]um
+    }
     getcell ring_aux child 0 0 parent [grid [hx $aux_x]]um [grid [expr {$aux_y + 0.18}]]um
 
     # output spine: input drain, latch drain, auxiliary drain
@@ -215,7 +222,7 @@ for {set k 0} {$k < $stages - 1} {incr k} {
 # turn, stage 5 (row A) to stage 6 (row B), in the frame of stage 5
 set xf [list [expr {($row_a - 1) * $W}] 0 0]
 set turn_a [expr {$spine + 0.25}]
-set turn_b [expr {$W - 2.3}]
+set turn_b [expr {[lindex $stub_x 1] + 0.4}]
 wire m2 0.14 [expr {$spine + 0.11}] $track_a $turn_a $track_a
 wire m2 0.14 $turn_a $track_a $turn_a [expr {-$track_a}]
 wire m2 0.14 $turn_a [expr {-$track_a}] [expr {$W / 2 - $gate_jog}] [expr {-$track_a}]
