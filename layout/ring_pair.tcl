@@ -26,7 +26,7 @@ set aux_x 3.255
 set aux_y 5.35
 set gate_jog 3.0   ;# left gate via, moved off the spine's via
 set jog_b 3.8      ;# where a right link drops from track_b to track_b_in
-set stub_x {4.35 6.6} ;# tap stubs of the left and right spine
+set stub_x {5.6 9.5} ;# tap stubs on the outgoing links, clear of the complement's latch gate
 
 # BASIC DRAWING
 # A transform maps cell coordinates into the cell being edited:
@@ -222,7 +222,7 @@ for {set k 0} {$k < $stages - 1} {incr k} {
 # turn, stage 5 (row A) to stage 6 (row B), in the frame of stage 5
 set xf [list [expr {($row_a - 1) * $W}] 0 0]
 set turn_a [expr {$spine + 0.25}]
-set turn_b [expr {[lindex $stub_x 1] + 0.4}]
+set turn_b [expr {$W - 0.4}]
 wire m2 0.14 [expr {$spine + 0.11}] $track_a $turn_a $track_a
 wire m2 0.14 $turn_a $track_a $turn_a [expr {-$track_a}]
 wire m2 0.14 $turn_a [expr {-$track_a}] [expr {$W / 2 - $gate_jog}] [expr {-$track_a}]
@@ -236,30 +236,41 @@ wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}] [expr {$nmos_x - $W 
 set xf {0 0 0}
 set from_a [expr {$W / 2 + $W - $spine - 0.11}]
 set from_b [expr {$W / 2 + $spine + 0.11}]
-set wrap_b [expr {$gate_jog - 0.4}]
-wire m2 0.14 $from_a [expr {-$track_a}] $gate_jog [expr {-$track_a}]
-wire m2 0.14 $gate_jog [expr {-$track_a}] $gate_jog $track_a
+set wrap_a [expr {$gate_jog - 0.8}]
+set wrap_b [expr {$gate_jog - 1.2}]
+wire m2 0.14 $from_a [expr {-$track_a}] $wrap_a [expr {-$track_a}]
+wire m2 0.14 $wrap_a [expr {-$track_a}] $wrap_a $track_a
+wire m2 0.14 $wrap_a $track_a $gate_jog $track_a
 wire m2 0.14 $from_b [expr {-$track_b}] $wrap_b [expr {-$track_b}]
 wire m2 0.14 $wrap_b [expr {-$track_b}] $wrap_b $track_b_in
 wire m2 0.14 $wrap_b $track_b_in [expr {$W - $nmos_x}] $track_b_in
 
 # TAP STUBS
-# Every node leaves on metal3 straight up to the top edge, from its outgoing
-# link beside the spine.
-set top_edge 8.0
+# Every node leaves on metal3 straight up to the top edge from its outgoing
+# link. The left spine's stub rises over the right latch, whose gate is the
+# same net; the right spine's rises in the next cell. At the turn both stay
+# on the turn's own wires.
+set top_edge 7.75
+proc stub_place {k side} {
+    set x [lindex $::stub_x [expr {$side eq "a" ? 0 : 1}]]
+    if {$k == $::row_a - 1} {
+        set x [expr {$side eq "a" ? $::spine + 0.7 : $::turn_b - 0.4}]
+    }
+    return $x
+}
 for {set k 0} {$k < $stages} {incr k} {
     lassign [stage_origin $k] x0 y0 flip
-    set xf [list $x0 $y0 $flip]
-    foreach side {a b} x $stub_x y [list $track_a $track_b] {
-        lassign [place_point $x $y] gx gy
+    foreach side {a b} y [list $track_a $track_b] {
+        set xf [list $x0 $y0 $flip]
+        set x [stub_place $k $side]
         via2 $x $y
+        lassign [place_point $x $y] gx gy
         set xf {0 0 0}
         wire m3 0.3 $gx $gy $gx [expr {$top_edge - 0.15}]
-        set xf [list $x0 $y0 $flip]
     }
 }
 set xf [list [expr {($row_a - 1) * $W}] 0 0]
-wire m2 0.14 [expr {$spine + 0.11}] $track_a [lindex $stub_x 0] $track_a
+wire m2 0.14 [expr {$spine + 0.11}] $track_a [stub_place [expr {$row_a - 1}] a] $track_a
 
 # rails, taps and wells of both rows
 set xf {0 0 0}
@@ -346,8 +357,8 @@ port_label ctrln $ctrln_x
 for {set k 0} {$k < $stages} {incr k} {
     lassign [stage_origin $k] x0 y0 flip
     set xf [list $x0 $y0 $flip]
-    foreach side {a b} x $stub_x {
-        lassign [place_point $x 0] gx gy
+    foreach side {a b} {
+        lassign [place_point [stub_place $k $side] 0] gx gy
         port_label [spine_net p $k $side] $gx
         port_label [spine_net n $k $side] [mirror $gx]
     }
