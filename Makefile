@@ -1,5 +1,6 @@
 BUILD   := build
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 BENCH   ?= whole
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/heltock*.toml)
@@ -7,7 +8,7 @@ RTL     := rtl/heltock_dsp.sv
 
 .PHONY: all rtl lint netlist layout layout-png test sim signoff clean
 
-all: lint rtl netlist
+all: lint rtl netlist layout
 
 # LOGIC
 lint: $(BUILD)/rtl/lint.ok
@@ -50,7 +51,7 @@ $(BUILD)/layout/ring_pair.gds: layout/ring_pair.tcl
 	test -s $@
 
 layout-png: $(BUILD)/layout/ring_pair.gds
-	$(PYTHON) layout/plot.py $< doc/ring_pair_layout.png
+	$(PYTHON_EXE) layout/plot.py $< doc/ring_pair_layout.png
 
 # TESTS
 test: rtl

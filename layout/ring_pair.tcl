@@ -222,7 +222,7 @@ for {set k 0} {$k < $stages - 1} {incr k} {
 # turn, stage 5 (row A) to stage 6 (row B), in the frame of stage 5
 set xf [list [expr {($row_a - 1) * $W}] 0 0]
 set turn_a [expr {$spine + 0.25}]
-set turn_b [expr {$W - 0.4}]
+set turn_b [expr {$W - 2.1}]
 wire m2 0.14 [expr {$spine + 0.11}] $track_a $turn_a $track_a
 wire m2 0.14 $turn_a $track_a $turn_a [expr {-$track_a}]
 wire m2 0.14 $turn_a [expr {-$track_a}] [expr {$W / 2 - $gate_jog}] [expr {-$track_a}]
@@ -236,8 +236,8 @@ wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}] [expr {$nmos_x - $W 
 set xf {0 0 0}
 set from_a [expr {$W / 2 + $W - $spine - 0.11}]
 set from_b [expr {$W / 2 + $spine + 0.11}]
-set wrap_a [expr {$gate_jog - 0.8}]
-set wrap_b [expr {$gate_jog - 1.2}]
+set wrap_a $gate_jog
+set wrap_b [expr {$gate_jog - 0.4}]
 wire m2 0.14 $from_a [expr {-$track_a}] $wrap_a [expr {-$track_a}]
 wire m2 0.14 $wrap_a [expr {-$track_a}] $wrap_a $track_a
 wire m2 0.14 $wrap_a $track_a $gate_jog $track_a
