@@ -20,6 +20,17 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Three-edge mode.** With a latch length of 4 um one ring stayed in a three-edge mode for 500 ns after a 20 ns ramp. Fix: latch length 3 um; rings started in three- and five-edge states fall back to the fundamental within one period.
 - **Full circuit 20% faster than the block bench.** With the real buffer and samplers the first cut reached 87.8 MHz at full scale and 103 MHz over range at fast_hot, -40 C (rows 85 and 100 MHz). Cause: the block bench loaded each tap with a plain NMOS gate, which is heavier than the StrongARM input while its tail is off, and Ictl over range is higher at -40 C. Fix: auxiliary width from 0.55 to 0.48 um.
 
+## Layout
+
+- **Cells drawn twice.** The second Magic run in one folder gave hundreds of DRC errors in the device cells. Cause: `load` read the cells saved by the run before, and the generators drew over them. Fix: `make layout` empties build/layout before it runs Magic.
+- **Devices off their coordinates.** With one gate contact, the input NMOS sat 0.155 um and the auxiliary PMOS 0.18 um away from where the script put them, and the NMOS diffusion overlapped the vss tap. Cause: a kit generator with one gate contact centres the whole device, not the gate. Fix: the script places those devices with the offset.
+- **Default gate contacts collided.** The generators draw a gate contact at both ends, so the NMOS's bottom contact landed on the vss tap and the auxiliary's on the latch's top contact. Fix: the NMOS and auxiliary devices keep their top contact only, and each latch keeps only the contact its cross-coupling lands on.
+- **Rails overlapped between cells.** With the taps and rails inside the delay cell, the staggered row B overlapped row A's tap contacts by half a cell, which Magic refuses between subcells. Fix: the ring cell draws the rails, taps and wells once for both rows.
+- **Links crossed on one track.** The right spine's outgoing link and the incoming link to the right input gate share an x span in every cell. Fix: the right link leaves on its own track and drops to the gate's track in the next cell.
+- **Tap load over budget.** The first extraction gave 5.2 to 7.0 fF of wiring on each tap net against the 4 fF budget, and the ring pair alone ran at 35.1 MHz at tt against 44.8 MHz for the schematic with 4 fF estimates. Cause: about a third of it was coupling between tp and tpb of the same stage, mostly their metal3 stubs running side by side, and each latch carried two 3 um gate contacts. Fix: one gate contact a latch, and each stub rises over the latch whose gate is its own net, so the complement's stub is a cell away. The taps now carry 4.7 to 6.0 fF (38.0 MHz alone at tt). Not fixed: the wiring is still over the budget, mostly link and stub length set by the 8 um cell pitch, and row B's taps carry about 0.5 fF more than row A's because their stubs cross row A.
+- **Stubs from the spine foot.** Taking every stub from the bottom of its spine, so that both rows' stubs would be nearly equal, raised the complement coupling to 1.5 to 1.6 fF a tap, because a stub then crosses the latch gate of the complement. Fix: none; the stubs leave from the outgoing links.
+- **Ring range below the rows on the extracted pair.** With the extracted pair and the 8 fF tap routes of the core, the ring bench gave fmin 17.8 MHz at tt and no measurable frequency in the -full-scale window at slow_cold, where the slow ring ran at 12.9 MHz (-40 C) and 14.1 MHz (85 C) in the bench's first window, read from its waveform by hand. Cause: the wiring above. Not fixed here: the auxiliary current is to be re-centred on the extracted load.
+
 ## Sampler and clock tree
 
 - **Memory offset through the SR latch.** Driving the NAND latch straight from the StrongARM nodes gave a memory offset above 5 mV, so a decision repeated the one before. Cause: the NAND gate capacitance follows the stored state. Fix: one buffer inverter on each latch node.
