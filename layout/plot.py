@@ -1,4 +1,3 @@
-"""Writes doc/ring_pair_layout.png from the built GDS (make layout-png)."""
 import os
 import struct
 import sys

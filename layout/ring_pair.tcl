@@ -1,7 +1,3 @@
-# Magic batch script, run from the output folder by "make layout":
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ring_pair.tcl
-# Units are um; every coordinate lands on the 5 nm grid.
-
 # GEOMETRY
 set W 8.0          ;# cell pitch
 set H 6.45         ;# cell height, vss rail at 0, vdd rail at H
@@ -33,6 +29,7 @@ set stub_x {5.6 9.5} ;# tap stubs on the outgoing links, clear of the complement
 # {dx dy flip}, flip 0 keeps the cell as drawn, 1 turns it by 180 degrees.
 set xf {0 0 0}
 
+# coordinates in um, snapped to the 5 nm grid
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 proc place_point {x y} {
@@ -161,7 +158,6 @@ via1 $nmos_r $track_b_in
 
 # spine vias of the outgoing links, offset away from the input gates
 via1 [expr {$spine + 0.11}] $track_a x
-rect m1 [expr {$spine - 0.07}] [expr {$track_a - 0.13}] [expr {$spine + 0.29}] [expr {$track_a + 0.13}]
 via1 [expr {$W - $spine - 0.11}] $track_b x
 
 # control line; rails, taps and wells belong to the ring, since rows overlap
@@ -191,7 +187,6 @@ load ring_half -silent
 for {set k 0} {$k < $stages} {incr k} {
     lassign [stage_origin $k] x0 y0 flip
     set xf [list $x0 $y0 $flip]
-    set orient [expr {$flip ? "180" : "0"}]
     if {$flip} {
         getcell ring_cell child 0 0 parent [grid [expr {$x0 + $W}]]um 0um 180
     } else {
@@ -295,7 +290,6 @@ set centre [expr {$half_width + 2.4}]
 set ctrln_x [expr {$half_width + 3.2}]
 set shield_n [expr {$half_width + 4.0}]
 set right_edge [expr {2 * $centre}]
-set bottom_edge [expr {-$top_edge}]
 getcell ring_half child 0 0 parent 0um 0um
 getcell ring_half child 0 0 parent [grid $right_edge]um 0um h
 
@@ -303,7 +297,8 @@ getcell ring_half child 0 0 parent [grid $right_edge]um 0um h
 proc mirror {x} { return [expr {2 * $::centre - $x}] }
 
 # CHANNEL
-# Metal3 lines, top to bottom of the block: vss shield, ctrlp, vdd, ctrln, vss shield.
+# Metal3 lines up to the top edge, left to right: vss shield, ctrlp, vdd,
+# ctrln, vss shield. vdd between the control lines is their own reference.
 foreach x [list $shield_p $ctrlp_x $centre $ctrln_x $shield_n] {
     wire m3 0.3 $x [expr {-$H - 0.3}] $x [expr {$top_edge - 0.15}]
 }
