@@ -81,6 +81,14 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via2 and via3 stacked, with metal3 of the minimum area between
+proc via23 {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
 # m1 rail over a tap strip; type psc (substrate) or nsc (well)
 proc tap_rail {contact x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
@@ -241,7 +249,7 @@ wire m2 0.14 $wrap_b [expr {-$track_b}] $wrap_b $track_b_in
 wire m2 0.14 $wrap_b $track_b_in [expr {$W - $nmos_x}] $track_b_in
 
 # TAP STUBS
-# Every node leaves on metal3 straight up to the top edge from its outgoing
+# Every node leaves on metal4 straight up to the top edge from its outgoing
 # link. The left spine's stub rises over the right latch, whose gate is the
 # same net; the right spine's rises in the next cell. At the turn both stay
 # on the turn's own wires.
@@ -258,10 +266,10 @@ for {set k 0} {$k < $stages} {incr k} {
     foreach side {a b} y [list $track_a $track_b] {
         set xf [list $x0 $y0 $flip]
         set x [stub_place $k $side]
-        via2 $x $y
+        via23 $x $y
         lassign [place_point $x $y] gx gy
         set xf {0 0 0}
-        wire m3 0.3 $gx $gy $gx [expr {$top_edge - 0.15}]
+        wire m4 0.3 $gx $gy $gx [expr {$top_edge - 0.15}]
     }
 }
 set xf [list [expr {($row_a - 1) * $W}] 0 0]
@@ -303,6 +311,15 @@ foreach x [list $shield_p $ctrlp_x $centre $ctrln_x $shield_n] {
     wire m3 0.3 $x [expr {-$H - 0.3}] $x [expr {$top_edge - 0.15}]
 }
 
+# the vss shields again on metal4, the taps' layer, between the two bundles
+foreach x [list $shield_p $shield_n] {
+    wire m4 0.3 $x [expr {-$H - 0.3}] $x [expr {$top_edge - 0.15}]
+    foreach y [list [expr {-$H}] 0 $H] {
+        setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        sky130::via3_draw
+    }
+}
+
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
@@ -338,12 +355,13 @@ foreach x [list $ring_x0 $ring_x1] {
 }
 
 # PORTS
-# Labels on metal3 at the top edge, in the schematic's names.
+# Labels at the top edge, in the schematic's names: taps on metal4, the
+# control lines and supplies on metal3.
 set port_index 0
 proc port_label {name x} {
     set y [expr {$::top_edge - 0.15}]
     box values [grid [expr {$x - 0.15}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.15}]]um
-    label $name c m3
+    label $name c [expr {[string match t* $name] ? "m4" : "m3"}]
     port make [incr ::port_index]
 }
 
