@@ -29,7 +29,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Links crossed on one track.** The right spine's outgoing link and the incoming link to the right input gate share an x span in every cell. Fix: the right link leaves on its own track and drops to the gate's track in the next cell.
 - **Tap load over budget.** The first extraction gave 5.2 to 7.0 fF of wiring on each tap net against the 4 fF budget, and the ring pair alone ran at 35.1 MHz at tt against 44.8 MHz for the schematic with 4 fF estimates. Cause: about a third of it was coupling between tp and tpb of the same stage, mostly their metal3 stubs running side by side, and each latch carried two 3 um gate contacts. Fix: one gate contact a latch, each stub rises over the latch whose gate is its own net, so the complement's stub is a cell away, and the stubs run on metal4. The taps now carry 4.7 to 5.8 fF (38.3 MHz alone at tt). Not fixed: the wiring is still over the budget, mostly link and stub length set by the 8 um cell pitch, and row B's taps carry about 0.4 fF more than row A's because their stubs cross row A.
 - **Stubs from the spine foot.** Taking every stub from the bottom of its spine, so that both rows' stubs would be nearly equal, raised the complement coupling to 1.5 to 1.6 fF a tap, because a stub then crosses the latch gate of the complement. Fix: none; the stubs leave from the outgoing links.
-- **Ring range below the rows on the extracted pair.** With the extracted pair and the 8 fF tap routes of the core, the ring bench gave fmin 17.8 MHz at tt and no measurable frequency in the -full-scale window at slow_cold, where the slow ring ran at 12.9 MHz (-40 C) and 14.1 MHz (85 C) in the bench's first window, read from its waveform by hand. Cause: the wiring above. Not fixed here: the auxiliary current is to be re-centred on the extracted load.
+- **Ring range below the rows on the extracted pair.** With the extracted pair and the 8 fF tap routes of the core, the ring bench gave fmin 17.9 MHz at tt and -40 C. At tt and 85 C and at slow_cold the -full-scale window held a single edge, so the bench gave no figure; read from its waveform by hand, the slow ring ran at about 18.5 MHz there at tt and at 13.0 MHz (-40 C) and 14.2 MHz (85 C) at slow_cold. Cause: the wiring above. Not fixed here: the auxiliary current is to be re-centred on the extracted load.
 
 ## Sampler and clock tree
 
