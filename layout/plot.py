@@ -5,8 +5,8 @@ import zlib
 
 import klayout.lay as lay
 
-WIDTH = 1600
-HEIGHT = 360
+WIDTH = 1200
+HEIGHT = 700
 
 # nwell, diffusion, tap, poly, li, metal1, metal2, metal3
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}

@@ -288,36 +288,40 @@ rect nwell $row_b_start [expr {-$H - 0.35}] $row_b_end -1.74
 save ring_half
 
 # RING PAIR
-# ring_p as drawn, ring_n its mirror image about the control channel.
+# ring_p as drawn, ring_n its mirror image under it, so that the two rings
+# take the same columns and their rows B face each other across the vdd rails.
+# The taps of ring_p leave at the top edge, those of ring_n at the bottom.
 load ring_pair -silent
 set xf {0 0 0}
 set half_width [expr {$row_a * $W}]
-set shield_p [expr {$half_width + 0.8}]
+set rail_gap 2.5   ;# room for the vss shield between the two row B vdd rails
+set axis [expr {-$H - $rail_gap / 2}]
+set bottom_edge [expr {2 * $axis - $top_edge}]
+set shield_in [expr {$half_width + 0.8}]
 set ctrlp_x [expr {$half_width + 1.6}]
-set centre [expr {$half_width + 2.4}]
+set vdd_x [expr {$half_width + 2.4}]
 set ctrln_x [expr {$half_width + 3.2}]
-set shield_n [expr {$half_width + 4.0}]
-set right_edge [expr {2 * $centre}]
+set shield_out [expr {$half_width + 4.0}]
 getcell ring_half child 0 0 parent 0um 0um
-getcell ring_half child 0 0 parent [grid $right_edge]um 0um h
+getcell ring_half child 0 0 parent 0um [grid [expr {2 * $axis}]]um v
 
-# mirror of a point about the channel centre
-proc mirror {x} { return [expr {2 * $::centre - $x}] }
+# mirror of a height about the axis between the halves
+proc mirror {y} { return [expr {2 * $::axis - $y}] }
 
 # CHANNEL
-# Metal3 lines up to the top edge, left to right: vss shield, ctrlp, vdd,
-# ctrln, vss shield. vdd between the control lines is their own reference.
-foreach x [list $shield_p $ctrlp_x $centre $ctrln_x $shield_n] {
-    wire m3 0.3 $x [expr {-$H - 0.3}] $x [expr {$top_edge - 0.15}]
+# Metal3 lines on the right, edge to edge: vss shield, ctrlp, vdd, ctrln, vss
+# shield. Each control line runs only from its own rows to its own edge.
+foreach x [list $shield_in $vdd_x $shield_out] {
+    wire m3 0.3 $x [expr {$bottom_edge + 0.15}] $x [expr {$top_edge - 0.15}]
 }
+wire m3 0.3 $ctrlp_x [expr {-$ctrl_y - 0.3}] $ctrlp_x [expr {$top_edge - 0.15}]
+wire m3 0.3 $ctrln_x [expr {$bottom_edge + 0.15}] $ctrln_x [expr {[mirror [expr {-$ctrl_y}]] + 0.3}]
 
-# the vss shields again on metal4, the taps' layer, between the two bundles
-foreach x [list $shield_p $shield_n] {
-    wire m4 0.3 $x [expr {-$H - 0.3}] $x [expr {$top_edge - 0.15}]
-    foreach y [list [expr {-$H}] 0 $H] {
-        setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        sky130::via3_draw
-    }
+# the inner shield again on metal4, beside the last stubs of both rings
+wire m4 0.3 $shield_in [expr {$bottom_edge + 0.15}] $shield_in [expr {$top_edge - 0.15}]
+foreach y [list $H 0 [expr {-$H}] [mirror [expr {-$H}]] [mirror 0] [mirror $H]] {
+    setbox [expr {$shield_in - 0.16}] [expr {$y - 0.16}] [expr {$shield_in + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
 }
 
 proc stack {x y} {
@@ -325,60 +329,83 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# supply rails run across the channel to the spine
-wire m1 0.48 -1.0 0 [expr {$right_edge + 1.0}] 0
-wire m1 0.48 $half_width $H [mirror $half_width] $H
-wire m1 0.48 [expr {($row_a - 0.5) * $W}] [expr {-$H}] [mirror [expr {($row_a - 0.5) * $W}]] [expr {-$H}]
-stack $shield_p 0
-stack $shield_n 0
-stack $centre $H
-stack $centre [expr {-$H}]
+# VSS SHIELD
+# The two rows B face each other across their vdd rails. Their same-index
+# nodes coupled 0.013 to 0.028 fF with the rails 0.7 um apart, so the rails
+# are 2.5 um apart with a substrate tap and vss lines on metal1 and metal2
+# between.
+tap_rail psc $row_b_start $row_b_end $axis
+wire m1 0.3 -1.0 $axis [expr {$shield_out + 1.0}] $axis
+wire m2 0.3 -1.0 $axis $shield_out $axis
+for {set x [expr {$row_b_start + 1.0}]} {$x < $row_b_end} {set x [expr {$x + $W}]} {
+    via1 $x $axis x
+}
+via2 $shield_in $axis
+via2 $shield_out $axis
 
-# control lines of both rows out to their channel line
+# supply rails of all four rows out to the channel
+foreach y [list 0 [mirror 0]] {
+    wire m1 0.48 -1.0 $y [expr {$shield_out + 1.0}] $y
+    stack $shield_in $y
+    stack $shield_out $y
+}
+foreach y [list $H [mirror $H]] {
+    wire m1 0.48 $half_width $y $vdd_x $y
+    stack $vdd_x $y
+}
+foreach y [list [expr {-$H}] [mirror [expr {-$H}]]] {
+    wire m1 0.48 $row_b_end $y $vdd_x $y
+    stack $vdd_x $y
+}
+
+# control lines of all four rows out to their channel line
 foreach y [list $ctrl_y [expr {-$ctrl_y}]] {
-    set from [expr {$y > 0 ? $half_width : ($row_a - 0.5) * $W}]
+    set from [expr {$y > 0 ? $half_width : $row_b_end}]
     wire m2 0.14 $from $y $ctrlp_x $y
     via2 $ctrlp_x $y
-    wire m2 0.14 [mirror $from] $y $ctrln_x $y
-    via2 $ctrln_x $y
+    wire m2 0.14 $from [mirror $y] $ctrln_x [mirror $y]
+    via2 $ctrln_x [mirror $y]
 }
 
 # GUARD RING
-# One substrate ring round both rings, on vss through the rail.
+# One substrate ring round both rings, on vss through the rails.
 set ring_x0 -1.0
-set ring_x1 [expr {$right_edge + 1.0}]
-set ring_y [expr {$top_edge - 0.5}]
-box values [grid $ring_x0]um [grid [expr {-$ring_y}]]um [grid $ring_x1]um [grid $ring_y]um
+set ring_x1 [expr {$shield_out + 1.0}]
+set ring_top [expr {$top_edge - 0.5}]
+box values [grid $ring_x0]um [grid [mirror $ring_top]]um [grid $ring_x1]um [grid $ring_top]um
 sky130::subconn_guard_draw
 foreach x [list $ring_x0 $ring_x1] {
-    rect mcon [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
+    foreach y [list 0 $axis [mirror 0]] {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
 }
 
 # PORTS
-# Labels at the top edge, in the schematic's names: taps on metal4, the
-# control lines and supplies on metal3.
+# Labels in the schematic's names, ring_p's taps and ctrlp at the top edge,
+# ring_n's at the bottom: taps on metal4, the other lines on metal3.
 set port_index 0
-proc port_label {name x} {
-    set y [expr {$::top_edge - 0.15}]
+proc port_label {name x y} {
     box values [grid [expr {$x - 0.15}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.15}]]um
     label $name c [expr {[string match t* $name] ? "m4" : "m3"}]
     port make [incr ::port_index]
 }
 
-port_label ctrlp $ctrlp_x
-port_label ctrln $ctrln_x
+set top [expr {$top_edge - 0.15}]
+set bottom [expr {$bottom_edge + 0.15}]
+port_label ctrlp $ctrlp_x $top
+port_label ctrln $ctrln_x $bottom
 for {set k 0} {$k < $stages} {incr k} {
     lassign [stage_origin $k] x0 y0 flip
     set xf [list $x0 $y0 $flip]
     foreach side {a b} {
         lassign [place_point [stub_place $k $side] 0] gx gy
-        port_label [spine_net p $k $side] $gx
-        port_label [spine_net n $k $side] [mirror $gx]
+        port_label [spine_net p $k $side] $gx $top
+        port_label [spine_net n $k $side] $gx $bottom
     }
 }
 set xf {0 0 0}
-port_label vdd $centre
-port_label vss $shield_p
+port_label vdd $vdd_x $top
+port_label vss $shield_in $top
 
 save ring_pair
 gds write ring_pair.gds
