@@ -29,7 +29,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Links crossed on one track.** The right spine's outgoing link and the incoming link to the right input gate share an x span in every cell. Fix: the right link leaves on its own track and drops to the gate's track in the next cell.
 - **Tap load over budget.** The first extraction gave 5.2 to 7.0 fF of wiring on each tap net against the 4 fF budget, and the ring pair alone ran at 35.1 MHz at tt against 44.8 MHz for the schematic with 4 fF estimates. Cause: about a third of it was coupling between tp and tpb of the same stage, mostly their metal3 stubs running side by side, and each latch carried two 3 um gate contacts. Fix: one gate contact a latch, each stub rises over the latch whose gate is its own net, so the complement's stub is a cell away, and the stubs run on metal4. The taps now carry 4.7 to 5.8 fF (38.3 MHz alone at tt). Not fixed: the wiring is still over the budget, mostly link and stub length set by the 8 um cell pitch, and row B's taps carry about 0.4 fF more than row A's because their stubs cross row A.
 - **Stubs from the spine foot.** Taking every stub from the bottom of its spine, so that both rows' stubs would be nearly equal, raised the complement coupling to 1.5 to 1.6 fF a tap, because a stub then crosses the latch gate of the complement. Fix: none; the stubs leave from the outgoing links.
-- **Ring range below the rows on the extracted pair.** With the extracted pair and the 8 fF tap routes of the core, the ring bench gave fmin 17.9 MHz at tt and -40 C. At tt and 85 C and at slow_cold the -full-scale window held a single edge, so the bench gave no figure; read from its waveform by hand, the slow ring ran at about 18.5 MHz there at tt and at 13.0 MHz (-40 C) and 14.2 MHz (85 C) at slow_cold. Cause: the wiring above. Not fixed here: the auxiliary current is to be re-centred on the extracted load.
+- **Ring range below the rows on the extracted pair.** With the extracted pair and the 8 fF tap routes of the core, the ring bench gave fmin 17.9 MHz at tt and -40 C. At tt and 85 C and at slow_cold the -full-scale window held a single edge, so the bench gave no figure; read from its waveform by hand, the slow ring ran at about 18.5 MHz there at tt and at 13.0 MHz (-40 C) and 14.2 MHz (85 C) at slow_cold. Cause: the wiring above. Not fixed here: the auxiliary current is to be re-centred on the extracted load. The stacked floorplan below gave the same at tt (fmin 17.9 MHz, fmax 38.8 MHz and over range 47.0 MHz at -40 C, a single edge at 85 C), as its rings carry the same wiring.
 - **Interleaved rings cross.** We found no interleaved floorplan for the present delay cell that keeps every ring-to-ring coupling near 0.01 fF. With identical cells in the order p, n in a row, each ring_p link passes over a ring_n cell, and at every cell boundary the link leaving one ring and the link arriving at the other swap sides, so they must cross. Rows of one ring each in the order p, n, p, n put the two centroids a row apart and cross the two turns. The order p, n, n, p nests ring_n inside ring_p, whose turn and wrap then run round the row ends, about 17 um against 8 um for its other links. A p, n row also doubles every link to two cell pitches (16 um here). Cause: a crossing of two minimum-width wires couples 0.014 to 0.070 fF (table below, test wires extracted with the kit's Magic rules), and a vss patch between the layers only helps once it reaches about 4 um past the crossing on each side, which no cell boundary has room for. Fix, for now: ring_n's half is the mirror image of ring_p's drawn under it, in place of beside it. The two rings take the same columns, so their centroids coincide in x and lie 16.0 um apart in y (52.8 um apart in x before), stages 6 to 10 of the two rings face each other across the vdd rails, and nothing of one ring crosses the other. The taps of ring_p leave at the top edge and those of ring_n at the bottom. Not fixed: stages 0 to 5 of the two rings are 22 um apart. A cell meant for the interleave would bring every ring connection (inputs, outputs and the auxiliary gates) to one edge and be about half as wide, with the latch devices on end. Placed mirrored top to bottom for ring_n, it lets each ring's links and control line run in a channel of their own on opposite sides of a row, so that the two loops cross only at the turn and the wrap, where a large plate fits.
 - **Rows B coupled across the axis.** With the two row B vdd rails 0.7 um apart, each node of stages 6 to 10 coupled 0.013 to 0.028 fF to its namesake in the other ring, 0.18 fF in all. Vss lines on li, metal1 and metal2 between the rails barely changed the extracted figure, which fell with distance only (the kit's side halo is 8 um). Fix: the rails are 2.5 um apart with a substrate tap and a vss metal2 line between them, which leaves at most 0.0069 fF between two nodes and 0.066 fF in all.
 
