@@ -1,13 +1,14 @@
 BUILD   := build
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 BENCH   ?= whole
 CORNER  ?= tt
-CONFIGS := $(wildcard signoff/heltock*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/heltock_dsp.sv
 
-.PHONY: all rtl lint netlist test sim crossings signoff clean
+.PHONY: all rtl lint netlist layout layout-png test sim crossings signoff clean
 
-all: lint rtl netlist
+all: lint rtl netlist layout
 
 # LOGIC
 lint: $(BUILD)/rtl/lint.ok
@@ -35,6 +36,22 @@ netlist: $(BUILD)/spice/heltock.spice
 $(BUILD)/spice/heltock.spice: spice/input_buffer.spice spice/ring_pair.spice spice/sampler.spice spice/clock_tree.spice spice/heltock_core.spice
 	mkdir -p $(@D)
 	cat $^ > $@
+
+# LAYOUT
+# Magic draws the ring pair from the kit's device generators; the folder is
+# emptied first because Magic would load and add to old cells.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ring_pair.gds
+
+$(BUILD)/layout/ring_pair.gds: layout/ring_pair.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring_pair.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
+layout-png: $(BUILD)/layout/ring_pair.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/ring_pair_layout.png
 
 # TESTS
 test: rtl
