@@ -5,7 +5,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/heltock*.toml)
 RTL     := rtl/heltock_dsp.sv
 
-.PHONY: all rtl lint netlist test sim signoff clean
+.PHONY: all rtl lint netlist test sim mismatch signoff clean
 
 all: lint rtl netlist
 
@@ -45,6 +45,14 @@ test: rtl
 
 sim: rtl
 	signoff sim signoff/heltock.toml $(BENCH) --corner $(CORNER)
+
+# MISMATCH
+# Supply rejection over 20 fixed-seed samples at tt, outside CI. A sample that
+# fails the row still gets its line in the summary, so signoff's own exit status
+# is ignored here; a sample that did not run leaves no figures and fails the summary.
+mismatch:
+	-signoff sim signoff/heltock.toml psr --corner tt --samples 20 -j 3 --out $(BUILD)/signoff/mismatch
+	$(PYTHON) -m heltock.mismatch $(BUILD)/signoff/mismatch/spec/psr tt 20 $(BUILD)/mismatch/psr_tt.txt
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

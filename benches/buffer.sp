@@ -43,24 +43,43 @@ xloadp ctrlp vdd aux_load
 xloadn ctrln vdd aux_load
 
 * CONTROL CURRENT MONITORS
-* Each monitor is a copy of the control diode whose drain follows the control
-* voltage, so it carries Ictl and shows the diode's threshold. It has its own
-* supply to keep it out of the block's power. Under mismatch the monitor and the
-* diode differ by their own thresholds, so offset is taken at the mirror output
-* with --schematic (build/dev_buffer/mc.sp).
+* Each monitor is a copy of the control diode (16 auxiliary units) whose drain
+* follows the control voltage, so it carries Ictl and shows the units' threshold.
+* It has its own supply to keep it out of the block's power. Under mismatch the
+* monitor and the diode differ by their own thresholds, so offset is taken at
+* the mirror output with --schematic (build/dev_buffer/mc.sp).
+.subckt diode_copy d g s
+xu1 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu2 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu3 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu4 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu5 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu6 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu7 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu8 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu9 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu10 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu11 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu12 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu13 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu14 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu15 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xu16 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+.ends diode_copy
+
 vmon vmon 0 pwl(0 0 100n {vdd})
 vmonp vmon monsp 0
 vmonn vmon monsn 0
 emonp mondp 0 ctrlp 0 1
 emonn mondn 0 ctrln 0 1
-xmonp mondp ctrlp monsp monsp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmonn mondn ctrln monsn monsn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmonp mondp ctrlp monsp diode_copy
+xmonn mondn ctrln monsn diode_copy
 
 .control
 set noaskquit
 save v(vdd) v(vcm) v(ctrlp) v(ctrln) i(vsup) i(vmonp) i(vmonn)
 save v(xdut.sp) v(xdut.sn) v(xdut.fp) v(xdut.fn) v(xdut.pbias) v(xdut.rs)
-save @m.xmonp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xmonn.msky130_fd_pr__pfet_01v8_lvt[vth]
+save @m.xmonp.xu1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xmonn.xu1.msky130_fd_pr__pfet_01v8_lvt[vth]
 
 * ZERO INPUT
 tran 5n 1u uic
@@ -96,8 +115,8 @@ foreach polarity 1 -1
   meas tran vfn avg v(xdut.fn) from=0.8u to=1u
   meas tran vpb avg v(xdut.pbias) from=0.8u to=1u
   meas tran vcm_fs avg v(vcm) from=0.8u to=1u
-  meas tran vthp avg @m.xmonp.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
-  meas tran vthn avg @m.xmonn.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
+  meas tran vthp avg @m.xmonp.xu1.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
+  meas tran vthn avg @m.xmonn.xu1.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
   let odp = $vdd_zero - vgp - abs(vthp)
   let odn = $vdd_zero - vgn - abs(vthn)
   let ds1 = $vdd_zero - vsp

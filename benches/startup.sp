@@ -17,11 +17,17 @@ rsource_n signal_n vinn 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 vdd
+save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 xcore.ctrlp xcore.ctrln vdd
 tran 100p 1.25u
 let tap_p = v(xcore.tp0) - v(xcore.tpb0)
 let tap_n = v(xcore.tn0) - v(xcore.tnb0)
 let supply = v(vdd)
 wrdata startup.txt tap_p tap_n supply
+
+* CONTROL LINES AGAINST THE SUPPLY
+let ctrlp_over = vecmax(v(xcore.ctrlp) - v(vdd))
+let ctrln_over = vecmax(v(xcore.ctrln) - v(vdd))
+echo "ctrlp_over_vdd_v = $&ctrlp_over"
+echo "ctrln_over_vdd_v = $&ctrln_over"
 .endc
 .end

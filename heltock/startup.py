@@ -4,7 +4,8 @@ import numpy as np
 
 from heltock.waves import MeasureError, read_wrdata, run_post
 
-RAMP_END = 1e-6
+RAMP_END = "1u"
+SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
 def oscillating_since(time, value, swing, after, count=3):
@@ -31,13 +32,27 @@ def oscillating_since(time, value, swing, after, count=3):
     raise MeasureError(f"only {counted} full-swing crossings after {after:.3e} s")
 
 
-def measure(path):
-    """Start-up delay: the later ring's third full-swing crossing after the ramp."""
+def parse_time(text):
+    """'10n' or '1e-8' as seconds."""
+    try:
+        seconds = float(text[:-1]) * SCALE[text[-1]] if text[-1:] in SCALE else float(text)
+    except (ValueError, IndexError) as error:
+        raise MeasureError(f"ramp end {text!r} is not a time") from error
+    if not seconds > 0:
+        raise MeasureError(f"ramp end {text!r} is not positive")
+    return seconds
+
+
+def measure(path, ramp_end=RAMP_END):
+    """Start-up delay: the later ring's third full-swing crossing after the ramp's end."""
+    ramp_end = parse_time(ramp_end)
     time, wave = read_wrdata(path, ["tap_p", "tap_n", "supply"])
+    if time[-1] <= ramp_end:
+        raise MeasureError(f"the run ends before the ramp does at {ramp_end:.3e} s")
     vdd = wave["supply"][-1]
-    later = max(oscillating_since(time, wave[ring], 0.8 * vdd, RAMP_END)
+    later = max(oscillating_since(time, wave[ring], 0.8 * vdd, ramp_end)
                 for ring in ("tap_p", "tap_n"))
-    return {"delay_ns": (later - RAMP_END) * 1e9}
+    return {"delay_ns": (later - ramp_end) * 1e9}
 
 
 if __name__ == "__main__":

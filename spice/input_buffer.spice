@@ -1,39 +1,77 @@
 .subckt input_buffer vinp vinn ibias vcm ctrlp ctrln vdd vss
 
 * BIAS AND TURNAROUND
+* pbias starts at vdd after a fast supply ramp and only xmnt pulls it down, so
+* everything on pbias is short (l = 1) to keep its gate charge small.
 xmnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for copy accuracy
 xmnt pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
-xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ low overdrive diode
+xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low overdrive diode
 
 * COMMON MODE REPLICA
 * vcm is the gate voltage at which a quarter-scale copy of one side carries
 * half its Ics in the resistor path, so Ictl is Ics/2 at zero input at every corner.
-xmcsr rs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=5 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ quarter of Ics
+xmcsr rs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ quarter of Ics
 xmfr vcm vcm rs rs sky130_fd_pr__pfet_01v8_lvt w=100 l=1.2 ad=29 as=29 pd=200.6 ps=200.6 $ quarter follower
 xr1r rs dr vss sky130_fd_pr__res_high_po w=0.69 l=27 $ four times r1
-xmdr dr dr er vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ quarter diode
+xmdr dr dr er vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter diode
 xrdr er vss vss sky130_fd_pr__res_high_po w=0.69 l=24.4 $ four times rd
-xmsr vcm ibias vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=4 ad=0.45 as=0.45 pd=3.7 ps=3.7 $ follower share, 7.8 uA
+xmsr vcm ibias vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=4 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ follower share, 7.8 uA
 
 * POSITIVE SIDE
-xmcsp sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=5 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ Ics 3x, matched pair
+xmcsp sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ics 3x, matched pair
 xmfp vss vinp sp sp sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 ad=116 as=116 pd=800.6 ps=800.6 $ offset, headroom
 xr1p sp dp vss sky130_fd_pr__res_high_po w=5.73 l=57.1 $ transfer slope
-xmdp dp dp ep vss sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to mirror
+xmdp dp dp ep vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, little channel charge
 xrdp ep vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ mirror degeneration
-xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of diode
-xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ matches rdp
-xmcp ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of ring auxiliary
+* The mirror gain (xmop width over xmdp, xrop length) sets the ring current;
+* the control diode count follows it, so the auxiliaries carry 6.8/16 of Ictl.
+xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=81.6 l=2 ad=23.66 as=23.66 pd=163.8 ps=163.8 $ gain 6.8
+xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=7.603 $ rd over 6.8
+* The control node floats until the diode conducts, so the mirror output's
+* channel charge at turn-on would lift it above vdd without this capacitor.
+xmkp vss ctrlp vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
+xmcp1 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
+xmcp2 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp3 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp4 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp5 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp6 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp7 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp8 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp9 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp10 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp11 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp12 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp13 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp14 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp15 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp16 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
 
 * NEGATIVE SIDE
-xmcsn sn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=5 ad=43.5 as=43.5 pd=300.6 ps=300.6 $ Ics 3x, matched pair
+xmcsn sn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ics 3x, matched pair
 xmfn vss vinn sn sn sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 ad=116 as=116 pd=800.6 ps=800.6 $ offset, headroom
 xr1n sn dn vss sky130_fd_pr__res_high_po w=5.73 l=57.1 $ transfer slope
-xmdn dn dn en vss sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to mirror
+xmdn dn dn en vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, little channel charge
 xrdn en vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ mirror degeneration
-xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of diode
-xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ matches rdn
-xmcn ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of ring auxiliary
+xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=81.6 l=2 ad=23.66 as=23.66 pd=163.8 ps=163.8 $ gain 6.8
+xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=7.603 $ rd over 6.8
+xmkn vss ctrln vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
+xmcn1 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
+xmcn2 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn3 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn4 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn5 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn6 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn7 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn8 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn9 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn10 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn11 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn12 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn13 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn14 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn15 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn16 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
 
 * ESTIMATED WIRE LOADS
 cwp ctrlp vss 5f $ estimated wire load

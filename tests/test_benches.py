@@ -143,3 +143,49 @@ def test_startup_dead_ring_fails(tmp_path):
                         supply=np.minimum(time / 1e-6, 1) * 1.62)
     with pytest.raises(MeasureError):
         startup.measure(path)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_startup_fast_ramp(tmp_path, order):
+    time = np.linspace(0, 0.4e-6, 80001)
+    starts = [20e-9, 60e-9][::1 - 2 * order]
+    path = write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, starts[0], 50e6),
+                        tap_n=startup_wave(time, starts[1], 50e6),
+                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+    # The later ring's crossings at 30, 40 and 50 ns after its start count,
+    # which is 110 ns into the run and 100 ns after the ramp's end.
+    assert startup.measure(path, "10n")["delay_ns"] == pytest.approx(100, abs=0.5)
+    assert startup.measure(path, "1e-8")["delay_ns"] == pytest.approx(100, abs=0.5)
+    assert startup.measure(path, "20n")["delay_ns"] == pytest.approx(90, abs=0.5)
+
+
+def test_startup_default_ramp_is_1us(tmp_path):
+    time = np.linspace(0, 1.4e-6, 280001)
+    path = write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, 1.02e-6, 50e6),
+                        tap_n=startup_wave(time, 1.10e-6, 50e6),
+                        supply=np.minimum(time / 1e-6, 1) * 1.62)
+    assert startup.measure(path)["delay_ns"] == pytest.approx(150, abs=0.5)
+    assert startup.measure(path, "1u")["delay_ns"] == pytest.approx(150, abs=0.5)
+
+
+def test_startup_run_shorter_than_ramp_fails(tmp_path):
+    time = np.linspace(0, 0.4e-6, 80001)
+    path = write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, 20e-9, 50e6),
+                        tap_n=startup_wave(time, 60e-9, 50e6),
+                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+    with pytest.raises(MeasureError):
+        startup.measure(path)
+
+
+@pytest.mark.parametrize("text", ["10x", "ten", "", "n", "-10n", "0", "nan"])
+def test_startup_garbled_ramp_fails(tmp_path, text):
+    time = np.linspace(0, 0.4e-6, 80001)
+    path = write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, 20e-9, 50e6),
+                        tap_n=startup_wave(time, 60e-9, 50e6),
+                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+    with pytest.raises(MeasureError):
+        startup.measure(path, text)
