@@ -9,7 +9,7 @@ xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 
 * COMMON MODE REPLICA
 * vcm is the gate voltage at which a quarter-scale copy of one side carries
-* half its Ics in the resistor path, so Ictl is Ics/2 at zero input at every corner.
+* half its Ics in the resistor path, so R1 carries Ics/2 at zero input at every corner.
 xmcsr rs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ quarter of Ics
 xmfr vcm vcm rs rs sky130_fd_pr__pfet_01v8_lvt w=100 l=1.2 ad=29 as=29 pd=200.6 ps=200.6 $ quarter follower
 xr1r rs dr vss sky130_fd_pr__res_high_po w=0.69 l=27 $ four times r1
@@ -24,28 +24,29 @@ xr1p sp dp vss sky130_fd_pr__res_high_po w=5.73 l=57.1 $ transfer slope
 xmdp dp dp ep vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, little channel charge
 xrdp ep vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ mirror degeneration
 * The mirror gain (xmop width over xmdp, xrop length) sets the ring current;
-* the control diode count follows it, so the auxiliaries carry 6.8/16 of Ictl.
+* the control diode count follows it, so each auxiliary carries 6.8/16 of the
+* R1 current.
 xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=81.6 l=2 ad=23.66 as=23.66 pd=163.8 ps=163.8 $ gain 6.8
 xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=7.603 $ rd over 6.8
 * The control node floats until the diode conducts, so the mirror output's
 * channel charge at turn-on would lift it above vdd without this capacitor.
 xmkp vss ctrlp vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
 xmcp1 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
-xmcp2 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp3 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp4 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp5 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp6 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp7 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp8 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp9 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp10 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp11 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp12 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp13 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp14 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp15 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcp16 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcp2 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp3 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp4 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp5 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp6 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp7 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp8 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp9 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp10 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp11 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp12 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp13 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp14 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp15 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp16 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
 
 * NEGATIVE SIDE
 xmcsn sn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ics 3x, matched pair
@@ -57,21 +58,21 @@ xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=81.6 l=2 ad=23.66 as=23.66 pd=163
 xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=7.603 $ rd over 6.8
 xmkn vss ctrln vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
 xmcn1 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
-xmcn2 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn3 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn4 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn5 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn6 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn7 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn8 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn9 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn10 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn11 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn12 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn13 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn14 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn15 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xmcn16 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xmcn2 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn3 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn4 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn5 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn6 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn7 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn8 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn9 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn10 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn11 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn12 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn13 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn14 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn15 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn16 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
 
 * ESTIMATED WIRE LOADS
 cwp ctrlp vss 5f $ estimated wire load

@@ -189,3 +189,16 @@ def test_startup_garbled_ramp_fails(tmp_path, text):
                         supply=np.minimum(time / 10e-9, 1) * 1.62)
     with pytest.raises(MeasureError):
         startup.measure(path, text)
+
+
+def test_startup_post_takes_ramp_end(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 0.4e-6, 80001)
+    write_wrdata(tmp_path / "startup.txt", time,
+                 tap_p=startup_wave(time, 20e-9, 50e6),
+                 tap_n=startup_wave(time, 60e-9, 50e6),
+                 supply=np.minimum(time / 10e-9, 1) * 1.62)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.run_post("startup", startup.measure, None, ["10n"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "delay_ns" and float(value) == pytest.approx(100, abs=0.5)
+    assert startup.run_post("startup", startup.measure, None, ["ten"]) != 0

@@ -28,20 +28,20 @@ All figures come from the schematic netlists (junction areas and estimated wire 
 
 Rows not built yet (SNDR and the stretch rows from the model, the model's agreement, the cocotb bench, the routed logic's slack and violations) stand in signoff/pending, which CI prints.
 
-The input buffer bench (no locked row; the plan asks for at least 0.15 V of auxiliary overdrive and 0.1 V across every current source, which are project rows) gives in the same run:
+The input buffer bench (no locked row; the plan asks for at least 0.15 V of auxiliary overdrive and 0.1 V across every current source, which are project rows) gives, in single runs of `signoff sim signoff/heltock.toml buffer` at each corner on commit c29e910 (16 control diode units, mirror gain 6.8, so Ictl is the control diode's current, 6.8 times the transfer resistor's):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| vcm (V) | 0.485 | 0.317 | 0.610 |
-| Ictl at zero input (uA) | 30.3 | 28.5 | 29.9 |
-| Ictl at -0.2 V / +0.2 V on the pin (uA) | 15.0 / 45.2 | 13.5 / 43.2 | 14.4 / 45.2 |
-| Ictl slope (uA/V) | 75.4 | 74.4 | 76.9 |
-| Ictl with the pin at vdd / at 0 V (uA) | 58.0 / 0.8 | 53.7 / 6.2 | 59.1 / 0.02 |
-| Smallest auxiliary overdrive at ±full scale (V) | 0.378 | 0.274 | 0.453 |
-| Smallest current-source drain-source voltage at ±full scale (V) | 0.485 | 0.260 | 0.610 |
-| Buffer power (mW, with the 20 uA bias) | 0.417 | 0.354 | 0.462 |
+| vcm (V) | 0.521 | 0.363 | 0.644 |
+| Ictl at zero input (uA) | 198 | 189 | 199 |
+| Ictl at -0.2 V / +0.2 V on the pin (uA) | 103 / 288 | 95 / 269 | 100 / 292 |
+| Ictl slope (uA/V) | 462 | 433 | 480 |
+| Ictl with the pin at vdd / at 0 V (uA) | 349 / 3.3 | 296 / 29 | 362 / 0.37 |
+| Smallest auxiliary overdrive at ±full scale (V) | 0.504 | 0.413 | 0.568 |
+| Smallest current-source drain-source voltage at ±full scale (V) | 0.480 | 0.167 | 0.644 |
+| Buffer power (mW, with the 20 uA bias and both control diodes) | 1.02 | 0.87 | 1.12 |
 
-Note that vcm comes from a replica of one side, so that zero input gives Ictl = Ics/2 at every corner, and it moves from 0.32 to 0.61 V over the corners. The input driver must follow it.
+Every auxiliary carries Ictl/16. Note that vcm comes from a replica of one side, so that zero input gives Ictl = 6.8 Ics/2 at every corner, and it moves from 0.36 to 0.64 V over the corners. The input driver must follow it.
 
 ## Set-up
 
@@ -60,7 +60,7 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors, control diodes at vdd |
+| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 6.8, control diodes of 16 auxiliary units at vdd |
 | ring_pair | spice/ring_pair.spice | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vdd vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
 | sampler | spice/sampler.spice | inp inn clk q qb vdd vss | StrongARM latch, buffer inverters, NAND SR latch |
 | clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | four-inversion tree, balanced, one leaf for the logic |
@@ -76,12 +76,13 @@ The logic registers the latch outputs on the falling clock edge. The word is the
 | whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 9.1 to 12.1 |
 | ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz | 3 corners x 2 temperatures | 1.9 to 2.9 |
 | startup | benches/startup.sp | delay_ns | 3 corners x 2 temperatures at 1.62 V | 2.7 to 3.1 |
+| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 1.3 to 1.5 |
 | psr | benches/psr.sp | rejection_db, common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 3.5 to 4.8 |
 | sampler | benches/sampler.sp | delay_ns (worst of both polarities and edges) | 3 corners x 2 temperatures | 0.5 to 0.8 |
 | buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
 | logic | benches/logic/run_logic.sh | failures, unknown_outputs, span_word | once | under 0.1 |
 
-CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench, at 0.5 to 0.8 minutes, is at or just past its line of 0.5. The CI run of commit 5d915b7 took 18 minutes on this machine, 16 of them in the spec check.
+CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench, at 0.5 to 0.8 minutes, is at or just past its line of 0.5. The CI run of commit 5d915b7 took 18 minutes on this machine, 16 of them in the spec check. The startup_fast figures are wall times of single runs of `signoff sim` on commit c29e910, two runs at once beside other simulations.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire. The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus.
 
