@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/heltock_dsp.sv
 
-.PHONY: all rtl lint netlist layout layout-png test sim crossings signoff clean
+.PHONY: all rtl lint netlist layout layout-png test sim crossings mismatch signoff clean
 
 all: lint rtl netlist layout
 
@@ -69,6 +69,14 @@ sim: rtl
 crossings: all
 	mkdir -p $(BUILD)
 	signoff sim benches/crossings/crossings.toml ring sampler -j 4 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+
+# MISMATCH
+# Supply rejection over 20 fixed-seed samples at tt, outside CI. A sample that
+# fails the row still gets its line in the summary, so signoff's own exit status
+# is ignored here; a sample that did not run leaves no figures and fails the summary.
+mismatch:
+	-signoff sim signoff/heltock.toml psr --corner tt --samples 20 -j 3 --out $(BUILD)/signoff/mismatch
+	$(PYTHON) -m heltock.mismatch $(BUILD)/signoff/mismatch/spec/psr tt 20 $(BUILD)/mismatch/psr_tt.txt
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
