@@ -52,7 +52,7 @@ make            # lint and compile the RTL, build the co-simulation image, assem
 bash .ci/run    # install what is missing, build, run the tests, then signoff on every configuration
 ```
 
-`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest) and the Icarus logic testbench.
+`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest) and the Icarus logic testbench. `make mismatch`, outside CI, runs the psr bench at tt over 20 fixed-seed samples (three at once, about 60 CPU-minutes) and writes each sample's rejection and input-referred error, with their mean, standard deviation and rms, to build/mismatch/psr_tt.txt.
 
 The project needs `signoff`, the sign-off command of this workplace, on the PATH. CI runs `signoff run` on each configuration in `signoff/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row.
 

@@ -13,7 +13,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Follower-pair offset too high.** The first sizing gave sigma(Vos) = 2.08 mV. Cause: resistor and Ics mismatch, and a plain NMOS mirror whose offset appears four times larger at the input. Fix: wider resistors (w = 5.73), Ics of 150/5, degenerated mirrors; 1.17 mV at tt from 30 fixed-seed samples.
 - **Control diode sets a 4% ring-to-ring current mismatch.** The interface diode (w = 2, l = 0.5) and the small auxiliary devices have sigma(Vth) near 11 mV, which is about 16 mV input-referred between the rings. Cause: device area fixed by the interface. Fix: the diode is 16 separate auxiliary units (w = 0.48, l = 0.5) a side, 3.84 um2, which halves its sigma(Vth) to 5.6 mV. The count is not what limits supply rejection (see below); 16 units bring the diode's threshold spread close to that of the mean of a ring's 22 auxiliaries (4.7 mV) at an analog power that stays under the limit.
 - **Rings too slow on the budgeted node load.** With 4 fF on every link and 8 fF on every tap route the rings ran at 14.6 MHz (slow_cold, -40 C) at -full scale. Fix: the mirror output has a gain of 6.8 (xmop and xmon 6.8 times xmdp's width, xrop and xron 1/6.8 of xrdp's length) into the 16 diode units, so every auxiliary carries 6.8/16 of the R1 current in place of 0.24 of it, 1.77 times as much. This gain is the single knob for the ring current; the front end and the Ics bound scale with it only through the mirror. The ring bench now gives 25.0 to 57.5 MHz at slow_cold (-40 C), 28.6 to 63.6 MHz at tt (-40 C) and 31.8 to 69.3 MHz at fast_hot (-40 C), with at most 81.6 MHz over range (fast_hot, -40 C) and 79.5 MHz at ff, 1.62 V, -40 C. Analog power in the whole bench at tt is 1.95 mW, up from 1.10 mW. The mirror devices went from l = 8 to l = 2 with the same W/L, which cuts their channel charge and keeps the gate area on dp (190 um2) under its old 770 um2 despite the gain.
-- **Supply rejection is set by the auxiliaries and the sampling clock.** Runs of the psr deck at tt with a fixed threshold offset on one group of one ring (first cut, Kdiff 55 MHz/V) gave these input-referred errors: all 22 auxiliaries 10 mV, 1.72 mV; control diode 20 mV, 0.85 mV; all 22 NMOS inputs 10 mV, 1.36 mV; all latch devices 10 mV, 0.73 mV; follower 5 mV, 1.12 mV. Scaled to each group's sigma, the auxiliaries lead (about 0.8 mV for each ring), then the diode, the NMOS inputs, the follower offset and the latch. With the sampler clock stopped the same auxiliary and follower offsets gave 0.49 and 0.17 mV, so most of the error is the samplers' kick-back, which moves each ring period by about 0.3% at the beat with the 100 MHz clock; a 100 ns window holds only three to five periods, and any ring-to-ring difference makes the two rings read that beat differently. With the kit's own mismatch on one group at a time on the re-centred design, the auxiliaries alone gave 1.27 and 1.05 mV (seeds 1 and 2) and the 16 diode units alone 0.55 and 0.87 mV. Not fixed in the buffer: the auxiliary area is the ring cell's, and longer psr windows or a sampler with less kick-back would cut the window error.
+- **Supply rejection at three sigma was set by the auxiliaries and the sampling clock.** Runs of the psr deck at tt with a fixed threshold offset on one group of one ring (first cut, Kdiff 55 MHz/V) gave these input-referred errors: all 22 auxiliaries 10 mV, 1.72 mV; control diode 20 mV, 0.85 mV; all 22 NMOS inputs 10 mV, 1.36 mV; all latch devices 10 mV, 0.73 mV; follower 5 mV, 1.12 mV. Scaled to each group's sigma, the auxiliaries lead (about 0.8 mV for each ring), then the diode, the NMOS inputs, the follower offset and the latch. With the sampler clock stopped the same auxiliary and follower offsets gave 0.49 and 0.17 mV, so most of the error is the samplers' kick-back, which moves each ring period by about 0.3% at the beat with the 100 MHz clock; a 100 ns window holds only three to five periods, and any ring-to-ring difference makes the two rings read that beat differently. A 1 pF capacitor on each control line left the auxiliary case at 1.66 mV, so the kick-back acts on the taps, not through the control lines. With the kit's own mismatch on one group at a time on the re-centred design, the auxiliaries alone gave 1.27 and 1.05 mV (seeds 1 and 2) and the 16 diode units alone 0.55 and 0.87 mV. Over 20 fixed-seed samples at tt (`make mismatch`) the re-centred design gives 0.05 to 1.67 mV (34.6 to 65.6 dB), with a mean of 0.59 mV, a standard deviation of 0.40 mV and an rms of 0.71 mV, inside the 0.95 mV target for sigma. The higher ring current raised Kdiff from 55 to 83 MHz/V, which divides every such error. The single-group runs do not add up to the full samples (seed 1 reads 0.63 mV with every group mismatched and 1.27 mV with the auxiliaries alone), which fits a window error that depends on the rings' relative phase more than on the size of the mismatch. The auxiliary area belongs to the ring cell, and longer psr windows or a sampler with less kick-back would cut the window error further.
 - **Bench monitors loaded the supply.** The first power figure was 27 uA too high because the Ictl monitors drew from the block's supply. Fix: the monitors have their own supply.
 
 ## Ring pair
