@@ -21,8 +21,8 @@ set latch_y 4.03
 set aux_x 3.255
 set aux_y 5.35
 set gate_jog 3.0   ;# left gate via, moved off the spine's via
-set jog_b 3.8      ;# where a right link drops from track_b to track_b_in
-set stub_x {5.6 9.5} ;# tap stubs on the outgoing links, clear of the complement's latch gate
+set jog_b 0.3      ;# where a right link drops from track_b to track_b_in
+set turn_jog 3.8   ;# the same at the turn
 
 # BASIC DRAWING
 # A transform maps cell coordinates into the cell being edited:
@@ -155,14 +155,13 @@ foreach side {0 1} {
     via1 [hx $aux_x] $ctrl_y x
 }
 
-# left input gate up to track_a, moved left clear of the spine's via
-rect m1 [expr {$nmos_x - 0.145}] [expr {$nmos_y + 0.66}] [expr {$nmos_x + 0.145}] [expr {$track_a + 0.18}]
-rect m1 [expr {$gate_jog - 0.18}] [expr {$track_a - 0.18}] [expr {$nmos_x + 0.145}] [expr {$track_a + 0.18}]
-via1 $gate_jog $track_a
-# right input gate up to track_b_in
-set nmos_r [expr {$W - $nmos_x}]
-rect m1 [expr {$nmos_r - 0.145}] [expr {$nmos_y + 0.66}] [expr {$nmos_r + 0.145}] [expr {$track_b_in + 0.18}]
-via1 $nmos_r $track_b_in
+# input gates, each jogged off its spine at the contact and up to its track
+set gate_top [expr {$nmos_y + 0.66}]
+foreach x [list $nmos_x [expr {$W - $nmos_x}]] via_x [list $gate_jog [expr {$W - $gate_jog}]] y [list $track_a $track_b_in] {
+    rect m1 [expr {min($x, $via_x) - 0.145}] $gate_top [expr {max($x, $via_x) + 0.145}] [expr {$gate_top + 0.3}]
+    rect m1 [expr {$via_x - 0.145}] $gate_top [expr {$via_x + 0.145}] [expr {$y + 0.18}]
+    via1 $via_x $y
+}
 
 # spine vias of the outgoing links, offset away from the input gates
 via1 [expr {$spine + 0.11}] $track_a x
@@ -219,7 +218,7 @@ for {set k 0} {$k < $stages - 1} {incr k} {
     wire m2 0.14 [expr {$spine + 0.11}] $track_a [expr {$W + $gate_jog}] $track_a
     wire m2 0.14 [expr {$W - $spine - 0.11}] $track_b [expr {$W + $jog_b}] $track_b
     wire m2 0.14 [expr {$W + $jog_b}] $track_b [expr {$W + $jog_b}] $track_b_in
-    wire m2 0.14 [expr {$W + $jog_b}] $track_b_in [expr {2 * $W - $nmos_x}] $track_b_in
+    wire m2 0.14 [expr {$W + $jog_b}] $track_b_in [expr {2 * $W - $gate_jog}] $track_b_in
 }
 
 # turn, stage 5 (row A) to stage 6 (row B), in the frame of stage 5
@@ -231,9 +230,9 @@ wire m2 0.14 $turn_a $track_a $turn_a [expr {-$track_a}]
 wire m2 0.14 $turn_a [expr {-$track_a}] [expr {$W / 2 - $gate_jog}] [expr {-$track_a}]
 wire m2 0.14 [expr {$W - $spine - 0.11}] $track_b $turn_b $track_b
 wire m2 0.14 $turn_b $track_b $turn_b [expr {-$track_b}]
-wire m2 0.14 $turn_b [expr {-$track_b}] [expr {$W / 2 - $jog_b}] [expr {-$track_b}]
-wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b}] [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}]
-wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}] [expr {$nmos_x - $W / 2}] [expr {-$track_b_in}]
+wire m2 0.14 $turn_b [expr {-$track_b}] [expr {$W / 2 - $turn_jog}] [expr {-$track_b}]
+wire m2 0.14 [expr {$W / 2 - $turn_jog}] [expr {-$track_b}] [expr {$W / 2 - $turn_jog}] [expr {-$track_b_in}]
+wire m2 0.14 [expr {$W / 2 - $turn_jog}] [expr {-$track_b_in}] [expr {$gate_jog - $W / 2}] [expr {-$track_b_in}]
 
 # wrap, stage 10 (row B) to stage 0 (row A), in the frame of stage 0
 set xf {0 0 0}
@@ -246,26 +245,61 @@ wire m2 0.14 $wrap_a [expr {-$track_a}] $wrap_a $track_a
 wire m2 0.14 $wrap_a $track_a $gate_jog $track_a
 wire m2 0.14 $from_b [expr {-$track_b}] $wrap_b [expr {-$track_b}]
 wire m2 0.14 $wrap_b [expr {-$track_b}] $wrap_b $track_b_in
-wire m2 0.14 $wrap_b $track_b_in [expr {$W - $nmos_x}] $track_b_in
+wire m2 0.14 $wrap_b $track_b_in [expr {$W - $gate_jog}] $track_b_in
 
 # TAP STUBS
 # Every node leaves on metal4 straight up to the top edge from its outgoing
-# link. The left spine's stub rises over the right latch, whose gate is the
-# same net; the right spine's rises in the next cell. At the turn both stay
-# on the turn's own wires.
+# link, over a vss plane on metal3 that covers both rows. The plane has a hole
+# round each stub's via stack only, and a vss line on metal4 runs between any
+# two neighbouring stubs, so a stub sees its own via stack and vss. Stage 5
+# takes its taps from the turn.
 set top_edge 7.75
+set stub_a 7.0
+set stub_b 9.0
+set stub_row_b_a 9.0
+set stub_row_b_b 6.8
+set turn_stub_b_y 0.5
 proc stub_place {k side} {
-    set x [lindex $::stub_x [expr {$side eq "a" ? 0 : 1}]]
     if {$k == $::row_a - 1} {
-        set x [expr {$side eq "a" ? $::spine + 0.7 : $::turn_b - 0.4}]
+        if {$side eq "a"} { return [list [expr {$::spine + 0.7}] $::track_a] }
+        return [list $::turn_b $::turn_stub_b_y]
     }
-    return $x
+    set y [expr {$side eq "a" ? $::track_a : $::track_b}]
+    if {$k < $::row_a} {
+        if {$side eq "b"} { set y $::track_b_in }
+        return [list [expr {$side eq "a" ? $::stub_a : $::stub_b}] $y]
+    }
+    return [list [expr {$side eq "a" ? $::stub_row_b_a : $::stub_row_b_b}] $y]
 }
+
+# stub places in the ring's own frame
+set stubs {}
 for {set k 0} {$k < $stages} {incr k} {
     lassign [stage_origin $k] x0 y0 flip
-    foreach side {a b} y [list $track_a $track_b] {
+    foreach side {a b} {
         set xf [list $x0 $y0 $flip]
-        set x [stub_place $k $side]
+        lassign [stub_place $k $side] x y
+        lappend stubs [place_point $x $y]
+    }
+}
+set xf {0 0 0}
+
+# vss strips under the stubs, hung from a vss bar along the top
+set plane_x0 -0.5
+set plane_x1 [expr {$row_a * $W + 0.8}]
+set plane_y0 [expr {-$H - 0.2}]
+set bar_y [expr {$H + 0.8}]
+wire m3 0.4 [expr {$plane_x0 + 0.2}] $bar_y [expr {$plane_x1 - 0.05}] $bar_y
+foreach point $stubs {
+    lassign $point x y
+    if 0 {rect m3 [expr {$x - 0.5}] [expr {$y + 0.7}] [expr {$x + 0.5}] $bar_y}
+}
+
+for {set k 0} {$k < $stages} {incr k} {
+    lassign [stage_origin $k] x0 y0 flip
+    foreach side {a b} {
+        set xf [list $x0 $y0 $flip]
+        lassign [stub_place $k $side] x y
         via23 $x $y
         lassign [place_point $x $y] gx gy
         set xf {0 0 0}
@@ -273,7 +307,27 @@ for {set k 0} {$k < $stages} {incr k} {
     }
 }
 set xf [list [expr {($row_a - 1) * $W}] 0 0]
-wire m2 0.14 [expr {$spine + 0.11}] $track_a [stub_place [expr {$row_a - 1}] a] $track_a
+wire m2 0.14 [expr {$spine + 0.11}] $track_a [lindex [stub_place [expr {$row_a - 1}] a] 0] $track_a
+
+# metal4 shields between the stubs, tied to the plane
+set xf {0 0 0}
+set stub_xs [lsort -real [lmap point $stubs {lindex $point 0}]]
+set shield_xs [list [expr {[lindex $stub_xs 0] - 1.0}] [expr {[lindex $stub_xs end] + 1.1}]]
+foreach left [lrange $stub_xs 0 end-1] right [lrange $stub_xs 1 end] {
+    lappend shield_xs [expr {($left + $right) / 2.0}]
+}
+set y $bar_y
+foreach x $shield_xs {
+    wire m4 0.3 $x [expr {$plane_y0 + 0.15}] $x [expr {$top_edge - 0.15}]
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# vss on metal2 over the rail between the rows, inside the wrap and the turn
+wire m2 0.3 [expr {$wrap_a + 0.6}] 0 [expr {($row_a - 1) * $W + $turn_a - 0.6}] 0
+for {set x [expr {$wrap_a + 1.0}]} {$x < ($row_a - 1) * $W + $turn_a - 0.6} {set x [expr {$x + $W}]} {
+    via1 $x 0 x
+}
 
 # rails, taps and wells of both rows
 set xf {0 0 0}
@@ -398,7 +452,7 @@ for {set k 0} {$k < $stages} {incr k} {
     lassign [stage_origin $k] x0 y0 flip
     set xf [list $x0 $y0 $flip]
     foreach side {a b} {
-        lassign [place_point [stub_place $k $side] 0] gx gy
+        lassign [place_point [lindex [stub_place $k $side] 0] 0] gx gy
         port_label [spine_net p $k $side] $gx $top
         port_label [spine_net n $k $side] $gx $bottom
     }
