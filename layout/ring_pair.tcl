@@ -22,7 +22,7 @@ set aux_x 3.255
 set aux_y 5.35
 set gate_jog 3.0   ;# left gate via, moved off the spine's via
 set jog_b 0.3      ;# where a right link drops from track_b to track_b_in
-set turn_jog 3.8   ;# the same at the turn
+set hop_up 3.35    ;# where a right link climbs to metal3 to pass both spines
 
 # BASIC DRAWING
 # A transform maps cell coordinates into the cell being edited:
@@ -209,6 +209,13 @@ for {set k 0} {$k < $stages} {incr k} {
     wire m2 0.14 [expr {$spine + 0.11}] $hop_b [expr {$W - $latch_x - 1.27}] $hop_b
 }
 
+# right link over the spines on metal3, x1 < x2 as drawn
+proc right_hop {x1 x2 y} {
+    via2 $x1 $y
+    wire m3 0.3 $x1 $y $x2 $y
+    via2 $x2 $y
+}
+
 # in-row links, stage k to k+1, in the frame of stage k
 set xf {0 0 0}
 for {set k 0} {$k < $stages - 1} {incr k} {
@@ -218,7 +225,8 @@ for {set k 0} {$k < $stages - 1} {incr k} {
     wire m2 0.14 [expr {$spine + 0.11}] $track_a [expr {$W + $gate_jog}] $track_a
     wire m2 0.14 [expr {$W - $spine - 0.11}] $track_b [expr {$W + $jog_b}] $track_b
     wire m2 0.14 [expr {$W + $jog_b}] $track_b [expr {$W + $jog_b}] $track_b_in
-    wire m2 0.14 [expr {$W + $jog_b}] $track_b_in [expr {2 * $W - $gate_jog}] $track_b_in
+    wire m2 0.14 [expr {$W + $jog_b}] $track_b_in [expr {$W + $hop_up}] $track_b_in
+    right_hop [expr {$W + $hop_up}] [expr {2 * $W - $gate_jog}] $track_b_in
 }
 
 # turn, stage 5 (row A) to stage 6 (row B), in the frame of stage 5
@@ -230,9 +238,10 @@ wire m2 0.14 $turn_a $track_a $turn_a [expr {-$track_a}]
 wire m2 0.14 $turn_a [expr {-$track_a}] [expr {$W / 2 - $gate_jog}] [expr {-$track_a}]
 wire m2 0.14 [expr {$W - $spine - 0.11}] $track_b $turn_b $track_b
 wire m2 0.14 $turn_b $track_b $turn_b [expr {-$track_b}]
-wire m2 0.14 $turn_b [expr {-$track_b}] [expr {$W / 2 - $turn_jog}] [expr {-$track_b}]
-wire m2 0.14 [expr {$W / 2 - $turn_jog}] [expr {-$track_b}] [expr {$W / 2 - $turn_jog}] [expr {-$track_b_in}]
-wire m2 0.14 [expr {$W / 2 - $turn_jog}] [expr {-$track_b_in}] [expr {$gate_jog - $W / 2}] [expr {-$track_b_in}]
+wire m2 0.14 $turn_b [expr {-$track_b}] [expr {$W / 2 - $jog_b}] [expr {-$track_b}]
+wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b}] [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}]
+wire m2 0.14 [expr {$W / 2 - $jog_b}] [expr {-$track_b_in}] [expr {$W / 2 - $hop_up}] [expr {-$track_b_in}]
+right_hop [expr {$W / 2 - $hop_up}] [expr {$gate_jog - $W / 2}] [expr {-$track_b_in}]
 
 # wrap, stage 10 (row B) to stage 0 (row A), in the frame of stage 0
 set xf {0 0 0}
@@ -245,7 +254,8 @@ wire m2 0.14 $wrap_a [expr {-$track_a}] $wrap_a $track_a
 wire m2 0.14 $wrap_a $track_a $gate_jog $track_a
 wire m2 0.14 $from_b [expr {-$track_b}] $wrap_b [expr {-$track_b}]
 wire m2 0.14 $wrap_b [expr {-$track_b}] $wrap_b $track_b_in
-wire m2 0.14 $wrap_b $track_b_in [expr {$W - $gate_jog}] $track_b_in
+wire m2 0.14 $wrap_b $track_b_in $hop_up $track_b_in
+right_hop $hop_up [expr {$W - $gate_jog}] $track_b_in
 
 # TAP STUBS
 # Every node leaves on metal4 straight up to the top edge from its outgoing
@@ -256,20 +266,22 @@ wire m2 0.14 $wrap_b $track_b_in [expr {$W - $gate_jog}] $track_b_in
 set top_edge 7.75
 set stub_a 7.0
 set stub_b 9.0
-set stub_row_b_a 9.0
-set stub_row_b_b 6.8
-set turn_stub_b_y 0.5
+set stub_row_b_a 9.5
+set stub_row_b_b 6.4
+set turn_stub_y 0.5
 proc stub_place {k side} {
     if {$k == $::row_a - 1} {
-        if {$side eq "a"} { return [list [expr {$::spine + 0.7}] $::track_a] }
-        return [list $::turn_b $::turn_stub_b_y]
+        return [list [expr {$side eq "a" ? $::turn_a : $::turn_b}] $::turn_stub_y]
     }
-    set y [expr {$side eq "a" ? $::track_a : $::track_b}]
     if {$k < $::row_a} {
-        if {$side eq "b"} { set y $::track_b_in }
-        return [list [expr {$side eq "a" ? $::stub_a : $::stub_b}] $y]
+        if {$side eq "a"} { return [list $::stub_a $::track_a] }
+        return [list $::stub_b $::track_b_in]
     }
-    return [list [expr {$side eq "a" ? $::stub_row_b_a : $::stub_row_b_b}] $y]
+    if {$side eq "a"} {
+        if {$k == $::stages - 1} { return [list [expr {1.5 * $::W - $::wrap_a}] $::track_a] }
+        return [list $::stub_row_b_a $::track_a]
+    }
+    return [list $::stub_row_b_b $::track_b]
 }
 
 # stub places in the ring's own frame
@@ -306,8 +318,6 @@ for {set k 0} {$k < $stages} {incr k} {
         wire m4 0.3 $gx $gy $gx [expr {$top_edge - 0.15}]
     }
 }
-set xf [list [expr {($row_a - 1) * $W}] 0 0]
-wire m2 0.14 [expr {$spine + 0.11}] $track_a [lindex [stub_place [expr {$row_a - 1}] a] 0] $track_a
 
 # metal4 shields between the stubs, tied to the plane
 set xf {0 0 0}
