@@ -259,76 +259,61 @@ right_hop $hop_up [expr {$W - $gate_jog}] $track_b_in
 
 # TAP STUBS
 # Every node leaves on metal4 straight up to the top edge from its outgoing
-# link, over a vss plane on metal3 that covers both rows. The plane has a hole
-# round each stub's via stack only, and a vss line on metal4 runs between any
-# two neighbouring stubs, so a stub sees its own via stack and vss. Stage 5
-# takes its taps from the turn.
+# link, with a vss metal4 line between any two neighbouring stubs. Row B's
+# stubs rise between row A's metal3 crossings, and stage 5 takes its taps
+# from the turn.
 set top_edge 7.75
-set stub_a 7.0
-set stub_b 9.0
-set stub_row_b_a 9.5
-set stub_row_b_b 6.4
-set turn_stub_y 0.5
+# Each stub is {x y tail}: the via on the link at (x, y), and metal4 down to
+# the tail as well. The tails make up the wiring that the right links carry
+# over their next cell; row A's runs over the rail, row B's over its own
+# right latch.
+set stub_a {7.0 2.0 0.4}
+set stub_b {9.0 2.5 2.5}
+set stub_row_b_a {6.4 2.0 4.4}
+set stub_row_b_b {9.0 2.5 2.5}
 proc stub_place {k side} {
     if {$k == $::row_a - 1} {
-        return [list [expr {$side eq "a" ? $::turn_a : $::turn_b}] $::turn_stub_y]
+        if {$side eq "a"} { return [list $::turn_a [expr {-$::track_a}] -4.3] }
+        return [list $::turn_b $::track_b_in $::track_b_in]
     }
-    if {$k < $::row_a} {
-        if {$side eq "a"} { return [list $::stub_a $::track_a] }
-        return [list $::stub_b $::track_b_in]
+    if {$k < $::row_a} { return [set ::stub_$side] }
+    if {$side eq "b" && $k == $::stages - 1} {
+        return [list [expr {1.5 * $::W - $::wrap_b}] $::track_b_in $::track_b_in]
     }
-    if {$side eq "a"} {
-        if {$k == $::stages - 1} { return [list [expr {1.5 * $::W - $::wrap_a}] $::track_a] }
-        return [list $::stub_row_b_a $::track_a]
-    }
-    return [list $::stub_row_b_b $::track_b]
+    return [set ::stub_row_b_$side]
 }
 
-# stub places in the ring's own frame
+# stubs in the ring's own frame
 set stubs {}
 for {set k 0} {$k < $stages} {incr k} {
     lassign [stage_origin $k] x0 y0 flip
     foreach side {a b} {
         set xf [list $x0 $y0 $flip]
-        lassign [stub_place $k $side] x y
-        lappend stubs [place_point $x $y]
-    }
-}
-set xf {0 0 0}
-
-# vss strips under the stubs, hung from a vss bar along the top
-set plane_x0 -0.5
-set plane_x1 [expr {$row_a * $W + 0.8}]
-set plane_y0 [expr {-$H - 0.2}]
-set bar_y [expr {$H + 0.8}]
-wire m3 0.4 [expr {$plane_x0 + 0.2}] $bar_y [expr {$plane_x1 - 0.05}] $bar_y
-foreach point $stubs {
-    lassign $point x y
-    if 0 {rect m3 [expr {$x - 0.5}] [expr {$y + 0.7}] [expr {$x + 0.5}] $bar_y}
-}
-
-for {set k 0} {$k < $stages} {incr k} {
-    lassign [stage_origin $k] x0 y0 flip
-    foreach side {a b} {
-        set xf [list $x0 $y0 $flip]
-        lassign [stub_place $k $side] x y
+        lassign [stub_place $k $side] x y tail
         via23 $x $y
         lassign [place_point $x $y] gx gy
+        lassign [place_point $x $tail] tx ty
+        lappend stubs $gx
         set xf {0 0 0}
-        wire m4 0.3 $gx $gy $gx [expr {$top_edge - 0.15}]
+        wire m4 0.3 $gx [expr {min($gy, $ty)}] $gx [expr {$top_edge - 0.15}]
     }
 }
 
-# metal4 shields between the stubs, tied to the plane
+# metal4 shields between the stubs, tied to a vss bar on metal3 along the top
 set xf {0 0 0}
-set stub_xs [lsort -real [lmap point $stubs {lindex $point 0}]]
+set shield_x0 -0.5
+set shield_x1 [expr {$row_a * $W + 0.8}]
+set shield_y0 [expr {-$H - 0.2}]
+set bar_y [expr {$H + 0.8}]
+wire m3 0.4 [expr {$shield_x0 + 0.2}] $bar_y [expr {$shield_x1 - 0.05}] $bar_y
+set stub_xs [lsort -real $stubs]
 set shield_xs [list [expr {[lindex $stub_xs 0] - 1.0}] [expr {[lindex $stub_xs end] + 1.1}]]
 foreach left [lrange $stub_xs 0 end-1] right [lrange $stub_xs 1 end] {
     lappend shield_xs [expr {($left + $right) / 2.0}]
 }
 set y $bar_y
 foreach x $shield_xs {
-    wire m4 0.3 $x [expr {$plane_y0 + 0.15}] $x [expr {$top_edge - 0.15}]
+    wire m4 0.3 $x [expr {$shield_y0 + 0.15}] $x [expr {$top_edge - 0.15}]
     setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     sky130::via3_draw
 }
