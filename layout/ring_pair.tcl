@@ -267,13 +267,13 @@ set top_edge 7.75
 # the tail as well. The tails make up the wiring that the right links carry
 # over their next cell; row A's runs over the rail, row B's over its own
 # right latch.
-set stub_a {7.0 2.0 0.4}
+set stub_a {7.0 2.0 -0.5}
 set stub_b {9.0 2.5 2.5}
-set stub_row_b_a {6.4 2.0 4.4}
+set stub_row_b_a {6.4 2.0 5.3}
 set stub_row_b_b {9.0 2.5 2.5}
 proc stub_place {k side} {
     if {$k == $::row_a - 1} {
-        if {$side eq "a"} { return [list $::turn_a [expr {-$::track_a}] -4.3] }
+        if {$side eq "a"} { return [list $::turn_a [expr {-$::track_a}] -5.2] }
         return [list $::turn_b $::track_b_in $::track_b_in]
     }
     if {$k < $::row_a} { return [set ::stub_$side] }
