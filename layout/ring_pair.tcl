@@ -209,7 +209,7 @@ for {set k 0} {$k < $stages} {incr k} {
     wire m2 0.14 [expr {$spine + 0.11}] $hop_b [expr {$W - $latch_x - 1.27}] $hop_b
 }
 
-# right link over the spines on metal3, x1 < x2 as drawn
+# right link over both spines of its cell on metal3
 proc right_hop {x1 x2 y} {
     via2 $x1 $y
     wire m3 0.3 $x1 $y $x2 $y
@@ -263,10 +263,12 @@ right_hop $hop_up [expr {$W - $gate_jog}] $track_b_in
 # stubs rise between row A's metal3 crossings, and stage 5 takes its taps
 # from the turn.
 set top_edge 7.75
-# Each stub is {x y tail}: the via on the link at (x, y), and metal4 down to
-# the tail as well. The tails make up the wiring that the right links carry
-# over their next cell; row A's runs over the rail, row B's over its own
-# right latch.
+# Each stub is {x y tail}: the via on the link at (x, y), and metal4 on to
+# the tail as well. A right link couples 0.3 fF to the next stage against
+# 0.1 fF for a left one, so the tails leave every left-spine net about 0.2 fF
+# heavier than its complement. With equal totals the crossings still moved by
+# 0.07 V with the rising net. Row A's tails run over the rail, row B's over
+# the stage's own right latch, and stage 5's along the end of stage 6.
 set stub_a {7.0 2.0 -0.5}
 set stub_b {9.0 2.5 2.5}
 set stub_row_b_a {6.4 2.0 5.3}
@@ -311,10 +313,9 @@ set shield_xs [list [expr {[lindex $stub_xs 0] - 1.0}] [expr {[lindex $stub_xs e
 foreach left [lrange $stub_xs 0 end-1] right [lrange $stub_xs 1 end] {
     lappend shield_xs [expr {($left + $right) / 2.0}]
 }
-set y $bar_y
 foreach x $shield_xs {
     wire m4 0.3 $x [expr {$shield_y0 + 0.15}] $x [expr {$top_edge - 0.15}]
-    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    setbox [expr {$x - 0.16}] [expr {$bar_y - 0.16}] [expr {$x + 0.16}] [expr {$bar_y + 0.16}]
     sky130::via3_draw
 }
 

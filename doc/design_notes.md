@@ -45,6 +45,23 @@ Each entry is a failure met while designing, its cause and its fix.
 | metal1 under metal3, vss metal2 patch 4 um square | 0.010 |
 | metal1 under metal3, vss metal2 patch 8 um square | 0.004 |
 
+- **Crossing level followed the rising net.** On the extracted pair the ring bench at tt gave each tap a crossing level that moved by up to 0.21 V with the net that was rising, with a sign that alternated from tap to tap. The balanced per-tap levels spread 0.07 to 0.17 V within a ring, and single crossings ran from 0.22 to 0.70 V. Cause: every tap net coupled to nodes of other stages, and differently for its two nets. Row B's stubs rose over row A's links and latches (tp1 to tp9 0.63 fF). The right input link, which has to cross its next cell to reach its gate, coupled to that cell's nodes (tp0 to tpb1 0.47 fF) where the left link did not, so each right-spine net carried 0.1 to 0.8 fF more than its complement. The right and left spines take tp and tpb in turn, hence the alternating sign. Fix:
+  - Every stub runs between vss lines on metal4, tied to a vss bar on metal3 along the top edge, and row B's stubs rise where row A has no metal3. Couplings between the rows fell to 0.04 fF or less.
+  - A vss line on metal2 lies over the vss rail that rows A and B share.
+  - Both input gates jog off their spine alike, and the right link passes both spines of its next cell on metal3. Its coupling to the next stage fell to 0.30 to 0.37 fF, against 0.11 fF for a left link.
+  - A metal4 tail under each left-spine stub adds wiring to that net (row A over the rail, row B over the stage's own right latch, stage 5 along the end of stage 6). The tails leave each left-spine net 0.05 to 0.30 fF heavier than its complement, because the right link's coupling to the switching next stage loads its net more than the same plain capacitance would. With equal totals the crossings still moved by up to 0.07 V at tt and -40 C.
+
+  The taps now carry 5.5 to 5.8 fF in row A and 6.0 to 6.8 fF in row B, at the turn and at the wrap (4.7 to 5.8 fF before). The ring bench gave the figures below, and the crossings moved with the rising net by at most 0.05 V at tt and 0.08 V at slow_cold. At fast_hot the fast ring stayed within 0.08 V, but the slow ring moved by up to 0.08 V at -40 C and 0.15 V at 85 C, with opposite signs in ring_p and ring_n although the two layouts are mirror images. We have not found the cause. Also not fixed: the slow ring at fast_hot crosses at 0.17 to 0.33 V, partly under the 0.2 V that the sampler bench covers, and the spread of the balanced levels. In the fast ring the even and odd taps differ by about 0.06 V, and the slow ring, which gives few edges in a window, scatters by 0.1 to 0.17 V at tt. A what-if run at tt and -40 C on an earlier cut, with every coupling between different stages moved to ground and the totals of each pair made equal, gave the same spread, so the wiring does not set it.
+
+| Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Crossing min (V) | Crossing max (V) | Crossing spread (V) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 24.46 | 54.63 | 64.53 | 0.283 | 0.611 | 0.109 |
+| tt, 85 C | 25.11 | 51.25 | 63.17 | 0.279 | 0.620 | 0.161 |
+| slow_cold, -40 C | 21.38 | 49.23 | 54.21 | 0.366 | 0.657 | 0.084 |
+| slow_cold, 85 C | 22.64 | 46.48 | 51.80 | 0.353 | 0.671 | 0.054 |
+| fast_hot, -40 C | 27.29 | 59.60 | 69.89 | 0.178 | 0.593 | 0.080 |
+| fast_hot, 85 C | 27.32 | 55.46 | 67.37 | 0.174 | 0.582 | 0.070 |
+
 ## Sampler and clock tree
 
 - **Memory offset through the SR latch.** Driving the NAND latch straight from the StrongARM nodes gave a memory offset above 5 mV, so a decision repeated the one before. Cause: the NAND gate capacitance follows the stored state. Fix: one buffer inverter on each latch node. The PMOS-input latch keeps them, and with alternating 0.5 mV inputs it still flips every decision at tt 85 C and at slow_cold -40 C.
