@@ -51,7 +51,7 @@ Each entry is a failure met while designing, its cause and its fix.
   - Both input gates jog off their spine alike, and the right link passes both spines of its next cell on metal3. Its coupling to the next stage fell to 0.30 to 0.37 fF, against 0.11 fF for a left link.
   - A metal4 tail under each left-spine stub adds wiring to that net (row A over the rail, row B over the stage's own right latch, stage 5 along the end of stage 6). The tails leave each left-spine net 0.05 to 0.30 fF heavier than its complement, because the right link's coupling to the switching next stage loads its net more than the same plain capacitance would. With equal totals the crossings still moved by up to 0.07 V at tt and -40 C.
 
-  The taps now carry 5.5 to 5.8 fF in row A and 6.0 to 6.8 fF in row B, at the turn and at the wrap (4.7 to 5.8 fF before). The ring bench gave the figures below, and the crossings moved with the rising net by at most 0.05 V at tt and 0.08 V at slow_cold. At fast_hot the fast ring stayed within 0.08 V, but the slow ring moved by up to 0.08 V at -40 C and 0.15 V at 85 C, with opposite signs in ring_p and ring_n although the two layouts are mirror images. We have not found the cause. Also not fixed: the slow ring at fast_hot crosses at 0.17 to 0.33 V, partly under the 0.2 V that the sampler bench covers, and the spread of the balanced levels. In the fast ring the even and odd taps differ by about 0.06 V, and the slow ring, which gives few edges in a window, scatters by 0.1 to 0.17 V at tt. A what-if run at tt and -40 C on an earlier cut, with every coupling between different stages moved to ground and the totals of each pair made equal, gave the same spread, so the wiring does not set it.
+  The taps now carry 5.5 to 5.8 fF in row A and 6.0 to 6.8 fF in row B, at the turn and at the wrap (4.7 to 5.8 fF before). The ring bench gave the figures below, and the crossings moved with the rising net by at most 0.05 V at tt and 0.08 V at slow_cold. At fast_hot the fast ring stayed within 0.08 V (0.17 V on the earlier layout), but the slow ring moved by up to 0.08 V at -40 C and 0.15 V at 85 C, about as before (0.11 and 0.14 V). There the sign differed between ring_p and ring_n, although the two layouts are mirror images, and between runs of layouts that differ only in the tails. We take this error to come from the few edges of the slow ring in each window and the samplers' kick-back rather than from the wiring, but have not shown it. Also not fixed: the slow ring at fast_hot crosses at 0.17 to 0.33 V (from 0.14 V before), partly under the 0.2 V that the sampler bench covers, and the spread of the balanced levels. In the fast ring the even and odd taps differ by about 0.06 V, and the slow ring, which gives few edges in a window, scatters by 0.1 to 0.17 V at tt. A what-if run at tt and -40 C on an earlier cut, with every coupling between different stages moved to ground and the totals of each pair made equal, gave the same spread, so the wiring does not set it.
 
 | Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Crossing min (V) | Crossing max (V) | Crossing spread (V) |
 |---|---|---|---|---|---|---|
