@@ -1,7 +1,7 @@
 Heltock sampler clock-to-output with 5 mV input at both ends of the tap crossing range
 .include common/logic_pin.spice
 
-.param cm_low = 0.2
+.param cm_low = 0.1
 .param cm_high = 0.8
 .param vstep = 5m
 .param rtap = 10k

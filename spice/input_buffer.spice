@@ -24,10 +24,10 @@ xr1p sp dp vss sky130_fd_pr__res_high_po w=5.73 l=57.1 $ transfer slope
 xmdp dp dp ep vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, little channel charge
 xrdp ep vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ mirror degeneration
 * The mirror gain (xmop width over xmdp, xrop length) sets the ring current;
-* the control diode count follows it, so each auxiliary carries 6.8/16 of the
+* the control diode count follows it, so each auxiliary carries 7.5/16 of the
 * R1 current.
-xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=81.6 l=2 ad=23.66 as=23.66 pd=163.8 ps=163.8 $ gain 6.8
-xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=7.603 $ rd over 6.8
+xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ gain 7.5
+xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=6.893 $ rd over 7.5
 * The control node floats until the diode conducts, so the mirror output's
 * channel charge at turn-on would lift it above vdd without this capacitor.
 xmkp vss ctrlp vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
@@ -54,8 +54,8 @@ xmfn vss vinn sn sn sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 ad=116 as=116 pd=800
 xr1n sn dn vss sky130_fd_pr__res_high_po w=5.73 l=57.1 $ transfer slope
 xmdn dn dn en vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, little channel charge
 xrdn en vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ mirror degeneration
-xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=81.6 l=2 ad=23.66 as=23.66 pd=163.8 ps=163.8 $ gain 6.8
-xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=7.603 $ rd over 6.8
+xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ gain 7.5
+xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=6.893 $ rd over 7.5
 xmkn vss ctrln vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
 xmcn1 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
 xmcn2 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit

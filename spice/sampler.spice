@@ -13,6 +13,15 @@ xpln outn outp dn vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174
 xnlp outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regenerates from a lower common mode
 xnln outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regenerates from a lower common mode
 
+* KICK COMPENSATION
+* The tail node falls to about vin + |Vth| in reset and jumps to vdd at each
+* evaluation, which kicks both taps through the input pair by tens of mV and
+* pulls the rings toward fractions of the clock. Each input also drives a
+* dummy whose channel is taken away as the input pair's forms, since its
+* source and drain follow clk.
+xkp clk inp clk vdd sky130_fd_pr__pfet_01v8_lvt w=0.56 l=0.35 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ two thirds of the input pair
+xkn clk inn clk vdd sky130_fd_pr__pfet_01v8_lvt w=0.56 l=0.35 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ two thirds of the input pair
+
 * RESET
 xrop outp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, half period to reset
 xron outn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, half period to reset
