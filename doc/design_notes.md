@@ -14,6 +14,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Control diode sets a 4% ring-to-ring current mismatch.** The interface diode (w = 2, l = 0.5) and the small auxiliary devices have sigma(Vth) near 11 mV, which is about 16 mV input-referred between the rings. Cause: device area fixed by the interface. Fix: the diode is 16 separate auxiliary units (w = 0.48, l = 0.5) a side, 3.84 um2, which halves its sigma(Vth) to 5.6 mV. The count is not what limits supply rejection (see below); 16 units bring the diode's threshold spread close to that of the mean of a ring's 22 auxiliaries (4.7 mV) at an analog power that stays under the limit.
 - **Rings too slow on the budgeted node load.** With 4 fF on every link and 8 fF on every tap route the rings ran at 14.6 MHz (slow_cold, -40 C) at -full scale. Fix: the mirror output has a gain of 6.8 (xmop and xmon 6.8 times xmdp's width, xrop and xron 1/6.8 of xrdp's length) into the 16 diode units, so every auxiliary carries 6.8/16 of the R1 current in place of 0.24 of it, 1.77 times as much. This gain is the single knob for the ring current; the front end and the Ics bound scale with it only through the mirror. The ring bench now gives 25.0 to 57.5 MHz at slow_cold (-40 C), 28.6 to 63.6 MHz at tt (-40 C) and 31.8 to 69.3 MHz at fast_hot (-40 C), with at most 81.6 MHz over range (fast_hot, -40 C) and 79.5 MHz at ff, 1.62 V, -40 C. Analog power in the whole bench at tt is 1.95 mW, up from 1.10 mW. The mirror devices went from l = 8 to l = 2 with the same W/L, which cuts their channel charge and keeps the gate area on dp (190 um2) under its old 770 um2 despite the gain.
 - **Supply rejection at three sigma was set by the auxiliaries and the sampling clock.** Runs of the psr deck at tt with a fixed threshold offset on one group of one ring (first cut, Kdiff 55 MHz/V) gave these input-referred errors: all 22 auxiliaries 10 mV, 1.72 mV; control diode 20 mV, 0.85 mV; all 22 NMOS inputs 10 mV, 1.36 mV; all latch devices 10 mV, 0.73 mV; follower 5 mV, 1.12 mV. Scaled to each group's sigma, the auxiliaries lead (about 0.8 mV for each ring), then the diode, the NMOS inputs, the follower offset and the latch. With the sampler clock stopped the same auxiliary and follower offsets gave 0.49 and 0.17 mV, so most of the error is the samplers' kick-back, which moves each ring period by about 0.3% at the beat with the 100 MHz clock; a 100 ns window holds only three to five periods, and any ring-to-ring difference makes the two rings read that beat differently. A 1 pF capacitor on each control line left the auxiliary case at 1.66 mV, so the kick-back acts on the taps, not through the control lines. With the kit's own mismatch on one group at a time on the re-centred design, the auxiliaries alone gave 1.27 and 1.05 mV (seeds 1 and 2) and the 16 diode units alone 0.55 and 0.87 mV. Over 20 fixed-seed samples at tt (`make mismatch`) the re-centred design gives 0.05 to 1.67 mV (34.6 to 65.6 dB), with a mean of 0.59 mV, a standard deviation of 0.40 mV and an rms of 0.71 mV, inside the 0.95 mV target for sigma. The higher ring current raised Kdiff from 55 to 83 MHz/V, which divides every such error. The single-group runs do not add up to the full samples (seed 1 reads 0.63 mV with every group mismatched and 1.27 mV with the auxiliaries alone), which fits a window error that depends on the rings' relative phase more than on the size of the mismatch. The auxiliary area belongs to the ring cell, and longer psr windows or a sampler with less kick-back would cut the window error further.
+- **Rings near fmin on the extracted pair.** With the drawn pair (5.5 to 6.8 fF of wiring a tap) and the samplers' kick-compensation dummies the mirror gain of 6.8 left fmin near 21 MHz at slow_cold, -40 C. Fix: mirror gain 7.5 (xmop and xmon w = 90, xrop and xron l = 6.893), which gives 22.2 MHz there and 72.1 MHz over range at fast_hot, -40 C.
 - **Bench monitors loaded the supply.** The first power figure was 27 uA too high because the Ictl monitors drew from the block's supply. Fix: the monitors have their own supply.
 
 ## Ring pair
@@ -21,6 +22,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Rings far too fast.** The first cell (latch 0.55/0.35, auxiliary w = 1) ran at 158 to 263 MHz. Cause: the strong latch, not the control current, set the speed. Fix: a weak long latch (0.42/3) and small auxiliary devices.
 - **Three-edge mode.** With a latch length of 4 um one ring stayed in a three-edge mode for 500 ns after a 20 ns ramp. Fix: latch length 3 um; rings started in three- and five-edge states fall back to the fundamental within one period.
 - **Full circuit 20% faster than the block bench.** With the real buffer and samplers the first cut reached 87.8 MHz at full scale and 103 MHz over range at fast_hot, -40 C (rows 85 and 100 MHz). Cause: the block bench loaded each tap with a plain NMOS gate, which is heavier than the StrongARM input while its tail is off, and Ictl over range is higher at -40 C. Fix: auxiliary width from 0.55 to 0.48 um.
+- **Even taps cross higher than odd ones.** On the extracted pair, with the couplings balanced and the samplers' kick compensated, the mean crossing levels of a ring's taps still alternate by about 0.04 V from tap to tap (spread 0.057 to 0.064 V at the three corners, against 0.011 to 0.014 V on the schematic with equal plain-C links). Cause: the outgoing link of every cell couples 0.30 to 0.37 fF to the next stage, which switches later, and the cells alternate in orientation along a row. A run with these couplings moved to ground and equal totals gave the same spread, so plain capacitance does not explain all of it. Not fixed: the project row ring_crossing_spread (0.05 V) stays open with its best figure. A cell whose outgoing link does not cross its own cell would remove it. The spread is a fixed phase error of each threshold, which the model is to carry.
 
 ## Layout
 
@@ -70,6 +72,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **PMOS-input latch slow at slow_cold.** The first PMOS-input cut, with standard-threshold cross-coupled pairs (PMOS 0.84/0.15, NMOS 0.42/0.15), took 2.64 ns at a 0.8 V common mode and 1.87 ns at 0.2 V (ss, 1.62 V, -40 C). Cause: with its source on dp and its body at vdd, the standard PMOS of the cross-coupled pair needs about 1.1 V there, so the latch nodes only began to rise once dp had nearly reached the supply, and the NMOS pair only regenerated from about 0.65 V. Fix: low-threshold devices in both cross-coupled pairs (1.84 ns), a 3 um tail and minimum output inverters.
 - **Wide input pair slowed the rings.** A 1.2/0.35 input pair gave 1.44 ns at 0.8 V, but ring.fmin_mhz at tt -40 C fell from 20.17 to 19.55 MHz. Cause: we had sized the pair by its small-signal input capacitance at a fixed common mode (0.65 fF against 0.72 fF for the old nfet_01v8_lvt 1/0.15 pair, averaged over a clock period), while a tap swings rail to rail and sees the full gate of the pair while it is low and the tail is on. Over four full-swing edges, two in evaluation and two in reset, the pair drew 1.75 fF against the old pair's 0.98 fF. Fix: a 0.84/0.35 pair (1.22 fF) and a 0.6 um PMOS cross-coupled pair, which decide in 1.65 ns at 0.8 V and 1.02 ns at 0.2 V at slow_cold -40 C. The ring then gives 20.00 MHz at tt -40 C, 3 kHz short of the row. With the old sampler it had 0.17 MHz in hand after the tap route loads were added, so the ring's auxiliary current still has to be re-centred.
 - **Common mode above 0.85 V.** At 0.86 V the decision takes 2.05 ns at slow_cold -40 C, because the input pair runs out of overdrive under the tail at 1.62 V. At slow_cold -40 C it meets 2 ns from 0 to 0.85 V (1.97 ns), and the other corners meet it from 0 to 1.0 V, so the taps must cross below 0.85 V.
+- **Kick-back of the PMOS-input latch failed supply rejection.** With the PMOS-input sampler on the extracted ring pair, the psr bench at tt gave 25.9 to 27.5 dB on its three samples (3.8 to 4.5 mV input-referred), and the first cut's NMOS-input sampler on the same pair gave 34.2 to 41.2 dB. The ring periods moved by about 0.7% from one period to the next, at the beat of the ring with the clock. Cause: in reset the tail node falls to about vin + |Vth| (0.88 V at tt), and at each evaluation it jumps to vdd, which kicks both taps of every sampler by about 30 mV through the input pair (a lone sampler on 30 fF taps: ±30 mV common, against ±2 mV for the NMOS-input latch). Fix: each input also drives a dummy PMOS (0.56/0.35, two thirds of the input pair) whose source and drain are on the sampler clock, so it loses its channel as the input pair gains one. The common kick fell to about ±17 mV and the psr bench at tt gave 33.5 to 44.6 dB on the same three samples.
 - **Logic clock lagged.** clk_logic trailed the sampler clocks by 78 ps behind a leaf of equal size. Fix: a leaf twice the size that takes two places on its branch (29 ps at tt). The tree for the PMOS-input samplers has three inversions to each sampler and four to the logic, whose last two stages take a leaf's place, and the logic's falling edge trails the samplers' rising edge by 19 ps at tt, 27 C.
 
 ## Benches
