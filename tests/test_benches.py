@@ -196,6 +196,15 @@ def test_startup_dead_ring_fails(tmp_path):
         startup.measure(path)
 
 
+def fast_ramp_file(tmp_path):
+    """Rings starting 20 and 60 ns into a 10 ns ramp to 1.62 V."""
+    time = np.linspace(0, 0.4e-6, 80001)
+    return write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, 20e-9, 50e6),
+                        tap_n=startup_wave(time, 60e-9, 50e6),
+                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_startup_fast_ramp(tmp_path, order):
     time = np.linspace(0, 0.4e-6, 80001)
@@ -222,32 +231,20 @@ def test_startup_default_ramp_is_1us(tmp_path):
 
 
 def test_startup_run_shorter_than_ramp_fails(tmp_path):
-    time = np.linspace(0, 0.4e-6, 80001)
-    path = write_wrdata(tmp_path / "startup.txt", time,
-                        tap_p=startup_wave(time, 20e-9, 50e6),
-                        tap_n=startup_wave(time, 60e-9, 50e6),
-                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+    path = fast_ramp_file(tmp_path)
     with pytest.raises(MeasureError):
         startup.measure(path)
 
 
 @pytest.mark.parametrize("text", ["10x", "ten", "", "n", "-10n", "0", "nan"])
 def test_startup_garbled_ramp_fails(tmp_path, text):
-    time = np.linspace(0, 0.4e-6, 80001)
-    path = write_wrdata(tmp_path / "startup.txt", time,
-                        tap_p=startup_wave(time, 20e-9, 50e6),
-                        tap_n=startup_wave(time, 60e-9, 50e6),
-                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+    path = fast_ramp_file(tmp_path)
     with pytest.raises(MeasureError):
         startup.measure(path, text)
 
 
 def test_startup_post_takes_ramp_end(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 0.4e-6, 80001)
-    write_wrdata(tmp_path / "startup.txt", time,
-                 tap_p=startup_wave(time, 20e-9, 50e6),
-                 tap_n=startup_wave(time, 60e-9, 50e6),
-                 supply=np.minimum(time / 10e-9, 1) * 1.62)
+    fast_ramp_file(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.run_post("startup", startup.measure, None, ["10n"]) == 0
     name, value = capsys.readouterr().out.split(" = ")
