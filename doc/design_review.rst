@@ -110,31 +110,38 @@ estimates only.
        5 mV within 25 ns at slow_cold, tt and fast_hot.
      - Serious
      - PMOS-input StrongARM, which decides within 2 ns from 0 to 0.85 V of
-       common mode at every corner.
+       common mode at every corner, with a dummy on each input against the
+       tail's kick-back.
      - Ring bench prints the lowest and highest crossing level of the 22
-       taps, bounded by project rows ring_crossing_low (0.2 V) and
+       taps, bounded by project rows ring_crossing_low (0.1 V) and
        ring_crossing_high (0.8 V); the sampler bench takes its 5 mV input at
-       0.2 and 0.8 V (row sampler_delay).
+       0.1 and 0.8 V (row sampler_delay).
    * - Tap 0, on the 6 fF wrap wire, crossed 0.2 to 0.3 V higher than the
        other taps, a fixed phase error.
      - Serious
      - Every link carries the same load in the schematic; the layout folds
        each ring so that its wrap is no longer than its other links.
      - Project row ring_crossing_spread (mean crossing levels within a ring
-       at most 0.05 V apart), on the extracted pair.
+       at most 0.05 V apart), on the extracted pair. Open at 0.064 V, listed
+       in signoff/pending.
    * - Supply rejection held at two sigma (worst of nine samples 31.9 dB).
      - Serious
-     - The dominant mismatch was found by turning it on one device group at a
-       time and sized down; the control diode is an array of unit devices.
+     - Runs with one device group mismatched at a time named the 22
+       auxiliaries of each ring as the largest group; the control diode is 16
+       unit devices, and the samplers' kick-back, which set a floor under the
+       measured error, is compensated. The three-sigma target is still missed
+       (rms 1.28 mV against 0.95 mV over 20 samples).
      - Row supply_rejection (three corners, three samples) and the 20-sample
-       run of `make mismatch` at tt, recorded in the README.
+       run of `make mismatch` at tt, recorded in the README; the target
+       stands in signoff/pending.
    * - After a 10 ns supply ramp the bias took about 400 ns to come up, the
        rings met the start-up definition only after 245 to 290 ns, and ctrlp
        rose 0.9 V above vdd.
      - Serious
-     - Short devices on pbias, so that ibias charges it within tens of
-       nanoseconds, and a capacitor that holds each control line below vdd
-       while its diode is still off.
+     - Short devices on pbias (0.7 pF in place of 17 pF), so that ibias
+       charges it within tens of nanoseconds. The control lines were lifted by
+       the mirror output's channel charge; the mirror is now short and a
+       1.4 pF NMOS capacitor holds each line below vdd while its diode is off.
      - Project row startup_fast (10 ns ramp, same definition and bound as
        the row startup).
    * - The sampler bench included the cell library by a machine path.
@@ -160,21 +167,22 @@ estimates only.
    * - Interleaved rings pull each other into lock near zero input, a dead
        band that no row at zero input or full scale can see.
      - Serious
-     - Grounded shields between the rings' nodes and between their tap
-       bundles in the layout.
+     - Grounded shields between the rings and between their tap bundles in
+       the layout; no coupling between the rings exceeds 0.04 fF.
      - Project row deadband (inputs 0, ±2, ±5, ±10, ±20 mV on the
        extracted pair); the psr bench repeats its steps at +20 mV.
    * - The tap routes to the samplers belong to no block, and with the
        drawn links they pull fmin below 20 MHz.
      - Serious
      - 8 fF route loads in heltock_core, a node budget before drawing, and
-       the auxiliary current re-centred on the extracted pair.
+       the auxiliary current re-centred on the extracted pair (mirror gain
+       7.5 into the control diodes).
      - Rows ring_fmin, ring_fmax and ring_overrange on the extracted pair.
    * - Unit control diodes move the mirror ratio, and splitting alone does
        not cut mismatch.
      - Serious
-     - The unit count is set from the three-sigma need and the current is
-       restored by the mirror gain.
+     - 16 units, which bring the diode's sigma(Vth) near that of the mean of
+       a ring's 22 auxiliaries; the current is restored by the mirror gain.
      - Row ring_overrange and `make crossings` (ff, 1.62 V, -40 C).
    * - The CPU table left out runs.
      - Serious

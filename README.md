@@ -11,60 +11,109 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
 
 ## Results
 
-All figures come from the schematic netlists (junction areas and estimated wire loads, no layout yet), simulated in ngspice by `signoff run signoff/heltock.toml` in the CI run of commit 5d915b7 (`bash .ci/run` on a fresh clone). Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. None comes from a model or an extracted layout yet.
+All figures come from `signoff run signoff/heltock.toml` in the CI run of commit 08ccde1 (`bash .ci/run` on a fresh clone). The ring pair is simulated from its extracted layout (capacitance only); the input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. No figure comes from a model yet. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them.
 
-| Parameter | Condition | Min | Typ | Max | Limit | Bench |
-|---|---|---|---|---|---|---|
-| Ring frequency | either ring, ±0.4 V, -40 and 85 C | 24.0 (slow_cold, -40 C) | 31.8 to 69.0 | 80.3 (fast_hot, -40 C) | 20 to 85 MHz | ring |
-| Ring frequency over range | one pin at vdd, the other at 0 V | 69.5 | 84.4 | 96.4 (fast_hot, -40 C) | below 100 MHz | ring |
-| DC supply rejection | ±90 mV step, input-referred, 3 mismatch samples | 31.9 (tt, sample 3) | 31.9 to 42.5 | 54.7 | at least 30 dB | psr |
-| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 22.8 | 22.9 to 26.8 | 40.0 (slow_cold, 85 C) | at most 200 ns | startup |
-| Sampler clock to output | 5 mV input, dfxtp_1 D-pin load, -40 and 85 C | 0.37 | 0.55 to 0.57 | 1.35 (slow_cold, -40 C) | at most 2 ns | sampler |
-| Analog power | whole circuit, +0.2 V input | 0.84 (slow_cold) | 1.10 | 1.38 (fast_hot) | at most 2.5 mW at tt | whole |
-| Word error against edge count | +0.2 V, RTL in d_cosim | 0.09 | 0.09 | 1.08 (slow_cold) | at most 4 LSB | whole |
-| Mean word | +0.2 V | 519 (slow_cold) | 525 | 561 (fast_hot) | 300 to 1000 LSB (project row) | whole |
-| Unknown output bits after reset | Icarus | | 0 | | 0 | logic |
-| Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | logic |
+| Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Ring frequency | either ring, ±0.4 V, -40 and 85 C | 22.2 (slow_cold, -40 C) | 25.2 to 56.8 | 61.6 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
+| Ring frequency over range | one pin at vdd, the other at 0 V | 52.2 | 65.6 to 67.0 | 72.1 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 34.3 (fast_hot, sample 3) | 35.9 to 39.3 | 48.4 | at least 30 dB | extracted pair | psr |
+| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 27.7 | 27.7 to 28.5 | 37.4 (slow_cold, 85 C) | at most 200 ns | extracted pair | startup |
+| Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | 52.1 | 53.9 to 55.7 | 60.8 (slow_cold, -40 C) | at most 200 ns (project row) | extracted pair | startup_fast |
+| Sampler clock to output | 5 mV at 0.1 and 0.8 V common mode, D-pin load, -40 and 85 C | 0.45 | 0.69 to 0.70 | 1.65 (slow_cold, -40 C) | at most 2 ns | schematic | sampler |
+| Analog power | whole circuit, +0.2 V input | 1.69 (slow_cold) | 2.09 | 2.46 (fast_hot) | at most 2.5 mW at tt | extracted pair | whole |
+| Word error against edge count | +0.2 V, RTL in d_cosim | 0.05 | 0.16 | 0.29 (fast_hot) | at most 4 LSB | extracted pair | whole |
+| Mean word | +0.2 V | 446 (tt) | 446 | 456 (slow_cold) | 300 to 1000 LSB (project row) | extracted pair | whole |
+| Tap crossing levels | 22 taps, ±0.4 V, -40 and 85 C | 0.24 (fast_hot, -40 C) | 0.33 to 0.61 | 0.64 (slow_cold) | 0.1 to 0.8 V (project rows) | extracted pair | ring |
+| Spread of tap crossing levels | within a ring, ±0.4 V | 0.057 | 0.059 to 0.060 | 0.064 (slow_cold, -40 C) | at most 0.05 V (project row, open) | extracted pair | ring |
+| Lock dead band | worst deviation from the line through ±20 mV, input-referred | 0.73 (slow_cold) | 1.38 | 1.38 (tt) | at most 4 mV (project row) | extracted pair | deadband |
+| Unknown output bits after reset | Icarus | | 0 | | 0 | RTL | logic |
+| Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | RTL | logic |
 
-Rows not built yet (SNDR and the stretch rows from the model, the model's agreement, the cocotb bench, the routed logic's slack and violations) stand in signoff/pending, which CI prints.
+The ring pair alone (signoff/ring_pair.toml: DRC clean in KLayout and Magic, LVS matched) runs at 36.7 MHz at tt (31.3 at slow_cold, 43.4 at fast_hot) with 30 uA into a control diode of its own, in the same CI run.
 
-The input buffer bench (no locked row; the plan asks for at least 0.15 V of auxiliary overdrive and 0.1 V across every current source, which are project rows) gives, in single runs of `signoff sim signoff/heltock.toml buffer` at each corner on commit c29e910 (16 control diode units, mirror gain 6.8, so Ictl is the control diode's current, 6.8 times the transfer resistor's):
+Open items stand in signoff/pending, which CI prints: the rows that rest on the model (SNDR, the stretch rows, the model's agreement), the cocotb bench, the routed logic's slack and violations, two planted faults that come with those parts, the spread of the taps' crossing levels (0.064 V against 0.05 V), and the plan's three-sigma target for supply rejection below.
+
+### Supply rejection over 20 samples
+
+`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0 (the circuits and benches of 08ccde1), gave, in dB and in mV input-referred:
+
+| Sample | dB | mV | Sample | dB | mV |
+|---|---|---|---|---|---|
+| 1 | 38.42 | 1.079 | 11 | 37.86 | 1.151 |
+| 2 | 35.94 | 1.437 | 12 | 32.49 | 2.137 |
+| 3 | 39.33 | 0.972 | 13 | 36.08 | 1.414 |
+| 4 | 46.47 | 0.427 | 14 | 43.46 | 0.604 |
+| 5 | 39.37 | 0.968 | 15 | 32.43 | 2.153 |
+| 6 | 33.33 | 1.940 | 16 | 41.69 | 0.741 |
+| 7 | 38.01 | 1.131 | 17 | 34.49 | 1.697 |
+| 8 | 35.12 | 1.578 | 18 | 46.51 | 0.425 |
+| 9 | 37.52 | 1.197 | 19 | 43.72 | 0.586 |
+| 10 | 37.44 | 1.208 | 20 | 43.44 | 0.605 |
+
+Every sample meets 30 dB (worst 32.4 dB). The error is a magnitude, so its rms (1.28 mV) stands for the sigma of the signed error, and that misses the plan's 0.95 mV. The standard deviation of the magnitudes is 0.54 mV and their mean 1.17 mV. Part of each figure is the samplers' kick-back, which modulates the ring periods at the beat with the clock and is read in 100 ns windows; the largest mismatch is that of the 22 auxiliary devices of each ring.
+
+### Crossings
+
+`make crossings` runs the ring and sampler benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml). Its run on commit e52faa0 (the circuits and benches of 08ccde1), on the extracted pair:
+
+| Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Sampler (ns) |
+|---|---|---|---|---|
+| sf, 1.62 V, -40 C | 22.9 | 55.3 | 59.0 | 1.55 |
+| sf, 1.62 V, 85 C | 24.4 | 52.8 | 58.3 | 0.98 |
+| fs, 1.62 V, -40 C | 22.9 | 54.6 | 63.9 | 0.93 |
+| fs, 1.62 V, 85 C | 24.2 | 51.3 | 61.6 | 0.87 |
+| ff, 1.62 V, -40 C | 23.7 | 59.0 | 70.3 | not run |
+
+All meet their rows. The start-up bench with a 10 ns ramp at fast_hot and 1.62 V is the CI row startup_fast (52.1 and 57.7 ns).
+
+### Input buffer
+
+The buffer bench (project rows for at least 0.15 V of auxiliary overdrive and 0.1 V across every current source) gives, in the same CI run:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | vcm (V) | 0.521 | 0.363 | 0.644 |
-| Ictl at zero input (uA) | 198 | 189 | 199 |
-| Ictl at -0.2 V / +0.2 V on the pin (uA) | 103 / 288 | 95 / 269 | 100 / 292 |
-| Ictl slope (uA/V) | 462 | 433 | 480 |
-| Ictl with the pin at vdd / at 0 V (uA) | 349 / 3.3 | 296 / 29 | 362 / 0.37 |
-| Smallest auxiliary overdrive at ±full scale (V) | 0.504 | 0.413 | 0.568 |
-| Smallest current-source drain-source voltage at ±full scale (V) | 0.480 | 0.167 | 0.644 |
-| Buffer power (mW, with the 20 uA bias and both control diodes) | 1.02 | 0.87 | 1.12 |
+| Ictl at zero input (uA) | 217 | 206 | 217 |
+| Ictl at -0.2 V / +0.2 V on the pin (uA) | 113 / 314 | 104 / 288 | 110 / 319 |
+| Ictl slope (uA/V) | 504 | 459 | 524 |
+| Ictl with the pin at vdd / at 0 V (uA) | 381 / 3.6 | 311 / 32 | 396 / 0.4 |
+| Smallest auxiliary overdrive at ±full scale (V) | 0.525 | 0.431 | 0.592 |
+| Smallest current-source drain-source voltage at ±full scale (V) | 0.446 | 0.143 | 0.644 |
+| Buffer power (mW, with the 20 uA bias and both control diodes) | 1.08 | 0.93 | 1.20 |
 
-Every auxiliary carries Ictl/16. Note that vcm comes from a replica of one side, so that zero input gives Ictl = 6.8 Ics/2 at every corner, and it moves from 0.36 to 0.64 V over the corners. The input driver must follow it.
+Ictl is the control diode's current, 7.5 times the transfer resistor's, and every auxiliary carries Ictl/16. Note that vcm comes from a replica of one side, so that zero input gives the same Ictl at every corner, and it moves from 0.36 to 0.64 V over the corners. The input driver must follow it.
+
+The converter's gain follows the supply. At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so a supply step moves the word by about that share of the input (a ratiometric gain). The psr bench steps the supply at zero input and at +20 mV.
+
+### Layout
+
+![Ring pair layout](doc/ring_pair_layout.png)
+
+The ring pair is 54.5 x 30.9 um. Ring_p's two rows lie above ring_n's, which are their mirror image, so stage k of both rings sits in the same column. A grounded shield runs between the rings and between each ring's two rows. Each ring is folded so that its turn and wrap are no longer than its other links, and its taps leave on shielded metal4 stubs, ring_p's at the top edge and ring_n's at the bottom. Every tap net carries 5.5 to 6.8 fF of wiring, and no coupling between the rings exceeds 0.04 fF.
 
 ## Set-up
 
 Two commands do all of it on a fresh machine of this kind (Debian with the open EDA tools and the SKY130 PDK under `$PDK_ROOT`):
 
 ```
-make            # lint and compile the RTL, build the co-simulation image, assemble the netlist
+make            # lint and compile the RTL, build the co-simulation image, assemble the netlist, draw the ring pair
 bash .ci/run    # install what is missing, build, run the tests, then signoff on every configuration
 ```
 
-`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest) and the Icarus logic testbench. `make mismatch`, outside CI, runs the psr bench at tt over 20 fixed-seed samples (three at once, about 60 CPU-minutes) and writes each sample's rejection and input-referred error, with their mean, standard deviation and rms, to build/mismatch/psr_tt.txt.
+`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest) and the Icarus logic testbench. `make layout` draws the ring pair into build/layout/ring_pair.gds, and `make layout-png` redraws doc/ring_pair_layout.png from it. Outside CI, `make mismatch` runs the psr bench at tt over 20 fixed-seed samples and writes each sample's rejection and input-referred error, with their mean, standard deviation and rms, to build/mismatch/psr_tt.txt, and `make crossings` runs the ring and sampler benches at the crossings above.
 
-The project needs `signoff`, the sign-off command of this workplace, on the PATH. CI runs `signoff run` on each configuration in `signoff/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row.
+The project needs `signoff`, the sign-off command of this workplace, on the PATH. CI runs `signoff run` on each configuration in `signoff/` (heltock.toml for the whole channel, ring_pair.toml for the drawn ring pair). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row.
 
 ## Blocks
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 6.8, control diodes of 16 auxiliary units at vdd |
-| ring_pair | spice/ring_pair.spice | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vdd vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
-| sampler | spice/sampler.spice | inp inn clk q qb vdd vss | PMOS-input StrongARM latch that evaluates while clk is low, one inverter a side, NAND SR latch |
+| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 7.5, control diodes of 16 auxiliary units at vdd, each control line held by a 1.4 pF NMOS capacitor |
+| ring_pair | spice/ring_pair.spice, layout/ring_pair.tcl | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vdd vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
+| sampler | spice/sampler.spice | inp inn clk q qb vdd vss | PMOS-input StrongARM latch that evaluates while clk is low, a dummy on each input against the tail's kick-back, one inverter a side, NAND SR latch |
 | clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | three inversions to each sampler clock (ck0..ck21 are clk inverted), four to clk_logic, balanced |
-| heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the four blocks joined; included by the benches, never listed as a cell |
+| heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the four blocks joined with the tap routes' estimated loads; included by the benches, never listed as a cell |
 | heltock_dsp | rtl/heltock_dsp.sv | clk rst_n phase_p[10:0] phase_n[10:0] code[11:0] valid overload test_phase_p[10:0] test_phase_n[10:0] | decode, modulo-22 difference, subtraction, sinc² by 50, 12-bit word |
 
 The samplers evaluate while clk is high and reset from its falling edge, on which the logic registers the latch outputs. The word is the sinc² output (DC gain 2500) times 7/128, rounded and saturated, so the widest ring span that the rows allow (85 against 20 MHz) still fits in 12 bits.
@@ -73,29 +122,31 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 
 | Bench | Deck | What it prints | Corners | CPU a run |
 |---|---|---|---|---|
-| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 9.1 to 12.1 |
-| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz | 3 corners x 2 temperatures | 1.9 to 2.9 |
-| startup | benches/startup.sp | delay_ns | 3 corners x 2 temperatures at 1.62 V | 2.7 to 3.1 |
-| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 1.3 to 1.5 |
-| psr | benches/psr.sp | rejection_db, common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 3.5 to 4.8 |
-| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.4 to 0.6 |
+| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 7.5 to 7.9 |
+| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 1.2 to 1.6 |
+| startup | benches/startup.sp | delay_ns after a 1 us ramp | 3 corners x 2 temperatures at 1.62 V | 2.5 to 3.1 |
+| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 0.9 to 1.2 |
+| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 3.3 to 4.0 |
+| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 4.8 to 5.6 |
+| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.4 to 0.5 |
 | buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
 | logic | benches/logic/run_logic.sh | failures, unknown_outputs, span_word | once | under 0.1 |
+| ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
 
-CPU is minutes of one core a run, from the start and end times of each run's log in the CI run of commit 1202c9b (same decks), on an 8-core machine running eight simulations at once. The whole bench sits at the plan's line of 11 minutes (12.1 at fast_hot); ring, startup and psr are within theirs, and the sampler bench is within its line of 1. The sampler's figure is from single runs of its present deck at each corner, two at a time on a shared machine, not from CI. The CI run of commit 5d915b7 took 18 minutes on this machine, 16 of them in the spec check.
+CPU is minutes of one core a run, from the start and end times of each run's folder in the CI run of commit 08ccde1, on an 8-core machine running eight simulations at once. The planted sampler fault reran the sampler bench in 25 s and the layout fault took 2 s. The whole CI run took 16.6 minutes (109 CPU-minutes), within the plan's 40. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
 
-Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire. The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.2 and 0.8 V of common mode, the ends of the taps' crossing range. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus.
+Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay) and one latch gate of the layout on the wrong net (caught by the ring pair's LVS).
 
 ## Views
 
 | View | Path | Tested by |
 |---|---|---|
-| Schematics (SPICE) | spice/ | every bench, with junction areas and estimated wire loads (the ring pair's replaced by its layout) |
+| Schematics (SPICE) | spice/ | every bench, with junction areas and estimated wire loads; the ring pair's schematic has no wire loads and is the LVS reference |
+| Ring pair layout | layout/ring_pair.tcl (Magic, from the kit's device generators), plot doc/ring_pair_layout.png generated by layout/plot.py | signoff/ring_pair.toml: DRC (KLayout and Magic), LVS and the ring_alone bench; every bench of signoff/heltock.toml simulates the extracted pair |
 | RTL | rtl/heltock_dsp.sv | Icarus testbench, Verilator lint, Yosys synthesis check, whole bench |
-| Ring pair layout | layout/ring_pair.tcl (Magic, `make layout`), plot doc/ring_pair_layout.png generated by layout/plot.py (`make layout-png`) | signoff/ring_pair.toml: DRC, LVS and the ring_alone bench on the extracted pair, which every bench of signoff/heltock.toml simulates |
 | Model | none yet | not built |
 
 ## Documents
 
-- doc/design_review.rst: the review's failing cases, their fixes and what covers them.
+- doc/design_review.rst: the reviews' failing cases, their fixes and what covers them.
 - doc/design_notes.md: design failures met, with cause and fix.
