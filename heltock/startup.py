@@ -2,10 +2,9 @@ import sys
 
 import numpy as np
 
-from heltock.waves import MeasureError, read_wrdata, run_post
+from heltock.waves import MeasureError, parse_time, read_wrdata, run_post
 
 RAMP_END = "1u"
-SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
 def oscillating_since(time, value, swing, after, count=3):
@@ -32,11 +31,11 @@ def oscillating_since(time, value, swing, after, count=3):
     raise MeasureError(f"only {counted} full-swing crossings after {after:.3e} s")
 
 
-def parse_time(text):
-    """'10n' or '1e-8' as seconds."""
+def ramp_seconds(text):
+    """The ramp's end, '10n' or '1e-8', as seconds."""
     try:
-        seconds = float(text[:-1]) * SCALE[text[-1]] if text[-1:] in SCALE else float(text)
-    except (ValueError, IndexError) as error:
+        seconds = parse_time(text)
+    except MeasureError as error:
         raise MeasureError(f"ramp end {text!r} is not a time") from error
     if not seconds > 0:
         raise MeasureError(f"ramp end {text!r} is not positive")
@@ -45,7 +44,7 @@ def parse_time(text):
 
 def measure(path, ramp_end=RAMP_END):
     """Start-up delay: the later ring's third full-swing crossing after the ramp's end."""
-    ramp_end = parse_time(ramp_end)
+    ramp_end = ramp_seconds(ramp_end)
     time, wave = read_wrdata(path, ["tap_p", "tap_n", "supply"])
     if time[-1] <= ramp_end:
         raise MeasureError(f"the run ends before the ramp does at {ramp_end:.3e} s")

@@ -79,13 +79,22 @@ def words_at_valid(time, bits, valid, threshold=0.5):
     return words
 
 
+SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def parse_time(text):
+    """'250n' or '2.5e-7' as seconds."""
+    try:
+        return float(text[:-1]) * SCALE[text[-1]] if text[-1:] in SCALE else float(text)
+    except (ValueError, IndexError) as error:
+        raise MeasureError(f"{text!r} is not a time") from error
+
+
 def parse_window(text):
     """'250n:450n' as seconds."""
-    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
     try:
-        start, stop = (float(x[:-1]) * scale[x[-1]] if x[-1] in scale else float(x)
-                       for x in text.split(":"))
-    except (ValueError, KeyError, IndexError) as error:
+        start, stop = (parse_time(x) for x in text.split(":"))
+    except (MeasureError, ValueError) as error:
         raise MeasureError(f"window {text!r} is not START:STOP") from error
     if not stop > start:
         raise MeasureError(f"window {text!r} is empty")
