@@ -4,12 +4,43 @@ Ring pair alone on its extracted layout, fixed control current
 vsupply vdd 0 {vdd}
 
 * CONTROL
-* Each control line comes from a diode of the buffer's control-diode size,
-* fed 30 uA, which is Ictl at zero input (28.5 to 30.3 uA over the corners).
-xdiode_p ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ictl_p ctrlp 0 30u
-xdiode_n ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ictl_n ctrln 0 30u
+* Each control line comes from a diode of 16 auxiliary units, as in the
+* buffer, fed 210 uA, which is Ictl at zero input (206 to 217 uA over the
+* corners).
+xdiode_p1 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p2 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p3 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p4 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p5 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p6 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p7 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p8 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p9 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p10 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p11 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p12 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p13 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p14 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p15 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p16 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+ictl_p ctrlp 0 210u
+xdiode_n1 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n2 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n3 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n4 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n5 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n6 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n7 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n8 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n9 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n10 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n11 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n12 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n13 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n14 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n15 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n16 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+ictl_n ctrln 0 210u
 
 * RING PAIR
 xdut ctrlp ctrln
@@ -20,51 +51,51 @@ xdut ctrlp ctrln
 + vdd 0 ring_pair
 
 * SAMPLER INPUTS
-* One gate of the sampler's input device on every tap, its channel on ground.
-xload_tp0 0 tp0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp1 0 tp1 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp2 0 tp2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp3 0 tp3 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp4 0 tp4 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp5 0 tp5 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp6 0 tp6 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp7 0 tp7 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp8 0 tp8 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp9 0 tp9 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tp10 0 tp10 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb0 0 tpb0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb1 0 tpb1 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb2 0 tpb2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb3 0 tpb3 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb4 0 tpb4 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb5 0 tpb5 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb6 0 tpb6 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb7 0 tpb7 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb8 0 tpb8 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb9 0 tpb9 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tpb10 0 tpb10 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn0 0 tn0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn1 0 tn1 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn2 0 tn2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn3 0 tn3 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn4 0 tn4 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn5 0 tn5 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn6 0 tn6 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn7 0 tn7 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn8 0 tn8 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn9 0 tn9 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tn10 0 tn10 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb0 0 tnb0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb1 0 tnb1 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb2 0 tnb2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb3 0 tnb3 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb4 0 tnb4 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb5 0 tnb5 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb6 0 tnb6 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb7 0 tnb7 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb8 0 tnb8 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb9 0 tnb9 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_tnb10 0 tnb10 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One gate of the sampler's input device on every tap, its channel on vdd.
+xload_tp0 vdd tp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp1 vdd tp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp2 vdd tp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp3 vdd tp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp4 vdd tp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp5 vdd tp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp6 vdd tp6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp7 vdd tp7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp8 vdd tp8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp9 vdd tp9 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tp10 vdd tp10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb0 vdd tpb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb1 vdd tpb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb2 vdd tpb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb3 vdd tpb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb4 vdd tpb4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb5 vdd tpb5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb6 vdd tpb6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb7 vdd tpb7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb8 vdd tpb8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb9 vdd tpb9 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tpb10 vdd tpb10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn0 vdd tn0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn1 vdd tn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn2 vdd tn2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn3 vdd tn3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn4 vdd tn4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn5 vdd tn5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn6 vdd tn6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn7 vdd tn7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn8 vdd tn8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn9 vdd tn9 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tn10 vdd tn10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb0 vdd tnb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb1 vdd tnb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb2 vdd tnb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb3 vdd tnb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb4 vdd tnb4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb5 vdd tnb5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb6 vdd tnb6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb7 vdd tnb7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb8 vdd tnb8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb9 vdd tnb9 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_tnb10 vdd tnb10 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * START-UP KICK
 * Both rings leave the balanced operating point at once, as in the ring bench.

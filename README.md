@@ -30,7 +30,7 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 | Unknown output bits after reset | Icarus | | 0 | | 0 | RTL | logic |
 | Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | RTL | logic |
 
-The ring pair alone (signoff/ring_pair.toml: DRC clean in KLayout and Magic, LVS matched) runs at 36.7 MHz at tt (31.3 at slow_cold, 43.4 at fast_hot) with 30 uA into a control diode of its own, in the same CI run.
+The ring pair alone (signoff/ring_pair.toml: DRC clean in KLayout and Magic, LVS matched) runs at 53.5 MHz at tt (53.8 at slow_cold, 56.0 at fast_hot) with 210 uA into a control diode of 16 units of its own, in the same CI run.
 
 Open items stand in signoff/pending, which CI prints: the rows that rest on the model (SNDR, the stretch rows, the model's agreement), the cocotb bench, the routed logic's slack and violations, two planted faults that come with those parts, the spread of the taps' crossing levels (0.064 V against 0.05 V), and the plan's three-sigma target for supply rejection below.
 

@@ -81,6 +81,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Slow ring had too few edges in a window.** At slow_cold a 28 MHz ring gave two rising edges in 100 ns. Fix: the ring bench measures from two rising edges upward, which a 20 MHz ring always gives in 100 ns.
 - **Benches past their CPU line.** The first whole run (1.8 us) took about 30 minutes of one core and the first fast_hot ring run over 20, on a machine running other simulations. Cause: a 20 ps step cap tied the step count to the run length, and at fast_hot the ring bench's plain operating point failed and fell back to a slow transient one. Fix: a 100 ps cap, shorter runs (whole 1.65 us, ring 650 ns, start-up 1.25 us), and vcm read from the start of a short transient. In CI the whole bench now takes 9 to 12 minutes and the ring bench 2 to 3.
 - **Goals on bench figures did not run.** The first CI run ended SIGNOFF FAIL because goals on whole.code_lsb, logic.failures and logic.span_word found no such figure. Cause: a goal sees only row figures (spec.ROW), one value a row. Fix: these bounds are project rows, which hold at every corner; a goal repeats the bound on the word. The buffer bench, which no row used, was not run at all; its headroom figures are now project rows too.
+- **Ring-pair-alone bench kept the first cut's control.** After the buffer moved to 16 control-diode units and a mirror gain of 7.5, and the sampler to a PMOS input pair, the ring_alone bench still fed each ring from one 2/0.5 diode at 30 uA and loaded the taps with NMOS gates, so its rows judged the pair at about half its real auxiliary current (31 to 43 MHz). Fix: a diode of 16 units at 210 uA (Ictl at zero input) and a PMOS gate of the sampler's input size on every tap; the pair alone now runs at 53.5 to 56.0 MHz.
 - **Rings fell below range with the layout's loads.** With every link at an equal 4 fF and an 8 fF route from each tap to its sampler (the node-capacitance budget before drawing), the ring bench gave 14.6 MHz at -full scale at slow_cold (-40 C) and 62 MHz over range at fast_hot. Cause: about 10 fF more on nodes of about 25 fF. Fix: the auxiliary current is re-centred on the budgeted load by scaling Ictl.
 - **Supply steps at +0.1 V gave 27 dB.** In a trial of the psr bench at tt with the steps repeated at +0.1 V, the input-referred error grew from 0.3 mV at zero input to 3.9 mV (27.2 dB, first mismatch sample). Cause: at a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so the supply scales the converter's gain (a ratiometric gain, as an ADC referred to its supply has) and the error grows with the input, about x times 90 mV / vdd at an input x. Not fixed in this cut: the psr bench repeats its steps at +20 mV, twice the lock band that the plan estimates for interleaved rings, where the gain term is about 1 mV, and the ratiometric gain is stated as such. A supply-independent gain needs either a swing that does not follow vdd or a ratio of the two rings' counts in the logic, which is an architecture change.
 - **Slow ring gave too few edges at +20 mV.** The psr bench's 100 ns windows held only two rising edges of a 21 MHz ring, and the measurement asked for three. Fix: two edges are enough for an interpolated period, as in the ring bench.
