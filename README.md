@@ -11,7 +11,7 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
 
 ## Results
 
-All figures come from `signoff run signoff/heltock.toml` in the CI run of commit 08ccde1 (`bash .ci/run` on a fresh clone). The ring pair is simulated from its extracted layout (capacitance only); the input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. No figure comes from a model yet. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them.
+All figures come from `signoff run signoff/heltock.toml` in the CI run of commit 70dae95 (`bash .ci/run` on a fresh clone). The ring pair is simulated from its extracted layout (capacitance only); the input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. No figure comes from a model yet. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Open items stand in signoff/pending, which CI prints: the rows that rest on the 
 
 ### Supply rejection over 20 samples
 
-`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0 (the circuits and benches of 08ccde1), gave, in dB and in mV input-referred:
+`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0 (the circuits of 70dae95; only the ring-pair-alone bench changed since), gave, in dB and in mV input-referred:
 
 | Sample | dB | mV | Sample | dB | mV |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every sample meets 30 dB (worst 32.4 dB). The error is a magnitude, so its rms (
 
 ### Crossings
 
-`make crossings` runs the ring and sampler benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml). Its run on commit e52faa0 (the circuits and benches of 08ccde1), on the extracted pair:
+`make crossings` runs the ring and sampler benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml). Its run on commit e52faa0 (the circuits of 70dae95; only the ring-pair-alone bench changed since), on the extracted pair:
 
 | Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Sampler (ns) |
 |---|---|---|---|---|
@@ -122,18 +122,18 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 
 | Bench | Deck | What it prints | Corners | CPU a run |
 |---|---|---|---|---|
-| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 7.5 to 7.9 |
-| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 1.2 to 1.6 |
-| startup | benches/startup.sp | delay_ns after a 1 us ramp | 3 corners x 2 temperatures at 1.62 V | 2.5 to 3.1 |
-| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 0.9 to 1.2 |
-| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 3.3 to 4.0 |
-| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 4.8 to 5.6 |
-| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.4 to 0.5 |
+| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 8.8 to 9.6 |
+| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 1.3 to 1.8 |
+| startup | benches/startup.sp | delay_ns after a 1 us ramp | 3 corners x 2 temperatures at 1.62 V | 2.2 to 3.1 |
+| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 1.2 to 1.6 |
+| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 3.5 to 4.4 |
+| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 6.2 to 6.7 |
+| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.3 to 0.4 |
 | buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
 | logic | benches/logic/run_logic.sh | failures, unknown_outputs, span_word | once | under 0.1 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
 
-CPU is minutes of one core a run, from the start and end times of each run's folder in the CI run of commit 08ccde1, on an 8-core machine running eight simulations at once. The planted sampler fault reran the sampler bench in 25 s and the layout fault took 2 s. The whole CI run took 16.6 minutes (109 CPU-minutes), within the plan's 40. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
+CPU is minutes of one core a run, from the start and end times of each run's folder in the CI run of commit 70dae95, on an 8-core machine running eight simulations at once. The planted sampler fault reran the sampler bench in 37 s and the layout fault took 2 s. The whole CI run took about 19 minutes, within the plan's 40. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay) and one latch gate of the layout on the wrong net (caught by the ring pair's LVS).
 
