@@ -36,7 +36,7 @@ Open items stand in signoff/pending, which CI prints: the rows that rest on the 
 
 ### Supply rejection over 20 samples
 
-`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0 (the circuits of 70dae95; only the ring-pair-alone bench changed since), gave, in dB and in mV input-referred:
+`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0 (the same circuits, decks and measurements as 70dae95 apart from the ring-pair-alone bench), gave, in dB and in mV input-referred:
 
 | Sample | dB | mV | Sample | dB | mV |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every sample meets 30 dB (worst 32.4 dB). The error is a magnitude, so its rms (
 
 ### Crossings
 
-`make crossings` runs the ring and sampler benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml). Its run on commit e52faa0 (the circuits of 70dae95; only the ring-pair-alone bench changed since), on the extracted pair:
+`make crossings` runs the ring and sampler benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml). Its run on commit e52faa0 (the same circuits, decks and measurements as 70dae95 apart from the ring-pair-alone bench), on the extracted pair:
 
 | Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Sampler (ns) |
 |---|---|---|---|---|
