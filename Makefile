@@ -59,6 +59,7 @@ test: rtl
 	SIGNOFF_DIR=$(BUILD)/logic sh benches/logic/run_logic.sh
 	grep -q "^failures = 0$$" $(BUILD)/logic/logic.log
 	grep -q "^unknown_outputs = 0$$" $(BUILD)/logic/logic.log
+	grep -q "^mismatches = 0$$" $(BUILD)/logic/logic.log
 
 sim: rtl
 	signoff sim signoff/heltock.toml $(BENCH) --corner $(CORNER)
