@@ -7,6 +7,12 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Word saturated inside the input range.** With the plan's word gain of 1/16, the logic testbench's widest-span case (rings at 85 and 20 MHz, 14.3 counts a sample) read 2047 where 2234 was due, so every input above about 0.366 V gave the same word. Cause: the gain was set for the typical span only, and the rows allow a wider one. Fix: the sinc2 output is scaled by 7/128, which gives 1955 LSB at the widest span; the testbench keeps the case and the project row logic_span bounds logic.span_word.
 - **Phase decode assumed inverting stages.** The plan's decoder inverted alternate taps, but our delay cell does not invert (outp follows inp) and the ring takes its one inversion at a crossed wrap. Cause: the cell's polarity was fixed after the plan was written. Fix: the decoder reads the 11 taps as a circular thermometer code directly; the testbench builds its tap patterns the same way.
 
+## Logic flow
+
+- **Setup slack at the slow corner.** The stock flow on the present RTL gives -8.96 ns of setup slack at ss, 1.60 V, -40 C, with 0.23 ns of hold slack at ff, 1.95 V, -40 C and no route or design-rule violations. Cause: the taps are captured on the falling edge, and the phase decode, the modulo-22 difference and the ring subtraction must reach diff, over_p, over_n and last_p, last_n by the next rising edge, half a period later. A full adder takes about 1.3 ns at this corner, and the decode alone misses half a period by 1.5 to 4.2 ns. Synthesis settings did not close it: without the full-adder map the slack was -5.95 ns, but the integrators became ripple chains that missed by 2.3 ns, and without -noabc as well it was -6.49 ns. Not fixed here, because the RTL belongs to the logic bench. A trial copy of the RTL that registers the taps again on the rising edge and then the decoded phases (two cycles more latency, with primed delayed to match), and forms comb2 as integ2 - held2 - held1 in one expression, gave +0.35 ns of setup slack, 0.15 ns of hold slack and no violations in this flow, and passed the Icarus logic testbench. With the two registers alone comb2 missed by 0.50 ns, because the comb's two chained 18-bit subtractions took the whole period.
+- **Test phases missed their output budget.** With a 3 ns output delay the test_phase outputs missed by up to 1.2 ns at the slow corner, because they leave on the falling edge and have half a period. Fix: every output has 2 ns (a fifth of the period), which still covers the wire to the microcontroller's registers, their setup and the skew between the two clock trees.
+- **No slack by corner.** The flow's metrics hold only the worst slack over both corners, and report_worst_slack in this OpenROAD takes no corner, because OpenSTA now works in scenes. Fix: a script at the end of the flow's final report (POST_FINAL_REPORT_TCL) writes each scene's worst setup and hold slack and the slew, capacitance and fanout violation counts, and heltock.flow takes the worst and checks it against the flow's own figure.
+
 ## Input buffer
 
 - **Ictl spread over corners with a fixed vcm.** With vcm from ibias in a poly resistor, Ictl at zero input ran from 17 uA (fast_hot) to 41 uA (slow_cold), and at slow_cold and +full scale it was capped near 51 uA because the mirror output had only 0.14 V left. Cause: the follower's Vsg and the NMOS diode's Vgs move differently over process and temperature, and the control diode needs about 1.16 V at slow_cold. Fix: vcm comes from a quarter-scale replica of one side, so zero input gives Ictl = Ics/2 at every corner (28.5 to 30.3 uA); the resistor is split into the transfer resistor and mirror degeneration. Note that vcm now moves from 0.32 V (slow_cold) to 0.61 V (fast_hot).
