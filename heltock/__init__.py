@@ -3,7 +3,7 @@ STATES = 22                # phase states a ring period
 RATIO = 50                 # decimation
 SINC2_GAIN = RATIO ** 2
 WORD_GAIN = 7 / 128        # word per sinc2 count
-LATENCY = 4                # clocks from sample to word
+LATENCY = 6                # clocks from sample to word
 
 
 def word_from_counts(counts):

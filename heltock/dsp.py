@@ -48,6 +48,9 @@ class Logic:
     """
 
     def __init__(self):
+        self.taps_p = self.taps_n = 0
+        self.now_p = self.now_n = 0
+        self.loaded = self.decoded = False
         self.last_p = self.last_n = 0
         self.primed = False
         self.diff = 0
@@ -65,9 +68,8 @@ class Logic:
         self.words = 0
 
     def step(self, taps_p, taps_n):
-        now_p, now_n = decode(taps_p), decode(taps_n)
-        step_p = (now_p - self.last_p) % STATES
-        step_n = (now_n - self.last_n) % STATES
+        step_p = (self.now_p - self.last_p) % STATES
+        step_n = (self.now_n - self.last_n) % STATES
         dump = self.count == RATIO - 1
         comb1 = wrap(self.integ2 - self.held2)
 
@@ -114,8 +116,14 @@ class Logic:
         self.diff = step_p - step_n if self.primed else 0
         self.over_p = self.primed and step_p > LIMIT
         self.over_n = self.primed and step_n > LIMIT
-        self.last_p, self.last_n = now_p, now_n
-        self.primed = True
+        self.last_p, self.last_n = self.now_p, self.now_n
+        self.primed = self.decoded
+
+        # tap register and decode
+        self.now_p, self.now_n = decode(self.taps_p), decode(self.taps_n)
+        self.taps_p, self.taps_n = int(taps_p), int(taps_n)
+        self.decoded = self.loaded
+        self.loaded = True
         return self.code, self.valid, self.overload
 
 

@@ -61,13 +61,33 @@ module heltock_dsp #(
     return step[PW-1:0];
   endfunction
 
+  logic [TAPS-1:0] taps_p, taps_n;
   logic [PW-1:0] now_p, now_n, last_p, last_n, step_p, step_n;
-  logic          primed;
+  logic          loaded, decoded, primed;
   logic signed [DW-1:0] diff;
   logic          over_p, over_n;
 
-  assign now_p  = decode(test_phase_p);
-  assign now_n  = decode(test_phase_n);
+  // PIPELINE
+  // Half a period from the falling-edge capture is too short for the decode
+  // and the difference at the slow corner, so the taps are registered again
+  // on the rising edge and decoded in a stage of their own.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      taps_p  <= '0;
+      taps_n  <= '0;
+      now_p   <= '0;
+      now_n   <= '0;
+      loaded  <= 1'b0;
+      decoded <= 1'b0;
+    end else begin
+      taps_p  <= test_phase_p;
+      taps_n  <= test_phase_n;
+      now_p   <= decode(taps_p);
+      now_n   <= decode(taps_n);
+      loaded  <= 1'b1;
+      decoded <= loaded;
+    end
+
   assign step_p = advance(now_p, last_p);
   assign step_n = advance(now_n, last_n);
 
@@ -84,7 +104,7 @@ module heltock_dsp #(
     end else begin
       last_p <= now_p;
       last_n <= now_n;
-      primed <= 1'b1;
+      primed <= decoded;
       diff   <= primed ? $signed({1'b0, step_p}) - $signed({1'b0, step_n}) : '0;
       over_p <= primed && (step_p > PW'(LIMIT));
       over_n <= primed && (step_n > PW'(LIMIT));
@@ -125,7 +145,7 @@ module heltock_dsp #(
     end else if (dump) begin
       held2         <= integ2;
       held1         <= comb1;
-      comb2         <= comb1 - held1;
+      comb2         <= integ2 - held2 - held1;   // one expression, so synthesis merges the subtractions
       last_window_p <= window_p | over_p;
       last_window_n <= window_n | over_n;
       window_p      <= 1'b0;

@@ -3,7 +3,8 @@
 
 module heltock_cosim (
   input  logic [22:0] sense,   // clk, then phase_p[0..10], phase_n[0..10]
-  output logic [13:0] word     // code[11:0], valid, overload
+  output logic [13:0] word,    // code[11:0], valid, overload
+  output logic [21:0] test     // test_phase_p[10:0], test_phase_n[10:0]
 );
 
   logic        clk;
@@ -19,7 +20,12 @@ module heltock_cosim (
     assign phase_p[k] = sense[21 - k];
     assign phase_n[k] = sense[10 - k];
   end
-  assign word = {code, valid, overload};
+  // ngspice's Icarus shim handles at most 32 bits a port, so the test
+  // outputs are a port of their own. Both are held at 0 until reset is
+  // released, so no unknown bit reaches the shim: runs whose outputs were
+  // unknown at time 0 hung in it, spinning over an output port.
+  assign word = rst_n ? {code, valid, overload} : '0;
+  assign test = rst_n ? {test_phase_p, test_phase_n} : '0;
 
   // Reset is released after four clock edges. The bench has no reset pin
   // of its own, and the first samples come while the rings still start.

@@ -1,0 +1,143 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from heltock import RATIO, SAMPLE_RATE, dsp, word_from_counts
+from heltock.waves import MeasureError, read_wrdata, rising_crossings, words_at_valid
+
+ROOT = Path(__file__).resolve().parents[1]
+INPUTS = (-0.36, -0.18, 0.0, 0.18, 0.36)   # V differential
+FULL_SCALE = 0.4                            # V differential peak
+STOP = "2.1u"                               # two valid words
+SETTLED = 0.5e-6                            # first clock of the mean
+TESTS = [f"test_p{k}" for k in range(dsp.TAPS)] + [f"test_n{k}" for k in range(dsp.TAPS)]
+CODE_BITS = [f"c{k}" for k in range(11, -1, -1)]
+
+
+def tag(vin):
+    return f"{'m' if vin < 0 else 'p'}{abs(vin):.2f}".replace(".", "")
+
+
+# DECK
+def inline(path):
+    """A deck file with its .include lines replaced by the files' text."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.append(inline(Path(path).parent / match.group(1)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def substitute(text, old, new):
+    if text.count(old) != 1:
+        raise MeasureError(f"whole deck: expected one '{old}'")
+    return text.replace(old, new)
+
+
+def deck(vin, header, netlist):
+    """The whole bench's deck at another input and length, with the corner's
+    header and netlist."""
+    title, body = (ROOT / "benches/whole.sp").read_text().split("\n", 1)
+    body = substitute(body, ".include common/harness.spice", inline(ROOT / "benches/common/harness.spice"))
+    body = substitute(body, ".param vin = 0.2", f".param vin = {vin}")
+    body = substitute(body, ".tran 100p 1.65u", f".tran 100p {STOP}")
+    body = substitute(body, ".control", ".control\nset num_threads=1")
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title} at {vin} V\n.include {header}\n.include {netlist}\n{body}"
+
+
+# MEASURE
+def phases(time, wave, clock, vdd):
+    """Both rings' captured phases as the logic's rising edges see them."""
+    edges = rising_crossings(time, clock - vdd / 2)
+    if len(edges) < 10:
+        raise MeasureError("too few logic clock edges")
+    weights = 1 << np.arange(dsp.TAPS)
+    result = []
+    for ring in ("p", "n"):
+        bits = np.array([np.interp(edges - 1e-9, time, wave[f"test_{ring}{k}"]) > 0.5
+                         for k in range(dsp.TAPS)])
+        taps = weights @ bits
+        result.append(np.array([dsp.decode(t) for t in taps]))
+    return edges, result[0], result[1]
+
+
+def mean_counts(path, vdd, start=SETTLED):
+    """Mean differential count d a sample from the logic's test outputs,
+    and the valid words."""
+    time, wave = read_wrdata(path, ["clk_logic", *CODE_BITS, "valid", *TESTS])
+    edges, phase_p, phase_n = phases(time, wave, wave["clk_logic"], vdd)
+    keep = edges[1:] >= start
+    step_p = np.mod(np.diff(phase_p), dsp.STATES)[keep]
+    step_n = np.mod(np.diff(phase_n), dsp.STATES)[keep]
+    if len(step_p) < 2 * RATIO:
+        raise MeasureError(f"only {len(step_p)} settled clocks")
+    words = [word for _, word in words_at_valid(time, [wave[b] for b in CODE_BITS], wave["valid"])]
+    return float(np.mean(step_p - step_n)), words
+
+
+def worst_error(circuit, model, span):
+    """Worst absolute difference of the mean codes, % of the model's span."""
+    circuit, model = np.asarray(circuit, float), np.asarray(model, float)
+    if circuit.shape != model.shape or circuit.size == 0 or not np.all(np.isfinite(circuit - model)):
+        raise MeasureError("mean codes do not pair up")
+    if not span > 0:
+        raise MeasureError("model span is not positive")
+    return float(np.max(np.abs(circuit - model)) / span * 100)
+
+
+# BENCH
+def run(folder, header, netlist, vdd):
+    from heltock import characterise
+
+    jobs = {}
+    for vin in INPUTS:
+        work = Path(folder) / f"vin_{tag(vin)}"
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "run.sp").write_text(deck(vin, header, netlist))
+        with open(work / "run.log", "w") as log:
+            jobs[vin] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+    # the model at the same corner, beside the five runs
+    converter = characterise.converter(Path(folder) / "model")[0]
+    for vin, job in jobs.items():
+        if job.wait() != 0:
+            raise MeasureError(f"ngspice failed at {vin} V")
+
+    figures, circuit, model = {}, [], []
+    for vin in INPUTS:
+        counts, words = mean_counts(Path(folder) / f"vin_{tag(vin)}" / "whole.txt", vdd)
+        circuit.append(word_from_counts(counts))
+        model.append(float(converter.mean_code(vin)))
+        figures[f"code_{tag(vin)}_lsb"] = circuit[-1]
+        figures[f"model_{tag(vin)}_lsb"] = model[-1]
+        if not words:
+            raise MeasureError(f"no valid word at {vin} V")
+        figures[f"word_{tag(vin)}_lsb"] = float(np.mean(words))
+    span = float(converter.mean_code(FULL_SCALE) - converter.mean_code(-FULL_SCALE))
+    figures["span_lsb"] = span
+    figures["error_pct_fs"] = worst_error(circuit, model, span)
+    return figures
+
+
+def main():
+    try:
+        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]))
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
