@@ -94,32 +94,51 @@ def worst_error(circuit, model, span):
 
 
 # BENCH
+def start(folder, vin, header, netlist):
+    work = Path(folder) / f"vin_{tag(vin)}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(deck(vin, header, netlist))
+    with open(work / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, vin, job):
+    log = Path(folder) / f"vin_{tag(vin)}" / "run.log"
+    code = job.wait()
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+              if re.match(r"\s*(Error|ERROR)\b", line)]
+    if code or errors:
+        raise MeasureError(f"ngspice at {vin} V (exit {code}): {errors[0] if errors else 'no error line'}")
+
+
 def run(folder, header, netlist, vdd):
     from heltock import characterise
 
+    # five whole-circuit runs side by side, and the model at the same corner
     jobs = {}
-    for vin in INPUTS:
-        work = Path(folder) / f"vin_{tag(vin)}"
-        work.mkdir(parents=True, exist_ok=True)
-        (work / "run.sp").write_text(deck(vin, header, netlist))
-        with open(work / "run.log", "w") as log:
-            jobs[vin] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-
-    # the model at the same corner, beside the five runs
-    converter = characterise.converter(Path(folder) / "model")[0]
-    for vin, job in jobs.items():
-        if job.wait() != 0:
-            raise MeasureError(f"ngspice failed at {vin} V")
+    try:
+        for vin in INPUTS:
+            jobs[vin] = start(folder, vin, header, netlist)
+        model_folder = Path(folder) / "model"
+        model_folder.mkdir(parents=True, exist_ok=True)
+        converter = characterise.characterise(model_folder)[0]
+        for vin, job in jobs.items():
+            finish(folder, vin, job)
+    finally:
+        for job in jobs.values():
+            if job.poll() is None:
+                job.kill()
+                job.wait()
 
     figures, circuit, model = {}, [], []
     for vin in INPUTS:
         counts, words = mean_counts(Path(folder) / f"vin_{tag(vin)}" / "whole.txt", vdd)
+        if not words:
+            raise MeasureError(f"no valid word at {vin} V")
         circuit.append(word_from_counts(counts))
         model.append(float(converter.mean_code(vin)))
         figures[f"code_{tag(vin)}_lsb"] = circuit[-1]
         figures[f"model_{tag(vin)}_lsb"] = model[-1]
-        if not words:
-            raise MeasureError(f"no valid word at {vin} V")
         figures[f"word_{tag(vin)}_lsb"] = float(np.mean(words))
     span = float(converter.mean_code(FULL_SCALE) - converter.mean_code(-FULL_SCALE))
     figures["span_lsb"] = span
