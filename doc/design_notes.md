@@ -9,7 +9,7 @@ Each entry is a failure met while designing, its cause and its fix.
 
 ## Logic flow
 
-- **Setup slack at the slow corner.** The stock flow on the present RTL gives -8.96 ns of setup slack at ss, 1.60 V, -40 C, with 0.23 ns of hold slack at ff, 1.95 V, -40 C and no route or design-rule violations. Cause: the taps are captured on the falling edge, and the phase decode, the modulo-22 difference and the ring subtraction must reach diff, over_p, over_n and last_p, last_n by the next rising edge, half a period later. A full adder takes about 1.3 ns at this corner, and the decode alone misses half a period by 1.5 to 4.2 ns. Synthesis settings did not close it: without the full-adder map the slack was -5.95 ns, but the integrators became ripple chains that missed by 2.3 ns, and without -noabc as well it was -6.49 ns. Not fixed here, because the RTL belongs to the logic bench. A trial copy of the RTL that registers the taps again on the rising edge and then the decoded phases (two cycles more latency, with primed delayed to match), and forms comb2 as integ2 - held2 - held1 in one expression, gave +0.35 ns of setup slack, 0.15 ns of hold slack and no violations in this flow, and passed the Icarus logic testbench. With the two registers alone comb2 missed by 0.50 ns, because the comb's two chained 18-bit subtractions took the whole period.
+- **Setup slack at the slow corner.** The stock flow on the first RTL gave -8.96 ns of setup slack at ss, 1.60 V, -40 C, with 0.23 ns of hold slack at ff, 1.95 V, -40 C and no route or design-rule violations. Cause: the taps were captured on the falling edge, and the phase decode, the modulo-22 difference and the ring subtraction had to reach diff, over_p, over_n and last_p, last_n by the next rising edge, half a period later. A full adder takes about 1.3 ns at this corner, and the decode alone missed half a period by 1.5 to 4.2 ns. Synthesis settings did not close it: without the full-adder map the slack was -5.95 ns, but the integrators became ripple chains that missed by 2.3 ns, and without -noabc as well it was -6.49 ns. Fix: the logic registers the captured taps again on the rising edge and then the decoded phases (two clocks more latency, with primed delayed to match, so the whole bench's sample-to-word latency is 6 clocks), and forms comb2 as integ2 - held2 - held1 in one expression. With the two registers alone comb2 missed by 0.50 ns, because the comb's two chained 18-bit subtractions took the whole period. The flow bench then gave +0.35 ns of setup slack, 0.15 ns of hold slack and no violations, and the Icarus testbench and the cocotb bench passed unchanged in what they check.
 - **Test phases missed their output budget.** With a 3 ns output delay the test_phase outputs missed by up to 1.2 ns at the slow corner, because they leave on the falling edge and have half a period. Fix: every output has 2 ns (a fifth of the period), which still covers the wire to the microcontroller's registers, their setup and the skew between the two clock trees.
 - **No slack by corner.** The flow's metrics hold only the worst slack over both corners, and report_worst_slack in this OpenROAD takes no corner, because OpenSTA now works in scenes. Fix: a script at the end of the flow's final report (POST_FINAL_REPORT_TCL) writes each scene's worst setup and hold slack and the slew, capacitance and fanout violation counts, and heltock.flow takes the worst and checks it against the flow's own figure.
 
