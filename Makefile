@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/heltock_dsp.sv
 
-.PHONY: all rtl lint netlist layout layout-png test sim crossings mismatch signoff clean
+.PHONY: all rtl lint netlist layout layout-png plots test sim crossings mismatch signoff clean
 
 all: lint rtl netlist layout
 
@@ -52,6 +52,14 @@ $(BUILD)/layout/ring_pair.gds: layout/ring_pair.tcl
 
 layout-png: $(BUILD)/layout/ring_pair.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/ring_pair_layout.png
+
+# DATASHEET PLOTS
+# Tuning curves and spectrum from the model bench's runs of a signoff run,
+# named in RUN (for example RUN="CI run of 1234abc").
+MODEL_RUNS ?= $(BUILD)/signoff/heltock/spec/model
+
+plots:
+	$(PYTHON) -m heltock.plots $(MODEL_RUNS) "$(RUN)"
 
 # TESTS
 test: rtl
