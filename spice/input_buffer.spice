@@ -12,22 +12,22 @@ xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 * half its Ics in the resistor path, so R1 carries Ics/2 at zero input at every corner.
 xmcsr rs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ quarter of Ics
 xmfr vcm vcm rs rs sky130_fd_pr__pfet_01v8_lvt w=100 l=1.2 ad=29 as=29 pd=200.6 ps=200.6 $ quarter follower
-xr1r rs dr vss sky130_fd_pr__res_high_po w=0.69 l=27 $ four times r1
-xmdr dr dr er vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter diode
-xrdr er vss vss sky130_fd_pr__res_high_po w=0.69 l=24.4 $ four times rd
+xr1r rs dr vss sky130_fd_pr__res_high_po w=0.69 l=47.4 $ four times r1
+xmdr dr dr er vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter diode
+xrdr er vss vss sky130_fd_pr__res_high_po w=0.69 l=12.2 $ four times rd
 xmsr vcm ibias vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=4 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ follower share, 7.8 uA
 
 * POSITIVE SIDE
 xmcsp sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ics 3x, matched pair
 xmfp vss vinp sp sp sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 ad=116 as=116 pd=800.6 ps=800.6 $ offset, headroom
-xr1p sp dp vss sky130_fd_pr__res_high_po w=5.73 l=57.1 $ transfer slope
-xmdp dp dp ep vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, little channel charge
-xrdp ep vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ mirror degeneration
+xr1p sp dp vss sky130_fd_pr__res_high_po w=5.73 l=100 $ transfer slope
+xmdp dp dp ep vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short, little channel charge
+xrdp ep vss vss sky130_fd_pr__res_high_po w=5.73 l=25.85 $ mirror degeneration
 * The mirror gain (xmop width over xmdp, xrop length) sets the ring current;
-* the control diode count follows it, so each auxiliary carries 7.5/16 of the
+* the control diode count follows it, so each auxiliary carries 7.8/16 of the
 * R1 current.
-xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ gain 7.5
-xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=6.893 $ rd over 7.5
+xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=187.2 l=2 ad=54.29 as=54.29 pd=374.98 ps=374.98 $ gain 7.8
+xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.314 $ rd over 7.8
 * The control node floats until the diode conducts, so the mirror output's
 * channel charge at turn-on would lift it above vdd without this capacitor.
 xmkp vss ctrlp vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
@@ -51,11 +51,11 @@ xmcp16 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as
 * NEGATIVE SIDE
 xmcsn sn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ics 3x, matched pair
 xmfn vss vinn sn sn sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 ad=116 as=116 pd=800.6 ps=800.6 $ offset, headroom
-xr1n sn dn vss sky130_fd_pr__res_high_po w=5.73 l=57.1 $ transfer slope
-xmdn dn dn en vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, little channel charge
-xrdn en vss vss sky130_fd_pr__res_high_po w=5.73 l=51.7 $ mirror degeneration
-xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ gain 7.5
-xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=6.893 $ rd over 7.5
+xr1n sn dn vss sky130_fd_pr__res_high_po w=5.73 l=100 $ transfer slope
+xmdn dn dn en vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short, little channel charge
+xrdn en vss vss sky130_fd_pr__res_high_po w=5.73 l=25.85 $ mirror degeneration
+xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=187.2 l=2 ad=54.29 as=54.29 pd=374.98 ps=374.98 $ gain 7.8
+xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.314 $ rd over 7.8
 xmkn vss ctrln vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
 xmcn1 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
 xmcn2 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit

@@ -21,6 +21,11 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Rings too slow on the budgeted node load.** With 4 fF on every link and 8 fF on every tap route the rings ran at 14.6 MHz (slow_cold, -40 C) at -full scale. Fix: the mirror output has a gain of 6.8 (xmop and xmon 6.8 times xmdp's width, xrop and xron 1/6.8 of xrdp's length) into the 16 diode units, so every auxiliary carries 6.8/16 of the R1 current in place of 0.24 of it, 1.77 times as much. This gain is the single knob for the ring current; the front end and the Ics bound scale with it only through the mirror. The ring bench now gives 25.0 to 57.5 MHz at slow_cold (-40 C), 28.6 to 63.6 MHz at tt (-40 C) and 31.8 to 69.3 MHz at fast_hot (-40 C), with at most 81.6 MHz over range (fast_hot, -40 C) and 79.5 MHz at ff, 1.62 V, -40 C. Analog power in the whole bench at tt is 1.95 mW, up from 1.10 mW. The mirror devices went from l = 8 to l = 2 with the same W/L, which cuts their channel charge and keeps the gate area on dp (190 um2) under its old 770 um2 despite the gain.
 - **Supply rejection at three sigma was set by the auxiliaries and the sampling clock.** Runs of the psr deck at tt with a fixed threshold offset on one group of one ring (first cut, Kdiff 55 MHz/V) gave these input-referred errors: all 22 auxiliaries 10 mV, 1.72 mV; control diode 20 mV, 0.85 mV; all 22 NMOS inputs 10 mV, 1.36 mV; all latch devices 10 mV, 0.73 mV; follower 5 mV, 1.12 mV. Scaled to each group's sigma, the auxiliaries lead (about 0.8 mV for each ring), then the diode, the NMOS inputs, the follower offset and the latch. With the sampler clock stopped the same auxiliary and follower offsets gave 0.49 and 0.17 mV, so most of the error is the samplers' kick-back, which moves each ring period by about 0.3% at the beat with the 100 MHz clock; a 100 ns window holds only three to five periods, and any ring-to-ring difference makes the two rings read that beat differently. A 1 pF capacitor on each control line left the auxiliary case at 1.66 mV, so the kick-back acts on the taps, not through the control lines. With the kit's own mismatch on one group at a time on the re-centred design, the auxiliaries alone gave 1.27 and 1.05 mV (seeds 1 and 2) and the 16 diode units alone 0.55 and 0.87 mV. Over 20 fixed-seed samples at tt (`make mismatch`) the re-centred design gives 0.05 to 1.67 mV (34.6 to 65.6 dB), with a mean of 0.59 mV, a standard deviation of 0.40 mV and an rms of 0.71 mV, inside the 0.95 mV target for sigma. The higher ring current raised Kdiff from 55 to 83 MHz/V, which divides every such error. The single-group runs do not add up to the full samples (seed 1 reads 0.63 mV with every group mismatched and 1.27 mV with the auxiliaries alone), which fits a window error that depends on the rings' relative phase more than on the size of the mismatch. The auxiliary area belongs to the ring cell, and longer psr windows or a sampler with less kick-back would cut the window error further.
 - **Rings near fmin on the extracted pair.** With the drawn pair (5.5 to 6.8 fF of wiring a tap) and the samplers' kick-compensation dummies the mirror gain of 6.8 left fmin near 21 MHz at slow_cold, -40 C. Fix: mirror gain 7.5 (xmop and xmon w = 90, xrop and xron l = 6.893), which gives 22.2 MHz there and 72.1 MHz over range at fast_hot, -40 C.
+- **Model SNDR missed 50 dB at slow_cold.** The first model bench runs gave 44.8 and 45.7 dB at slow_cold (two mismatch samples), with HD3 at -45.6 dBc, against 52.9 to 53.3 dB at tt and fast_hot. Cause: at +full scale the control diode needs about 1.33 V at 288 uA at ss, 1.62 V, -40 C, so ctrlp fell to 0.29 V and the mirror output (xmop, 0.15 V on its degeneration) had 0.14 V across it, at the edge of triode. Each ring's tuning compressed at its fast end (the last 0.13 V step of ring_p gave 3.0 MHz against 5.6 MHz for the first). Fix, in three steps, each run with the model bench at slow_cold:
+  - mirror devices twice as wide and the degeneration halved (xmop and xmon w = 180, xrop and xron l = 3.447, the diode and the replica to match): 49.4 and 49.5 dB, HD3 -50 dBc, but the transfer slope rose by 14% and fmin fell to 19.4 MHz at slow_cold, -40 C;
+  - the transfer resistors lengthened (l = 100, the replica's l = 47.4) to bring the slope back to about 454 uA/V;
+  - the mirror gain raised to 7.8 (xmop and xmon w = 187.2, xrop and xron l = 3.314) to restore the current at -full scale: fmin 21.4 MHz at slow_cold, -40 C, and 51.7 and 52.4 dB, with HD3 -53 dBc and 0.22 V across the mirror output at +full scale.
+  What is left of the distortion is each ring's own compression (frequency grows about as the 0.8th power of the auxiliary current). The stretch row (56 dB) stays open.
 - **Bench monitors loaded the supply.** The first power figure was 27 uA too high because the Ictl monitors drew from the block's supply. Fix: the monitors have their own supply.
 
 ## Ring pair

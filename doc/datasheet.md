@@ -1,0 +1,48 @@
+# Heltock datasheet
+
+Heltock converts a differential input of up to ±0.4 V peak into 12-bit words at 2 MS/s for a 1 MHz band. It runs from the microcontroller's 1.62 to 1.98 V supply over -40 to 85 C, takes a 100 MHz clock and a 20 uA bias current, and sets its own input common mode (vcm).
+
+## Design
+
+The input buffer turns each input pin into a control current. A PMOS source follower in its own well drives a poly resistor, and an NMOS mirror (gain 7.5) takes that current to a diode of 16 auxiliary-sized PMOS units at vdd, whose gate is the control line of one ring. Raising vinp speeds ring_p and slows ring_n. Because the control is a current referred to vdd, a supply step moves both rings by about 1 MHz, and the follower's own current source bounds each ring's speed whatever the pin voltage.
+
+Each ring has 11 PMOS cross-coupled delay cells and a crossed wrap, so its 22 tap crossings a period form a circular thermometer code. The rings run at about 40 MHz at zero input and at 22 to 62 MHz over full scale and the corners, always below the 100 MHz sample rate. Every tap drives a PMOS-input StrongARM latch with an SR latch, clocked through a balanced inverter tree. The logic registers the 22 latch outputs on the falling clock edge, decodes each ring's phase (0 to 21), takes its first difference modulo 22, subtracts the two rings and decimates by 50 with a sinc² filter. The word is the filter output times 7/128, rounded and saturated.
+
+A ring integrates its frequency into phase, so the sampled phase error is shaped to first order. The two rings see the input with opposite signs, so their supply response and their even-order curvature cancel in the subtraction.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | differential input, ±0.2 V each about vcm for full scale |
+| vcm | output | input common mode, to be followed by the input driver |
+| ibias | input | 20 uA sourced into the block's NMOS diode |
+| clk | input | 100 MHz sample clock |
+| code[11:0] | output | two's complement word, 2 MS/s |
+| valid | output | one clock high with each new word |
+| overload | output | the word's window held a ring difference above 20 states |
+| test_phase_p[10:0], test_phase_n[10:0] | output | sampled taps as registered by the logic |
+| rst_n | input | asynchronous reset of the logic, active low |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operation
+
+After reset the logic loads each ring's phase from its first sample, so no false difference enters the filter, and it marks the first two words invalid. The third word, about 1.5 us after reset is released, is settled.
+
+Both rings start from any supply ramp. After a 1 us ramp to 1.62 V they oscillate within 40 ns, and after a 10 ns ramp within 61 ns (extracted ring pair, every CI corner).
+
+Beyond full scale the control current stops at the follower's current source, so a ring cannot exceed about 72 MHz with one pin at vdd and the other at 0 V (fast_hot, -40 C). A difference above 20 states a sample can therefore only come from a fault, and the logic flags it with overload and saturates the word in the direction of the faster ring.
+
+The gain follows the supply (a ratiometric gain). At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so a supply step moves the word by about that share of the input. Supply steps at zero input are rejected by more than 30 dB.
+
+## Changes from the reference design
+
+Heltock carries the all-digital VCO-based ADC of the 65 nm thesis (The design of an all-digital VCO-based ADC in a 65 nm CMOS technology, Linköping University, 2013; sections 5.1, 7.2.1 and 8.1) to SKY130 at 1.8 V. The reference samples one multiphase ring of PMOS cross-coupled cells with flip-flops and counts tap transitions with XOR gates, at 1 V and 572 MS/s. We changed the following, each for the reason given.
+
+| Change | Reference | Heltock | Reason |
+|---|---|---|---|
+| Rings | one ring, single-ended input on the control | two 11-stage rings driven pseudo-differentially | the MCU's supply is noisy, and a supply step or an even-order bend of the tuning curve is common to both rings and cancels in their difference |
+| Samplers | D flip-flops on each tap | a PMOS-input StrongARM latch with an SR latch on each differential tap | a decision that does not depend on the taps' rail swing, at their real crossing levels (0.25 to 0.65 V), within 2 ns |
+| Supply | 1 V | 1.62 to 1.98 V | the MCU's core supply on SKY130, whose low-threshold devices need about 0.6 V at -40 C |
+| Ring speed | 77 to 286 MHz at 572 MS/s, each tap's transitions counted by XOR | 22 to 62 MHz against a 100 MHz clock | each ring advances less than one period a sample, so the phase difference modulo 22 is exact and a bound on the control current keeps it so beyond full scale |
+| Control | a voltage on the auxiliary PMOS gates | a current, mirrored into a diode of auxiliary units at vdd | a gate drive referred to vdd rather than to ground, so the ring speed neither follows the supply one for one nor falls to its floor at slow_cold |
