@@ -101,7 +101,7 @@ make            # lint and compile the RTL, build the co-simulation image, assem
 bash .ci/run    # install what is missing, build, run the tests, then signoff on every configuration
 ```
 
-`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest) and the Icarus logic testbench. `make layout` draws the ring pair into build/layout/ring_pair.gds, and `make layout-png` redraws doc/ring_pair_layout.png from it. Outside CI, `make mismatch` runs the psr bench at tt over 20 fixed-seed samples and writes each sample's rejection and input-referred error, with their mean, standard deviation and rms, to build/mismatch/psr_tt.txt, and `make crossings` runs the ring and sampler benches at the crossings above.
+`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest), the Icarus logic testbench and the cocotb bench. `make layout` draws the ring pair into build/layout/ring_pair.gds, and `make layout-png` redraws doc/ring_pair_layout.png from it. After a signoff run, `make plots RUN="..."` redraws doc/tuning_curves.png and doc/spectrum.png from the model bench's runs in build/signoff/heltock/spec/model and names the run in each file. Outside CI, `make mismatch` runs the psr bench at tt over 20 fixed-seed samples and writes each sample's rejection and input-referred error, with their mean, standard deviation and rms, to build/mismatch/psr_tt.txt, and `make crossings` runs the ring and sampler benches at the crossings above.
 
 The project needs `signoff`, the sign-off command of this workplace, on the PATH. CI runs `signoff run` on each configuration in `signoff/` (heltock.toml for the whole channel, ring_pair.toml for the drawn ring pair). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row.
 
@@ -109,14 +109,14 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 7.5, control diodes of 16 auxiliary units at vdd, each control line held by a 1.4 pF NMOS capacitor |
+| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 7.8, control diodes of 16 auxiliary units at vdd, each control line held by a 1.4 pF NMOS capacitor |
 | ring_pair | spice/ring_pair.spice, layout/ring_pair.tcl | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vdd vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
 | sampler | spice/sampler.spice | inp inn clk q qb vdd vss | PMOS-input StrongARM latch that evaluates while clk is low, a dummy on each input against the tail's kick-back, one inverter a side, NAND SR latch |
 | clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | three inversions to each sampler clock (ck0..ck21 are clk inverted), four to clk_logic, balanced |
 | heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the four blocks joined with the tap routes' estimated loads; included by the benches, never listed as a cell |
-| heltock_dsp | rtl/heltock_dsp.sv | clk rst_n phase_p[10:0] phase_n[10:0] code[11:0] valid overload test_phase_p[10:0] test_phase_n[10:0] | decode, modulo-22 difference, subtraction, sinc² by 50, 12-bit word |
+| heltock_dsp | rtl/heltock_dsp.sv | clk rst_n phase_p[10:0] phase_n[10:0] code[11:0] valid overload test_phase_p[10:0] test_phase_n[10:0] | falling-edge capture, tap and decode registers, modulo-22 difference, subtraction, sinc² by 50, 12-bit word |
 
-The samplers evaluate while clk is high and reset from its falling edge, on which the logic registers the latch outputs. The word is the sinc² output (DC gain 2500) times 7/128, rounded and saturated, so the widest ring span that the rows allow (85 against 20 MHz) still fits in 12 bits.
+The samplers evaluate while clk is high and reset from its falling edge, on which the logic registers the latch outputs. The logic registers them again on the rising edge and decodes them in a stage of its own, because half a period was too short for the decode and the difference at the slow corner; a sample reaches the word 6 clocks later. The word is the sinc² output (DC gain 2500) times 7/128, rounded and saturated, so the widest ring span that the rows allow (85 against 20 MHz) still fits in 12 bits.
 
 ## Benches
 
@@ -144,9 +144,11 @@ Every bench loads a block with its real next stage. The rings carry the 22 sampl
 | Schematics (SPICE) | spice/ | every bench, with junction areas and estimated wire loads; the ring pair's schematic has no wire loads and is the LVS reference |
 | Ring pair layout | layout/ring_pair.tcl (Magic, from the kit's device generators), plot doc/ring_pair_layout.png generated by layout/plot.py | signoff/ring_pair.toml: DRC (KLayout and Magic), LVS and the ring_alone bench; every bench of signoff/heltock.toml simulates the extracted pair |
 | RTL | rtl/heltock_dsp.sv | Icarus testbench, Verilator lint, Yosys synthesis check, whole bench |
-| Model | none yet | not built |
+| Model | heltock/model.py (tuning curves, threshold errors, jitter), heltock/dsp.py (clock-by-clock copy of the logic), heltock/characterise.py (its transistor runs and fits) | model bench (SNDR, supply ripple), agreement bench (mean code against the whole circuit), cocotb bench (every output against the RTL), pytest |
+| Logic flow | flow/run_flow.sh, flow/config.mk, flow/heltock_dsp.sdc (stock OpenROAD flow on sky130hd) | flow bench (setup and hold slack at the slow and fast corners with a 5% derate, route and design-rule violations) |
 
 ## Documents
 
 - doc/design_review.rst: the reviews' failing cases, their fixes and what covers them.
+- doc/datasheet.md: the channel's parameters, pins, operation and its changes from the reference design.
 - doc/design_notes.md: design failures met, with cause and fix.
