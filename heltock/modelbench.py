@@ -76,7 +76,8 @@ def breakdown(converter, vin, vdd):
 
 
 def full_scale(converter, vdd0):
-    """Peak code of a full-scale sine, from the curves at DC."""
+    """Peak code of a full-scale sine, from the curves at DC. Every dBFS
+    figure of this bench is against it, not against the 12-bit word's 2048."""
     return (converter.mean_code(FULL_SCALE, vdd0) - converter.mean_code(-FULL_SCALE, vdd0)) / 2
 
 

@@ -57,7 +57,7 @@ set wr_vecnames
 * SWITCHING POINT
 * Inputs and outputs at one level, where the cell's transfer crosses the
 * unity line, with the offset trimmed so that the outputs balance. The
-* mismatched cell has a gain of tens there, so the two are found in turn,
+* mismatched cell has a gain above ten there, so the two are found in turn,
 * each sweep five times narrower than the one before. A measure that misses
 * its sweep keeps its old value, which the balance check below catches.
 let level = 0.7

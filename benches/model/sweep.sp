@@ -8,8 +8,8 @@ Heltock model: ring tuning, supply sensitivity and tap timing on the whole core
 * would leave 1.62 to 1.98 V, as in the psr bench.
 .param step_up = {vdd + 0.09 <= 1.98 + 1e-6 ? 0.09 : -0.09}
 .param step_down = {vdd - 0.09 >= 1.62 - 1e-6 ? -0.09 : 0.09}
-vsupply vdd_source 0 pwl(0 {vdd} 680n {vdd} 681n {vdd + step_up} 840n {vdd + step_up}
-+ 841n {vdd + step_down} 1000n {vdd + step_down} 1001n {vdd})
+vsupply vdd_source 0 pwl(0 {vdd} 640n {vdd} 641n {vdd + step_up} 800n {vdd + step_up}
++ 801n {vdd + step_down} 960n {vdd + step_down} 961n {vdd})
 rsupply vdd_source vdd 0.5
 ibias vdd ibias 20u
 vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -19,13 +19,13 @@ vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 * the two supply steps. heltock.characterise finds the levels and their
 * windows in the recorded sources, so only the settling time is shared
 * with it.
-vsignal_p signal_p vcm pwl(0 -0.2 200n -0.2 201n -0.133333 360n -0.133333
-+ 361n -0.0666667 520n -0.0666667 521n 0 1000n 0 1001n 0.0666667 1160n 0.0666667
-+ 1161n 0.133333 1320n 0.133333 1321n 0.2)
+vsignal_p signal_p vcm pwl(0 -0.2 160n -0.2 161n -0.133333 320n -0.133333
++ 321n -0.0666667 480n -0.0666667 481n 0 960n 0 961n 0.0666667 1120n 0.0666667
++ 1121n 0.133333 1280n 0.133333 1281n 0.2)
 rsource_p signal_p vinp 1k
-vsignal_n signal_n vcm pwl(0 0.2 200n 0.2 201n 0.133333 360n 0.133333
-+ 361n 0.0666667 520n 0.0666667 521n 0 1000n 0 1001n -0.0666667 1160n -0.0666667
-+ 1161n -0.133333 1320n -0.133333 1321n -0.2)
+vsignal_n signal_n vcm pwl(0 0.2 160n 0.2 161n 0.133333 320n 0.133333
++ 321n 0.0666667 480n 0.0666667 481n 0 960n 0 961n -0.0666667 1120n -0.0666667
++ 1121n -0.133333 1280n -0.133333 1281n -0.2)
 rsource_n signal_n vinn 1k
 
 * START-UP KICK
@@ -45,7 +45,7 @@ save signal_p signal_n vdd_source xcore.ctrlp xcore.ctrln
 + xcore.ck0 xcore.ck1 xcore.ck2 xcore.ck3 xcore.ck4 xcore.ck5 xcore.ck6 xcore.ck7
 + xcore.ck8 xcore.ck9 xcore.ck10 xcore.ck11 xcore.ck12 xcore.ck13 xcore.ck14 xcore.ck15
 + xcore.ck16 xcore.ck17 xcore.ck18 xcore.ck19 xcore.ck20 xcore.ck21
-tran 100p 1480n
+tran 100p 1440n
 
 * WAVES
 let input = v(signal_p) - v(signal_n)

@@ -86,3 +86,16 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Supply steps at +0.1 V gave 27 dB.** In a trial of the psr bench at tt with the steps repeated at +0.1 V, the input-referred error grew from 0.3 mV at zero input to 3.9 mV (27.2 dB, first mismatch sample). Cause: at a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so the supply scales the converter's gain (a ratiometric gain, as an ADC referred to its supply has) and the error grows with the input, about x times 90 mV / vdd at an input x. Not fixed in this cut: the psr bench repeats its steps at +20 mV, twice the lock band that the plan estimates for interleaved rings, where the gain term is about 1 mV, and the ratiometric gain is stated as such. A supply-independent gain needs either a swing that does not follow vdd or a ratio of the two rings' counts in the logic, which is an architecture change.
 - **Slow ring gave too few edges at +20 mV.** The psr bench's 100 ns windows held only two rising edges of a 21 MHz ring, and the measurement asked for three. Fix: two edges are enough for an interpolated period, as in the ring bench.
 
+
+## Model
+
+The figures below come from the model bench (`signoff sim signoff/heltock.toml model --corner CORNER -j 1`), whose coefficients are taken from its own runs of the extracted ring pair with the schematic buffer, samplers and clock tree. The jitter κ in them is a .noise estimate from one biased delay cell.
+
+- **SNDR under 50 dB at slow_cold.** The model gives 45.1 and 45.6 dB at slow_cold (samples 1 and 2), against 52.6 and 52.5 dB at tt and 53.3 and 53.0 dB at fast_hot. Cause: the tuning curves compress toward full scale, most of all at slow_cold, where ring_p's frequency rises by 5.5 MHz over the lowest 0.133 V step and by 3.0 MHz over the highest (sample 1). The cubic terms of the two rings (-19.2 and +17.8 MHz/V³ against slopes of 38.6 and -38.0 MHz/V) add in fp - fn, and HD3 is -45.6 dBc, although the sinc² takes 5.5 dB more off 898 kHz than off the tone. With the errors added one at a time (slow_cold, sample 1), quantisation alone gives 66.3 dB, the word's rounding 61.7 dB, the fitted curves 45.2 dB, the threshold errors 45.2 dB and the jitter (κ 3.1e-8 √s, a .noise estimate) 45.1 dB. A fifth-order fit of fp - fn through the same seven levels gives HD3 of -45.8 and -46.6 dBc, so the cubic form of the model does not set it. At tt the curves alone leave 53.0 dB (HD3 -53.8 dBc), which is also why the 56 dB stretch row is missed at every corner. The samplers' offsets (rms 19 to 31 mV over the six runs) become 5 to 9 ps rms at the taps' 3.4 to 3.9 V/ns, against 40 to 157 ps rms of crossing-time error, and all threshold errors together move the SNDR by 0.1 dB or less. Not fixed: the curves belong to the circuit, and the row stays open.
+- **Delay cell latched in the noise run.** The first noise deck swept both inputs of one delay cell together for the level where the output equals the input. In a first run by hand at tt, sample 1, with the control line at 1.1 V, the outputs were 0.75 V apart at that level, so .noise would have seen a latched cell. Cause: the cell's gain near its switching point is above ten, and one sample's mismatch tips it. Fix: the deck trims a differential offset at the inputs until the outputs balance (-32 mV at tt, sample 1) and then sets the common level where output equals input, four times in turn, and stops with an error if the outputs end more than 10 mV apart.
+- **Runs by hand drew other mismatch.** A copy of a model run's noise deck, run by hand in its own folder, trimmed the cell to -64 mV where the bench had found -32 mV. Cause: signoff runs ngspice with a .spiceinit of its own (ngbehavior=hsa among other settings), and the mismatch draws differ without it. Fix: a run by hand sets SPICE_USERINIT_DIR to the spice folder of the signoff output (build/signoff_model_tt/spice, for example).
+- **Settling after input steps.** In a first sweep by hand at tt, sample 1, with 40 ns of settling in 150 ns segments, the frequency read one ring period at a time was still 0.15 to 0.45 MHz from its final value 40 ns after some input steps and about 50 kHz from it after 70 ns. Cause: a tail of about 25 ns after each input step, which we have not traced to a node. Fix: 60 ns of settling and 100 ns windows, which hold two periods of a 20 MHz ring. Seven levels and two supply steps keep the sweep at 1.44 µs.
+- **Supply slope from one step.** A sweep with only the upward supply step, 160 ns shorter, gave ring_n a kdd of 3.07 MHz/V at tt, sample 2, where both steps give 3.9 to 4.3 MHz/V at tt, and moved that sample's ripple figure from -100.6 to -86.5 dBFS. Cause: a 100 ns window reads a ring's frequency to about 30 to 50 kHz (the samplers' kick-back beat, as in the psr bench), which is 0.5 MHz/V over a 90 mV step. Fix: both steps, as in the psr bench.
+- **Model run over its CPU budget.** The first complete model run at tt took 10.3 CPU-minutes for its two samples, against 4 for each run in the plan: the sweep about 3.9 minutes, the offset ramp 57 s and the noise deck 34 s. Fix: each trim and level sweep of the noise deck is five times narrower than the one before (4 s), and the offset ramp runs with a 500 ps time step, which moved two of the 22 offsets of tt, sample 1, by one ramp step (29 s). A 200 ps step in the sweep saved a quarter of its time but, at tt, sample 1, raised ring_p's fit residual from 13 to 41 kHz and moved ring_n's cubic coefficient by 14%, while a 50 ps step moved both cubic coefficients by 1% or less, so the sweep keeps 100 ps. A model run now takes 4.7 to 5.4 CPU-minutes, two samples in turn on a machine shared with other simulations, and the bench's limit is 15 minutes.
+- **Ripple read from the words.** The first ripple figure came from the 12-bit words: -123.3 dBFS at tt, sample 1, where the sinc² output before rounding gives -102.0 dBFS with the jitter off. Cause: the component is about 0.005 LSB, and the rounding of an almost constant word decides what is left of it. Fix: ripple_dbfs is read from the sinc² output before rounding, and the words' own figure is printed as ripple_word_dbfs. Note that bin 2047 also holds jitter and quantisation noise (-105.5 dBFS at tt, sample 1, without ripple), and that the two rings' supply slopes differ by less than the sweep resolves, so ripple_dbfs (-95.8 to -105.3 dBFS over the six runs) is an upper bound.
+- **Slow ring left a window without a period.** Under the planted fault ring_control_width, ring_n ran at 19.5 MHz at +0.4 V (tt, sample 1), boundary 0 crossed once in the last window, and the bench stopped without a figure, which a fault check does not count as a catch. Fix: a window that holds no whole period of boundary 0 is left out of the boundary timing, and a window's frequency needs two crossings of four boundaries, not eleven.
