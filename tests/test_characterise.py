@@ -154,6 +154,22 @@ def test_boundary_out_of_order_fails():
         ch.analyse_sweep(*sweep(late), 1.8)
 
 
+@pytest.mark.parametrize("first, second", [(0.7, 0.2), (0.2, 0.7)])
+def test_worst_boundary_in_either_place(first, second):
+    period = np.arange(6) * 25e-9
+    times = [period + j / STATES * 25e-9 for j in range(STATES)]
+    times[4] = times[4] + first / STATES * 25e-9
+    times[15] = times[15] + second / STATES * 25e-9
+    worst = 4 if first > second else 15
+    with pytest.raises(MeasureError, match=f"boundary {worst} is 0.66 states"):
+        ch.phase_errors(times, 0, 150e-9)
+    times[4] = period + 4 / STATES * 25e-9 + first / 3 / STATES * 25e-9
+    times[15] = period + 15 / STATES * 25e-9 + second / 3 / STATES * 25e-9
+    errors = ch.phase_errors(times, 0, 150e-9)
+    assert errors[4] - errors[0] == pytest.approx(first / 3 / STATES, abs=1e-9)
+    assert errors[15] - errors[0] == pytest.approx(second / 3 / STATES, abs=1e-9)
+
+
 def test_sweep_without_supply_steps_fails():
     time, wave = sweep()
     wave["source"] = np.full_like(time, 1.8)
