@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading it against the
 specification, with hand calculations and the kit's model files; nothing was
 simulated in the review. A second reading of the plan added the last case.
 Each row is a failing case that the review showed, the fix now in the design,
-and the test or run that covers it.
+and the test or run that covers it. Every test and row named below ran in the
+CI run of commit 9eb1ccd (`bash .ci/run` on a fresh clone), and the runs
+outside CI are the ones recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,8 @@ and the test or run that covers it.
        and its gate is the control line.
      - Buffer bench at every corner, with project rows buffer_overdrive
        (at least 0.15 V) and buffer_headroom (at least 0.1 V); rows
-       ring_fmin and ring_fmax. Row sndr is not built yet.
+       ring_fmin and ring_fmax; row sndr (model bench, three corners, two
+       mismatch samples).
    * - Supply rejection did not close: with a ground-referenced gate a
        90 mV step moves each ring by 9 MHz or more, and a follower offset on
        the curved tuning adds 5 to 21 mV input-referred at slow_cold.
@@ -66,7 +69,9 @@ and the test or run that covers it.
      - The previous phase is loaded from the first sample after reset, and
        the first two words are marked invalid.
      - Reset case of the logic testbench (the first valid word against the
-       expected word). The comparison with the model is not built yet.
+       expected word); the cocotb bench's reset case, which compares every
+       output after reset with the model's copy of the logic (row
+       logic_bench).
    * - A PMOS diode cannot take a bias current pushed into the pin.
      - Minor
      - The bench sources 20 uA into an NMOS diode, with an NMOS-to-PMOS
@@ -151,7 +156,8 @@ estimates only.
    * - The function rows rest on one word a corner.
      - Minor
      - None in the whole bench, whose length the CPU budget sets.
-     - Row model_agreement, not built yet.
+     - Row model_agreement (agreement bench, five DC inputs on the whole
+       circuit, each over about 160 clocks, against the model).
    * - Over range was thinnest at ff, 1.62 V, -40 C.
      - Minor
      - None needed beyond the re-centring below.
@@ -176,7 +182,7 @@ estimates only.
      - Serious
      - 8 fF route loads in heltock_core, a node budget before drawing, and
        the auxiliary current re-centred on the extracted pair (mirror gain
-       7.5 into the control diodes).
+       7.8 into the control diodes).
      - Rows ring_fmin, ring_fmax and ring_overrange on the extracted pair.
    * - Unit control diodes move the mirror ratio, and splitting alone does
        not cut mismatch.

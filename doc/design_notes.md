@@ -102,7 +102,7 @@ Each entry is a failure met while designing, its cause and its fix.
 
 The figures below come from the model bench (`signoff sim signoff/heltock.toml model --corner CORNER -j 1`), whose coefficients are taken from its own runs of the extracted ring pair with the schematic buffer, samplers and clock tree. The jitter κ in them is a .noise estimate from one biased delay cell.
 
-- **SNDR under 50 dB at slow_cold.** The model gives 45.1 and 45.6 dB at slow_cold (samples 1 and 2), against 52.6 and 52.5 dB at tt and 53.3 and 53.0 dB at fast_hot. Cause: the tuning curves compress toward full scale, most of all at slow_cold, where ring_p's frequency rises by 5.5 MHz over the lowest 0.133 V step and by 3.0 MHz over the highest (sample 1). The cubic terms of the two rings (-19.2 and +17.8 MHz/V³ against slopes of 38.6 and -38.0 MHz/V) add in fp - fn, and HD3 is -45.6 dBc, although the sinc² takes 5.5 dB more off 898 kHz than off the tone. With the errors added one at a time (slow_cold, sample 1), quantisation alone gives 66.3 dB, the word's rounding 61.7 dB, the fitted curves 45.2 dB, the threshold errors 45.2 dB and the jitter (κ 3.1e-8 √s, a .noise estimate) 45.1 dB. A fifth-order fit of fp - fn through the same seven levels gives HD3 of -45.8 and -46.6 dBc, so the cubic form of the model does not set it. At tt the curves alone leave 53.0 dB (HD3 -53.8 dBc), which is also why the 56 dB stretch row is missed at every corner. The samplers' offsets (rms 19 to 31 mV over the six runs) become 5 to 9 ps rms at the taps' 3.4 to 3.9 V/ns, against 40 to 157 ps rms of crossing-time error, and all threshold errors together move the SNDR by 0.1 dB or less. Not fixed: the curves belong to the circuit, and the row stays open.
+- **SNDR under 50 dB at slow_cold.** With the first input buffer the model gave 45.1 and 45.6 dB at slow_cold (samples 1 and 2), against 52.6 and 52.5 dB at tt and 53.3 and 53.0 dB at fast_hot. Cause: the tuning curves compress toward full scale, most of all at slow_cold, where ring_p's frequency rises by 5.5 MHz over the lowest 0.133 V step and by 3.0 MHz over the highest (sample 1). The cubic terms of the two rings (-19.2 and +17.8 MHz/V³ against slopes of 38.6 and -38.0 MHz/V) add in fp - fn, and HD3 is -45.6 dBc, although the sinc² takes 5.5 dB more off 898 kHz than off the tone. With the errors added one at a time (slow_cold, sample 1), quantisation alone gives 66.3 dB, the word's rounding 61.7 dB, the fitted curves 45.2 dB, the threshold errors 45.2 dB and the jitter (κ 3.1e-8 √s, a .noise estimate) 45.1 dB. A fifth-order fit of fp - fn through the same seven levels gives HD3 of -45.8 and -46.6 dBc, so the cubic form of the model does not set it. At tt the curves alone leave 53.0 dB (HD3 -53.8 dBc), which is also why the 56 dB stretch row is missed at every corner. The samplers' offsets (rms 19 to 31 mV over the six runs) become 5 to 9 ps rms at the taps' 3.4 to 3.9 V/ns, against 40 to 157 ps rms of crossing-time error, and all threshold errors together move the SNDR by 0.1 dB or less. The input buffer's mirror output was in triode at +full scale there; its fix (Input buffer, above) gives 51.7 and 52.4 dB at slow_cold with the same bench.
 - **Delay cell latched in the noise run.** The first noise deck swept both inputs of one delay cell together for the level where the output equals the input. In a first run by hand at tt, sample 1, with the control line at 1.1 V, the outputs were 0.75 V apart at that level, so .noise would have seen a latched cell. Cause: the cell's gain near its switching point is above ten, and one sample's mismatch tips it. Fix: the deck trims a differential offset at the inputs until the outputs balance (-32 mV at tt, sample 1) and then sets the common level where output equals input, four times in turn, and stops with an error if the outputs end more than 10 mV apart.
 - **Runs by hand drew other mismatch.** A copy of a model run's noise deck, run by hand in its own folder, trimmed the cell to -64 mV where the bench had found -32 mV. Cause: signoff runs ngspice with a .spiceinit of its own (ngbehavior=hsa among other settings), and the mismatch draws differ without it. Fix: a run by hand sets SPICE_USERINIT_DIR to the spice folder of the signoff output (build/signoff_model_tt/spice, for example).
 - **Settling after input steps.** In a first sweep by hand at tt, sample 1, with 40 ns of settling in 150 ns segments, the frequency read one ring period at a time was still 0.15 to 0.45 MHz from its final value 40 ns after some input steps and about 50 kHz from it after 70 ns. Cause: a tail of about 25 ns after each input step, which we have not traced to a node. Fix: 60 ns of settling and 100 ns windows, which hold two periods of a 20 MHz ring. Seven levels and two supply steps keep the sweep at 1.44 µs.
