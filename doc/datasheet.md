@@ -10,6 +10,33 @@ Each ring has 11 PMOS cross-coupled delay cells and a crossed wrap, so its 22 ta
 
 A ring integrates its frequency into phase, so the sampled phase error is shaped to first order. The two rings see the input with opposite signs, so their supply response and their even-order curvature cancel in the subtraction.
 
+## Key parameters
+
+Each figure names its source: the model (heltock/model.py, fitted at the same corner and sample by the model bench), the schematic, or the extracted ring pair (capacitance only) with the other blocks as schematics. All come from the CI run of commit 214abc2. Min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), over both temperature ends where the bench runs them, and over the mismatch samples that the row asks for.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Resolution | two's complement word | | 12 | | bit | RTL |
+| Output rate | 100 MHz clock, decimation 50 | | 2 | | MS/s | RTL |
+| Full-scale input | differential peak | | ±0.4 | | V | |
+| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.2 (slow_cold, sample 1) | 53.5 to 53.7 | 54.0 (fast_hot, sample 1) | dB | model |
+| HD3 | same tone | -53.6 | -55.4 to -55.2 | | dBc | model |
+| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred | | -101.9 to -97.6 | -96.6 | dBFS | model |
+| Mean code against the circuit | five DC inputs, worst | | 0.07 | | % of full scale | model and extracted pair |
+| Full-scale code | half the span from -0.4 to +0.4 V | 859 | 859 to 865 | 889 | LSB | model |
+| Ring frequency | ±0.4 V | 21.4 | 24.4 to 55.3 | 60.5 | MHz | extracted pair |
+| Ring frequency over range | one pin at vdd, the other at 0 V | | 65.4 to 66.1 | 71.7 | MHz | extracted pair |
+| DC supply rejection | ±90 mV step, input-referred | 34.9 | 35.7 to 44.2 | | dB | extracted pair |
+| Start-up | 1 us ramp to 1.62 V | | 29.6 to 36.3 | 36.3 | ns | extracted pair |
+| Start-up | 10 ns ramp to 1.62 V | | 63.2 to 65.1 | 69.5 | ns | extracted pair |
+| Sampler clock to output | 5 mV, 0.1 to 0.8 V common mode | | 0.69 to 0.70 | 1.65 | ns | schematic |
+| Analog power | +0.2 V input | 1.65 | 2.04 | 2.44 | mW | extracted pair |
+| Input common mode vcm | zero input | 0.32 | 0.47 | 0.59 | V | schematic |
+| Jitter of one ring | white FM, κ | 2.4e-08 | | 3.1e-08 | √s | .noise estimate |
+| Logic timing | 100 MHz, slow and fast corners, 5% derate | 0.35 setup, 0.15 hold | | | ns of slack | OpenROAD flow |
+
+vcm comes from a replica of one follower, so that zero input gives the same control current at every corner. It moves from 0.32 V at slow_cold to 0.59 V at fast_hot, and the input driver must follow it. The 20 uA bias and the 100 MHz clock are not in the analog power.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -46,3 +73,17 @@ Heltock carries the all-digital VCO-based ADC of the 65 nm thesis (The design of
 | Supply | 1 V | 1.62 to 1.98 V | the MCU's core supply on SKY130, whose low-threshold devices need about 0.6 V at -40 C |
 | Ring speed | 77 to 286 MHz at 572 MS/s, each tap's transitions counted by XOR | 22 to 62 MHz against a 100 MHz clock | each ring advances less than one period a sample, so the phase difference modulo 22 is exact and a bound on the control current keeps it so beyond full scale |
 | Control | a voltage on the auxiliary PMOS gates | a current, mirrored into a diode of auxiliary units at vdd | a gate drive referred to vdd rather than to ground, so the ring speed neither follows the supply one for one nor falls to its floor at slow_cold |
+
+## Plots
+
+![Tuning curves](tuning_curves.png)
+
+Tuning curves of both rings at the three CI corners, measured points and the fitted cubic of the model (model bench, first mismatch sample of each corner, CI run of commit 214abc2). Ring_p speeds up with the input, ring_n slows down.
+
+![Output spectrum](spectrum.png)
+
+Output spectrum of 4096 words for a -3 dBFS tone at 299.3 kHz, tt, first mismatch sample (model, CI run of commit 214abc2). The third harmonic near 898 kHz is the largest spur.
+
+![Ring pair layout](ring_pair_layout.png)
+
+The ring pair as drawn by layout/ring_pair.tcl (54.5 x 30.9 um). Ring_p's two rows lie above ring_n's mirror image, so stage k of both rings shares a column, with grounded shields between the rings.
