@@ -103,12 +103,11 @@ def start(folder, vin, header, netlist):
 
 
 def finish(folder, vin, job):
-    log = Path(folder) / f"vin_{tag(vin)}" / "run.log"
-    code = job.wait()
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line)]
-    if code or errors:
-        raise MeasureError(f"ngspice at {vin} V (exit {code}): {errors[0] if errors else 'no error line'}")
+    from heltock.characterise import run_failure
+
+    failure = run_failure(f"ngspice at {vin} V", job.wait(), Path(folder) / f"vin_{tag(vin)}" / "run.log")
+    if failure:
+        raise MeasureError(failure)
 
 
 def run(folder, header, netlist, vdd):

@@ -69,12 +69,21 @@ def simulate(folder, decks):
     for deck, process, log in runs:
         code = process.wait()
         log.close()
-        with open(log.name, errors="replace") as handle:
-            errors = [line.strip() for line in handle if re.match(r"\s*(Error|ERROR)\b", line)]
-        if code or errors:
-            failures.append(f"{Path(deck).name} (exit {code}): {errors[0] if errors else 'no error line'}")
+        failure = run_failure(Path(deck).name, code, log.name)
+        if failure:
+            failures.append(failure)
     if failures:
         raise MeasureError("; ".join(failures))
+
+
+def run_failure(name, code, log):
+    """What went wrong in a finished ngspice run, from its exit code and its
+    log's error lines, or None."""
+    with open(log, errors="replace") as handle:
+        errors = [line.strip() for line in handle if re.match(r"\s*(Error|ERROR)\b", line)]
+    if code or errors:
+        return f"{name} (exit {code}): {errors[0] if errors else 'no error line'}"
+    return None
 
 
 # CROSSINGS

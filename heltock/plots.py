@@ -7,9 +7,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from heltock import model, spectrum  # noqa: E402
+from heltock import model, modelbench, spectrum  # noqa: E402
 
-FULL_SCALE = 0.4           # V differential peak
 CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow_cold": "ss, 1.62 V, -40 C", "fast_hot": "ff, 1.98 V, 85 C"}
 
 
@@ -49,7 +48,7 @@ def full_scale(path):
     lines = [line[1:].split() for line in Path(path).read_text().splitlines() if line.startswith("#")]
     p, n = (np.array(lines[k], dtype=float) for k in (1, 3))
     converter = model.Converter(model.Ring(model.Tuning(tuple(p[:4]))), model.Ring(model.Tuning(tuple(n[:4]))))
-    return (converter.mean_code(FULL_SCALE) - converter.mean_code(-FULL_SCALE)) / 2
+    return modelbench.full_scale(converter, None)
 
 
 def spectrum_plot(root, png, note):
