@@ -95,6 +95,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Ring-pair-alone bench kept the first cut's control.** After the buffer moved to 16 control-diode units and a mirror gain of 7.5, and the sampler to a PMOS input pair, the ring_alone bench still fed each ring from one 2/0.5 diode at 30 uA and loaded the taps with NMOS gates, so its rows judged the pair at about half its real auxiliary current (31 to 43 MHz). Fix: a diode of 16 units at 210 uA (Ictl at zero input) and a PMOS gate of the sampler's input size on every tap; the pair alone now runs at 53.5 to 56.0 MHz.
 - **Rings fell below range with the layout's loads.** With every link at an equal 4 fF and an 8 fF route from each tap to its sampler (the node-capacitance budget before drawing), the ring bench gave 14.6 MHz at -full scale at slow_cold (-40 C) and 62 MHz over range at fast_hot. Cause: about 10 fF more on nodes of about 25 fF. Fix: the auxiliary current is re-centred on the budgeted load by scaling Ictl.
 - **Supply steps at +0.1 V gave 27 dB.** In a trial of the psr bench at tt with the steps repeated at +0.1 V, the input-referred error grew from 0.3 mV at zero input to 3.9 mV (27.2 dB, first mismatch sample). Cause: at a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so the supply scales the converter's gain (a ratiometric gain, as an ADC referred to its supply has) and the error grows with the input, about x times 90 mV / vdd at an input x. Not fixed in this cut: the psr bench repeats its steps at +20 mV, twice the lock band that the plan estimates for interleaved rings, where the gain term is about 1 mV, and the ratiometric gain is stated as such. A supply-independent gain needs either a swing that does not follow vdd or a ratio of the two rings' counts in the logic, which is an architecture change.
+- **Whole-circuit runs hung in d_cosim.** After the logic gained its test outputs, a 0.3 us run of the whole deck had not finished after 13 minutes, and a cut-down deck with only the co-simulated logic and a clock hung as well, its main thread spinning in ngspice's Icarus shim while the Verilog thread waited. Cause, as far as read: the shim compares each output port's bits in 32-bit words, so a 36-bit output port cannot be handled, and runs whose outputs were unknown at time 0 also hung; which of the two set each hang was not separated. Fix: the test outputs are a port of their own, and both ports are held at 0 until reset is released. The same cut-down deck then ran 200 ns in under a second, and the agreement bench's five 2.1 us runs finished in CI.
 - **Slow ring gave too few edges at +20 mV.** The psr bench's 100 ns windows held only two rising edges of a 21 MHz ring, and the measurement asked for three. Fix: two edges are enough for an interpolated period, as in the ring bench.
 
 
