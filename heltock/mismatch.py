@@ -5,7 +5,8 @@ from pathlib import Path
 
 from heltock.waves import MeasureError
 
-FIGURES = ["rejection_db", "input_referred_mv"]
+FIGURES = ["rejection_db", "input_referred_mv", "rejection_fs_db", "input_referred_fs_mv",
+           "shift_ratio_fs"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -31,7 +32,8 @@ def read_sample(path):
 
 
 def summarize(folder, corner, count):
-    """Every sample's rejection and input-referred error, with mean, sigma and rms."""
+    """Every sample's rejection and input-referred error, with mean, sigma and
+    rms, and the same steps at +0.36 V."""
     rows = []
     for sample in range(1, count + 1):
         path = Path(folder) / f"{corner}_sample_{sample}" / "post.log"
@@ -40,12 +42,19 @@ def summarize(folder, corner, count):
     mean = sum(errors) / len(errors)
     sigma = math.sqrt(sum((e - mean) ** 2 for e in errors) / (len(errors) - 1))
     rms = math.sqrt(sum(e * e for e in errors) / len(errors))
-    lines = ["sample rejection_db input_referred_mv"]
-    lines += [f"{sample} {f['rejection_db']:.2f} {f['input_referred_mv']:.3f}" for sample, f in rows]
+    full = [figures["input_referred_fs_mv"] for _, figures in rows]
+
+    lines = ["sample rejection_db input_referred_mv rejection_fs_db input_referred_fs_mv "
+             "shift_ratio_fs"]
+    lines += [f"{sample} {f['rejection_db']:.2f} {f['input_referred_mv']:.3f} "
+              f"{f['rejection_fs_db']:.2f} {f['input_referred_fs_mv']:.3f} "
+              f"{f['shift_ratio_fs']:.3g}" for sample, f in rows]
     lines.append(f"worst_rejection_db = {min(f['rejection_db'] for _, f in rows):.2f}")
     lines.append(f"mean_error_mv = {mean:.3f}")
     lines.append(f"sigma_error_mv = {sigma:.3f}")
     lines.append(f"rms_error_mv = {rms:.3f}")
+    lines.append(f"worst_rejection_fs_db = {min(f['rejection_fs_db'] for _, f in rows):.2f}")
+    lines.append(f"rms_error_fs_mv = {math.sqrt(sum(e * e for e in full) / len(full)):.3f}")
     return "\n".join(lines) + "\n"
 
 

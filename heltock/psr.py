@@ -5,9 +5,10 @@ from heltock.waves import MeasureError, frequency, parse_window, read_wrdata, ru
 
 # Windows of the psr bench: base supply and the two stepped supplies at zero
 # input, +50 mV and -50 mV differential input at the base supply, then base
-# and stepped supplies again at +20 mV.
-WINDOWS = ["150n:250n", "300n:400n", "450n:550n", "600n:700n", "750n:850n",
-           "950n:1050n", "1100n:1200n", "1250n:1350n"]
+# and stepped supplies again at +20 mV and at +0.36 V.
+WINDOWS = ["100n:200n", "250n:350n", "400n:500n", "550n:650n", "700n:800n",
+           "900n:1000n", "1050n:1150n", "1200n:1300n",
+           "1450n:1550n", "1600n:1700n", "1750n:1850n"]
 STEP = 0.09       # V
 KDIFF_INPUT = 0.1  # V between the two Kdiff segments
 CEILING_DB = 120.0
@@ -26,28 +27,43 @@ def rejection(base, stepped, plus, minus):
     for fp, fn in stepped:
         shift_p, shift_n = fp - base[0], fn - base[1]
         common = (shift_p + shift_n) / 2
-        referred = abs(shift_p - shift_n) / kdiff
+        differential = abs(shift_p - shift_n)
+        referred = differential / kdiff
         db = CEILING_DB if referred == 0 else min(CEILING_DB, 20 * math.log10(STEP / referred))
-        mismatch = abs(shift_p - shift_n) / abs(common) * 100 if common else float("inf")
+        ratio = differential / abs(common) if common else float("inf")
         if worst is None or db < worst["rejection_db"]:
             worst = {"rejection_db": db, "common_shift_mhz": abs(common) / 1e6,
-                     "mismatch_pct": mismatch, "input_referred_mv": referred * 1e3}
+                     "mismatch_pct": ratio * 100, "input_referred_mv": referred * 1e3,
+                     "shift_ratio": ratio}
     worst["kdiff_mhz_per_v"] = kdiff / 1e6
     return worst
 
 
 def measure(path, *windows):
     windows = [parse_window(w) for w in (windows or WINDOWS)]
-    if len(windows) != 8:
-        raise MeasureError("the psr bench has eight segments")
+    if len(windows) != 11:
+        raise MeasureError("the psr bench has eleven segments")
     time, wave = read_wrdata(path, ["tap_p", "tap_n"])
     pairs = [tuple(frequency(time, wave[tap], *w, least=2) for tap in ("tap_p", "tap_n"))
              for w in windows]
+
     zero = rejection(pairs[0], pairs[1:3], pairs[3], pairs[4])
     offset = rejection(pairs[5], pairs[6:8], pairs[3], pairs[4])
+    full = rejection(pairs[8], pairs[9:11], pairs[3], pairs[4])
     worst = min(zero, offset, key=lambda figures: figures["rejection_db"])
-    return {**worst, "rejection_zero_db": zero["rejection_db"],
-            "rejection_offset_db": offset["rejection_db"]}
+    figures = {name: value for name, value in worst.items() if name != "shift_ratio"}
+
+    figures.update({
+        "rejection_zero_db": zero["rejection_db"],
+        "rejection_offset_db": offset["rejection_db"],
+        "rejection_fs_db": full["rejection_db"],
+        "input_referred_fs_mv": full["input_referred_mv"],
+        "common_shift_fs_mhz": full["common_shift_mhz"],
+        "shift_ratio_zero": zero["shift_ratio"],
+        "shift_ratio_offset": offset["shift_ratio"],
+        "shift_ratio_fs": full["shift_ratio"],
+    })
+    return figures
 
 
 if __name__ == "__main__":

@@ -65,6 +65,7 @@ def test_rejection_known_answer():
         assert worst["kdiff_mhz_per_v"] == pytest.approx(100, rel=1e-9)
         assert worst["common_shift_mhz"] == pytest.approx(0.975, rel=1e-6)
         assert worst["mismatch_pct"] == pytest.approx(0.05 / 0.975 * 100, rel=1e-6)
+        assert worst["shift_ratio"] == pytest.approx(0.05 / 0.975, rel=1e-6)
 
 
 def test_rejection_gain_sign():
@@ -72,9 +73,18 @@ def test_rejection_gain_sign():
         psr.rejection((50e6, 50e6), [(51e6, 51e6)], (47.5e6, 52.5e6), (52.5e6, 47.5e6))
 
 
+@pytest.fixture
+def psr_time():
+    """Irregular time steps over 2 us, longer than the psr run."""
+    return np.cumsum(np.random.default_rng(11).uniform(5e-12, 40e-12, 90000))
+
+
+PSR_EDGES = [0, 200e-9, 350e-9, 500e-9, 650e-9, 800e-9, 1000e-9, 1150e-9, 1300e-9,
+             1550e-9, 1700e-9, 1e-5]
+
+
 def psr_file(path, time, segments):
-    edges = [0, 250e-9, 400e-9, 550e-9, 700e-9, 850e-9, 1050e-9, 1200e-9, 1e-5]
-    pick = [(time >= a) & (time < b) for a, b in zip(edges, edges[1:])]
+    pick = [(time >= a) & (time < b) for a, b in zip(PSR_EDGES, PSR_EDGES[1:])]
     step = np.diff(time, prepend=0)
     f_p = np.select(pick, [s[0] for s in segments])
     f_n = np.select(pick, [s[1] for s in segments])
@@ -82,26 +92,48 @@ def psr_file(path, time, segments):
                         tap_n=np.sin(2 * np.pi * np.cumsum(f_n * step)))
 
 
+# 100 MHz/V, and 0.5 mV referred at one input, 1 mV at the other
+KDIFF = [(52.5e6, 47.5e6), (47.5e6, 52.5e6)]
+HALF = [(50e6, 50e6), (51e6, 50.99e6), (49e6, 49.05e6)]
+ONE = [(60e6, 40e6), (61e6, 40.9e6), (59.2e6, 39.2e6)]
+# +0.36 V: 11.5 mV referred with the differential shift 1.9167 times the
+# common one on one step, 2 mV on the other
+FULL_WORST = (71.175e6, 34.025e6)
+FULL_OTHER = (69.4e6, 33.6e6)
+
+
 @pytest.mark.parametrize("worse", ["zero", "offset"])
-def test_psr_file(tmp_path, uneven_time, worse):
-    # 0.5 mV referred at one input, 1 mV at the other, with 100 MHz/V
-    half = [(50e6, 50e6), (51e6, 50.99e6), (49e6, 49.05e6)]
-    one = [(60e6, 40e6), (61e6, 40.9e6), (59.2e6, 39.2e6)]
-    zero, offset = (one, half) if worse == "zero" else (half, one)
-    kdiff = [(52.5e6, 47.5e6), (47.5e6, 52.5e6)]
-    figures = psr.measure(psr_file(tmp_path / "psr.txt", uneven_time, zero + kdiff + offset))
+def test_psr_file(tmp_path, psr_time, worse):
+    zero, offset = (ONE, HALF) if worse == "zero" else (HALF, ONE)
+    full = [(70e6, 34e6), FULL_WORST, FULL_OTHER]
+    figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, zero + KDIFF + offset + full))
     assert figures["rejection_db"] == pytest.approx(39.08, abs=0.3)
     assert figures["input_referred_mv"] == pytest.approx(1.0, abs=0.03)
     assert figures[f"rejection_{worse}_db"] == pytest.approx(39.08, abs=0.3)
     better = "offset" if worse == "zero" else "zero"
     assert figures[f"rejection_{better}_db"] == pytest.approx(45.1, abs=0.3)
+    assert figures[f"shift_ratio_{worse}"] == pytest.approx(0.1 / 0.95, rel=0.03)
+    assert figures[f"shift_ratio_{better}"] == pytest.approx(0.05 / 0.975, rel=0.03)
+    assert figures["kdiff_mhz_per_v"] == pytest.approx(100, rel=0.01)
 
 
-def test_psr_short_file_fails(tmp_path, uneven_time):
-    time = uneven_time[uneven_time < 1.1e-6]
-    segments = [(50e6, 50e6)] * 3 + [(52.5e6, 47.5e6), (47.5e6, 52.5e6)] + [(50e6, 50e6)] * 3
+@pytest.mark.parametrize("order", [0, 1])
+def test_psr_full_scale_steps(tmp_path, psr_time, order):
+    steps = [FULL_WORST, FULL_OTHER][::1 - 2 * order]
+    full = [(70e6, 34e6), *steps]
+    figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + full))
+    assert figures["rejection_fs_db"] == pytest.approx(20 * np.log10(90 / 11.5), abs=0.1)
+    assert figures["input_referred_fs_mv"] == pytest.approx(11.5, rel=0.02)
+    assert figures["common_shift_fs_mhz"] == pytest.approx(0.6, rel=0.05)
+    assert figures["shift_ratio_fs"] == pytest.approx(1.15 / 0.6, rel=0.05)
+    # The locked row's figure stays the worst of zero input and +20 mV
+    assert figures["rejection_db"] == pytest.approx(45.1, abs=0.3)
+
+
+def test_psr_short_file_fails(tmp_path, psr_time):
+    time = psr_time[psr_time < 1.7e-6]
     with pytest.raises(MeasureError):
-        psr.measure(psr_file(tmp_path / "psr.txt", time, segments))
+        psr.measure(psr_file(tmp_path / "psr.txt", time, HALF + KDIFF + HALF + HALF))
 
 
 # RING
