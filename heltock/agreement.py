@@ -12,7 +12,7 @@ from heltock.waves import MeasureError, read_wrdata, rising_crossings, words_at_
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = (-0.36, -0.18, 0.0, 0.18, 0.36)   # V differential
 FULL_SCALE = 0.4                            # V differential peak
-STOP = "2.1u"                               # two valid words
+STOP = "1.65u"                              # one valid word, 115 clocks after SETTLED
 SETTLED = 0.5e-6                            # first clock of the mean
 TESTS = [f"test_p{k}" for k in range(dsp.TAPS)] + [f"test_n{k}" for k in range(dsp.TAPS)]
 CODE_BITS = [f"c{k}" for k in range(11, -1, -1)]

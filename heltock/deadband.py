@@ -6,8 +6,8 @@ from heltock.waves import MeasureError, frequency, read_wrdata, run_post
 
 # Inputs of the deadband bench (V differential) and the end of each segment.
 INPUTS = [-0.020, -0.010, -0.005, -0.002, 0.0, 0.002, 0.005, 0.010, 0.020]
-ENDS = [300e-9 + 200e-9 * k for k in range(len(INPUTS))]
-WINDOW = 120e-9
+ENDS = [200e-9 + 150e-9 * k for k in range(len(INPUTS))]
+WINDOW = 100e-9   # after 50 ns of settling
 
 
 def deviation(inputs, differences):
