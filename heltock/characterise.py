@@ -16,6 +16,7 @@ SETTLE = 60e-9             # after each step of input or supply
 LEAST_WINDOW = 50e-9
 HYSTERESIS = 0.1           # V of differential tap voltage
 LEAST_LEVELS = 7
+RIPPLE_HZ = 5e6            # supply ripple of sweep.sp
 BOLTZMANN = 1.380649e-23
 
 TAPS = {ring: [(f"t{ring}{k}", f"t{ring}b{k}") for k in range(STAGES)] for ring in "pn"}
@@ -196,12 +197,49 @@ def fit_tuning(levels, frequencies, kdd=0.0, vdd0=1.8):
     return tuning, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def supply_slope(supplies, frequencies):
-    """Frequency against supply, least squares, in Hz/V."""
-    supplies, frequencies = np.asarray(supplies, float), np.asarray(frequencies, float)
-    if len(supplies) < 2 or np.ptp(supplies) < 0.02:
-        raise MeasureError("the supply steps span less than 20 mV")
-    return float(np.polyfit(supplies, frequencies, 1)[0])
+# SUPPLY RIPPLE
+def ripple_window(time, level, source, vdd, settle=SETTLE):
+    """Whole ripple periods at zero input after the settling time."""
+    moving = (np.abs(source - vdd) > 1e-4) & (np.abs(level) < 1e-6)
+    if not moving.any():
+        raise MeasureError("no supply ripple at zero input")
+    index = np.nonzero(moving)[0]
+    start, stop = time[index[0]] + settle, time[index[-1]]
+    periods = np.floor((stop - start) * RIPPLE_HZ + 1e-6)
+    if periods < 1:
+        raise MeasureError("the supply ripple is shorter than one period after settling")
+    return start, start + periods / RIPPLE_HZ
+
+
+def phasor(time, value, start, stop):
+    """Complex amplitude S + iT of S sin(wt) + T cos(wt) over a window."""
+    pick = inside(time, start, stop)
+    if np.count_nonzero(pick) < 8:
+        raise MeasureError(f"too few points between {start:.3e} and {stop:.3e} s")
+    angle = 2 * np.pi * RIPPLE_HZ * time[pick]
+    basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
+    (_, sine, cosine), *_ = np.linalg.lstsq(basis, value[pick], rcond=None)
+    return complex(sine, cosine)
+
+
+def frequency_ripple(times, start, stop):
+    """Complex amplitude of a ring's frequency at the ripple frequency, in Hz,
+    from every boundary's crossings: each boundary's count k at its crossing
+    time t is fitted by k = a_j + f0 t - B cos(wt)/w + C sin(wt)/w, so
+    that f(t) = f0 + B sin(wt) + C cos(wt)."""
+    omega = 2 * np.pi * RIPPLE_HZ
+    rows, counts = [], []
+    used = [stamps[inside(stamps, start, stop)] for stamps in times]
+    used = [x for x in used if len(x) >= 2]
+    if len(used) < 4:
+        raise MeasureError(f"too few crossings between {start:.3e} and {stop:.3e} s")
+    for j, x in enumerate(used):
+        intercept = np.zeros((len(x), len(used)))
+        intercept[:, j] = 1
+        rows.append(np.column_stack([intercept, x, -np.cos(omega * x) / omega, np.sin(omega * x) / omega]))
+        counts.append(np.arange(len(x)))
+    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(counts).astype(float), rcond=None)
+    return complex(solution[-2], solution[-1])
 
 
 # CLOCKS AND SAMPLERS
@@ -340,7 +378,8 @@ def characterise(folder, seed=1):
     (folder / "ring_cell.spice").write_text(schematic_cell("ring_cell"))
     wiring = tap_wiring(places["SIGNOFF_NETLIST"])
     decks = [prepare("offsets.sp", folder, places, {"cm_p": sweep["cm_p"], "cm_n": sweep["cm_n"]}),
-             prepare("noise.sp", folder, places, {"ctrl": sweep["ctrl"], "cwire": wiring})]
+             prepare("noise.sp", folder, places,
+                     {"ctrl": sweep["ctrl"], "cwire": wiring, "rail": sweep["rail"]})]
     simulate(folder, decks)
     offsets = measure_offsets(folder / "offsets.txt")
     transitions = STATES * (sweep["tuning_p"].c[0] + sweep["tuning_n"].c[0]) / 2
@@ -360,6 +399,7 @@ def characterise(folder, seed=1):
             f"f{ring}0_mhz": tuning.c[0] / 1e6,
             f"kvco_{ring}_mhz_per_v": tuning.c[1] / 1e6,
             f"kdd_{ring}_mhz_per_v": tuning.kdd / 1e6,
+            f"kdd_{ring}_quadrature_mhz_per_v": sweep[f"ripple_{ring}"].imag / 1e6,
             f"fit_residual_{ring}_khz": sweep[f"residual_{ring}"] / 1e3,
             f"threshold_error_{ring}_rms_ps": rms(errors) * 1e12,
             f"crossing_error_{ring}_rms_ps": rms(crossing) * 1e12,
@@ -372,6 +412,8 @@ def characterise(folder, seed=1):
         "tap_slew_v_per_ns": sweep["slew"] / 1e9,
         "tap_wiring_ff": wiring * 1e15,
         "control_v": sweep["ctrl"],
+        "rail_v": sweep["rail"],
+        "rail_ripple_db": 20 * np.log10(abs(sweep["rail_ripple"])),
         **noise,
     })
     write_tuning(folder / "tuning.txt", sweep, rings)
@@ -394,7 +436,8 @@ def schematic_cell(name):
 
 def measure_sweep(path, vdd):
     taps = [name for ring in TAPS.values() for pair in ring for name in pair]
-    time, wave = read_wrdata(path, ["input", "source", "ctrlp", "ctrln", *taps, *CLOCKS["p"], *CLOCKS["n"]])
+    time, wave = read_wrdata(path, ["input", "source", "rail", "ctrlp", "ctrln", *taps,
+                                    *CLOCKS["p"], *CLOCKS["n"]])
     return analyse_sweep(time, wave, vdd)
 
 
@@ -406,17 +449,20 @@ def analyse_sweep(time, wave, vdd):
     level = [float(np.mean(wave["input"][inside(time, *w)])) for w in windows]
     source = [float(np.mean(wave["source"][inside(time, *w)])) for w in windows]
     base = [k for k, w in enumerate(windows) if abs(level[k]) < 1e-6 and abs(source[k] - vdd) < 1e-6]
-    stepped = [k for k, w in enumerate(windows) if abs(level[k]) < 1e-6 and abs(source[k] - vdd) >= 1e-6]
     plain = [k for k in range(len(windows)) if abs(source[k] - vdd) < 1e-6]
-    if len(base) != 1 or not stepped:
-        raise MeasureError(f"{len(base)} zero-input windows at the corner's supply and {len(stepped)} stepped")
+    if len(base) != 1:
+        raise MeasureError(f"{len(base)} zero-input windows at the corner's supply")
     base = base[0]
-    result = {"levels": [level[k] for k in plain]}
+    ripple = ripple_window(time, wave["input"], wave["source"], vdd)
+    supply = phasor(time, wave["source"], *ripple)
+    result = {"levels": [level[k] for k in plain],
+              "rail": float(np.mean(wave["rail"][inside(time, *windows[base])])),
+              "rail_ripple": phasor(time, wave["rail"], *ripple) / supply}
     for ring in "pn":
         times, slopes, levels = boundaries(time, wave, ring)
         f = [frequency(times, *w) for w in windows]
-        kdd = supply_slope([source[k] for k in [base, *stepped]], [f[k] for k in [base, *stepped]])
-        tuning, residual = fit_tuning([level[k] for k in plain], [f[k] for k in plain], kdd, vdd)
+        sensitivity = frequency_ripple(times, *ripple) / supply
+        tuning, residual = fit_tuning([level[k] for k in plain], [f[k] for k in plain], sensitivity.real, vdd)
         phases = [phase_errors(times, *windows[k]) for k in plain]
         phases = [p for p in phases if p is not None]
         if not phases:
@@ -430,6 +476,7 @@ def analyse_sweep(time, wave, vdd):
         crossing = np.concatenate([levels[j][zero[j]] for j in range(STATES)])
         result.update({
             f"tuning_{ring}": tuning, f"residual_{ring}": residual, f"phase_{ring}": phases,
+            f"ripple_{ring}": sensitivity,
             f"slew_{ring}": (rise, fall), f"cm_{ring}": float(np.mean(crossing)),
             f"frequencies_{ring}": [f[k] for k in plain],
             f"skew_{ring}": None,

@@ -39,78 +39,61 @@ def frequency_n(v, vdd):
     return 41e6 - 37e6 * v - 7e6 * v ** 2 + 6e6 * v ** 3 + 5e6 * (vdd - 1.8)
 
 
-def sweep(late_p=None, skew=None, vdd=1.8, reverse=False):
-    levels = [-0.4, -0.4 * 2 / 3, -0.4 / 3, 0, 0, 0, 0.4 / 3, 0.4 * 2 / 3, 0.4]
-    supplies = [vdd] * 4 + [vdd + 0.09, vdd - 0.09] + [vdd] * 3
+def sweep(late_p=None, skew=None, vdd=1.8, reverse=False, lag=0.0):
+    """Seven input levels with zero input held over three segments of 5 MHz,
+    50 mV supply ripple. ring_n's frequency follows the ripple lag radians
+    late."""
+    levels = [-0.4, -0.4 * 2 / 3, -0.4 / 3, 0, 0, 0, 0, 0.4 / 3, 0.4 * 2 / 3, 0.4]
+    rippling = [False] * 4 + [True] * 3 + [False] * 3
     if reverse:
-        levels, supplies = levels[::-1], supplies[::-1]
+        levels, rippling = levels[::-1], rippling[::-1]
     segment = 160e-9
     time = np.arange(0, segment * len(levels), 25e-12)
     which = np.minimum((time // segment).astype(int), len(levels) - 1)
-    level, source = np.array(levels)[which], np.array(supplies)[which]
-    wave = {"input": level, "source": source, "ctrlp": np.full_like(time, 0.7), "ctrln": np.full_like(time, 0.8)}
+    level, moving = np.array(levels)[which], np.array(rippling)[which]
+    angle = 2 * np.pi * 5e6 * (time - segment * rippling.index(True))
+    source = vdd + np.where(moving, 0.05 * np.sin(angle), 0)
+    source_n = vdd + np.where(moving, 0.05 * np.sin(angle - lag), 0)
+    wave = {"input": level, "source": source, "rail": 1.44 + 0.1 * (source - vdd),
+            "ctrlp": np.full_like(time, 0.7), "ctrln": np.full_like(time, 0.8)}
     step = np.diff(time, prepend=0)
     wave.update(ring_taps(time, np.cumsum(frequency_p(level, source) * step), "p", late_p))
-    wave.update(ring_taps(time, np.cumsum(frequency_n(level, source) * step), "n"))
+    wave.update(ring_taps(time, np.cumsum(frequency_n(level, source_n) * step), "n"))
     wave.update(clocks(time, np.zeros(STATES) if skew is None else skew))
     return time, wave
 
 
-# CROSSINGS
-def test_crossings_of_a_sine():
-    time = np.arange(0, 200e-9, 10e-12)
-    value = 1.5 * np.sin(2 * np.pi * 40e6 * time + 0.2)
-    index, share, stamps, slope, direction = ch.crossings(time, value)
-    rising = stamps[direction > 0]
-    expected = (np.arange(1, 9) - 0.2 / (2 * np.pi)) / 40e6
-    assert np.allclose(rising, expected[:len(rising)], atol=1e-13)
-    assert np.allclose(np.abs(slope), 1.5 * 2 * np.pi * 40e6, rtol=1e-3)
-    assert direction[0] == -1 and direction[1] == 1
-
-
-def test_crossings_ignore_a_glitch_inside_the_hysteresis():
-    time = np.arange(0, 10e-9, 10e-12)
-    value = np.where(time < 3e-9, -1.0, 1.0)
-    value[(time > 6e-9) & (time < 6.5e-9)] = -0.05
-    index, share, stamps, slope, direction = ch.crossings(time, value)
-    assert len(stamps) == 1 and direction[0] == 1
-
-
-# WINDOWS AND FITS
-def test_plateaus_skip_the_settling():
-    time = np.arange(0, 400e-9, 1e-9)
-    level = np.where(time < 200e-9, 0.0, 0.1)
-    source = np.where(time < 300e-9, 1.8, 1.89)
-    windows = ch.plateaus(time, level, source, settle=40e-9, least=50e-9)
-    assert windows == [(pytest.approx(40e-9), pytest.approx(199e-9)),
-                       (pytest.approx(240e-9), pytest.approx(299e-9)),
-                       (pytest.approx(340e-9), pytest.approx(399e-9))]
-
-
-def test_fit_known_cubic():
-    v = np.linspace(-0.4, 0.4, 7)
-    tuning, residual = ch.fit_tuning(v, frequency_p(v, 1.8), kdd=4e6, vdd0=1.8)
-    assert np.allclose(tuning.c, (40e6, 36e6, -6e6, -5e6), rtol=1e-6, atol=1)
-    assert residual < 1e-3
-    assert tuning.frequency(0.0, 1.9) == pytest.approx(40.4e6)
-
-
-def test_fit_needs_seven_levels():
-    v = np.linspace(-0.4, 0.4, 6)
+def test_phasor_of_a_known_sine():
+    time = np.arange(0, 400e-9, 50e-12)
+    value = 1.8 + 0.05 * np.sin(2 * np.pi * 5e6 * time) - 0.02 * np.cos(2 * np.pi * 5e6 * time)
+    assert ch.phasor(time, value, 0, 400e-9) == pytest.approx(complex(0.05, -0.02), abs=1e-6)
     with pytest.raises(MeasureError):
-        ch.fit_tuning(v, frequency_p(v, 1.8))
-    v = np.linspace(-0.4, 0.4, 7)
-    f = frequency_p(v, 1.8)
-    f[3] = np.nan
-    with pytest.raises(MeasureError):
-        ch.fit_tuning(v, f)
+        ch.phasor(time, value, 500e-9, 600e-9)
 
 
-def test_supply_slope():
-    assert ch.supply_slope([1.8, 1.89, 1.71], [40e6, 40.36e6, 39.64e6]) == pytest.approx(4e6)
-    assert ch.supply_slope([1.71, 1.8, 1.89], [39.64e6, 40e6, 40.36e6]) == pytest.approx(4e6)
+@pytest.mark.parametrize("lag", [0.0, 0.5])
+def test_frequency_ripple_known_answer(lag):
+    time = np.arange(0, 400e-9, 5e-12)
+    omega = 2 * np.pi * 5e6
+    phase = 40e6 * time - 0.2e6 * np.cos(omega * time - lag) / omega
+    times = [time[np.nonzero(np.diff(np.floor(phase - j / STATES)) > 0)[0] + 1] for j in range(STATES)]
+    ripple = ch.frequency_ripple(times, 0, 400e-9)
+    assert ripple == pytest.approx(0.2e6 * np.exp(-1j * lag), abs=2e3)
+
+
+def test_frequency_ripple_needs_crossings():
     with pytest.raises(MeasureError):
-        ch.supply_slope([1.8, 1.801], [40e6, 40.1e6])
+        ch.frequency_ripple([np.array([1e-9])] * STATES, 0, 400e-9)
+
+
+def test_ripple_window_holds_whole_periods():
+    time = np.arange(0, 800e-9, 1e-9)
+    source = 1.8 + np.where((time > 100e-9) & (time < 600e-9), 0.05 * np.sin(2 * np.pi * 5e6 * (time - 100e-9)), 0)
+    start, stop = ch.ripple_window(time, np.zeros_like(time), source, 1.8)
+    assert start == pytest.approx(101e-9 + ch.SETTLE)
+    assert stop - start == pytest.approx(400e-9)
+    with pytest.raises(MeasureError):
+        ch.ripple_window(time, np.zeros_like(time), np.full_like(time, 1.8), 1.8)
 
 
 # SWEEP
@@ -121,6 +104,8 @@ def test_sweep_reads_back_the_rings():
     assert np.allclose(n.c, (41e6, -37e6, -7e6, 6e6), rtol=0, atol=2e4)
     assert p.kdd == pytest.approx(4e6, rel=0.02)
     assert n.kdd == pytest.approx(5e6, rel=0.02)
+    assert result["rail"] == pytest.approx(1.44)
+    assert abs(result["rail_ripple"]) == pytest.approx(0.1, rel=1e-3)
     assert result["residual_p"] < 2e3
     assert np.all(np.abs(result["phase_p"]) < 1e-3)
     assert result["cm_p"] == pytest.approx(0.45, abs=1e-3)
@@ -132,6 +117,13 @@ def test_sweep_in_reverse_order():
     result = ch.analyse_sweep(*sweep(reverse=True), 1.8)
     assert np.allclose(result["tuning_p"].c, (40e6, 36e6, -6e6, -5e6), rtol=0, atol=2e4)
     assert result["tuning_n"].kdd == pytest.approx(5e6, rel=0.02)
+
+
+def test_sweep_takes_the_in_phase_ripple():
+    result = ch.analyse_sweep(*sweep(lag=0.6), 1.8)
+    assert result["tuning_p"].kdd == pytest.approx(4e6, rel=0.02)
+    assert result["tuning_n"].kdd == pytest.approx(5e6 * np.cos(0.6), rel=0.02)
+    assert result["ripple_n"].imag == pytest.approx(-5e6 * np.sin(0.6), rel=0.02)
 
 
 def test_late_boundary_and_late_clock():
@@ -170,7 +162,7 @@ def test_worst_boundary_in_either_place(first, second):
     assert errors[15] - errors[0] == pytest.approx(second / 3 / STATES, abs=1e-9)
 
 
-def test_sweep_without_supply_steps_fails():
+def test_sweep_without_supply_ripple_fails():
     time, wave = sweep()
     wave["source"] = np.full_like(time, 1.8)
     with pytest.raises(MeasureError):

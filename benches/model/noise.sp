@@ -6,15 +6,18 @@ Heltock model: noise of one delay cell biased at its switching point
 
 * The extracted ring pair is flat, so the delay cell comes from the schematic
 * and each of its outputs carries a tap net's extracted wiring as a plain
-* capacitor. heltock.characterise sets the control voltage and the wiring.
+* capacitor. heltock.characterise sets the control voltage, the wiring and
+* the ring rail, all as found in its sweep of the core.
 .param ctrl = 1.0
 .param cwire = 6f
+.param rail = 1.8
 
 * KLU gives wrong .noise results in this ngspice.
 .options sparse
 
 * SUPPLY AND CONTROL
 vsupply vdd 0 {vdd}
+vrail rail 0 {rail}
 vlogic vdd_logic 0 {vdd}
 vctrl ctrl_source 0 {ctrl}
 rctrl ctrl_source ctrl 1k noisy=0
@@ -26,11 +29,11 @@ vbias bias 0 0.7
 vtrim bias trim 0
 rbias_p bias inp 1k noisy=0
 rbias_n trim inn 1k noisy=0
-xcell inp inn outp outn ctrl vdd 0 ring_cell
+xcell inp inn outp outn ctrl rail 0 ring_cell
 
 * NEXT STAGES AND TAP LOADS
-xnext outp outn nextp nextn ctrl vdd 0 ring_cell
-xlast nextp nextn lastp lastn ctrl vdd 0 ring_cell
+xnext outp outn nextp nextn ctrl rail 0 ring_cell
+xlast nextp nextn lastp lastn ctrl rail 0 ring_cell
 croute_p outp 0 8f
 croute_n outn 0 8f
 cwire_p outp 0 {cwire}

@@ -3,29 +3,29 @@ Heltock model: ring tuning, supply sensitivity and tap timing on the whole core
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/common/harness.spice
 
-* SUPPLY STEPS
-* 90 mV each way from the corner's supply at zero input, inward where a step
-* would leave 1.62 to 1.98 V, as in the psr bench.
-.param step_up = {vdd + 0.09 <= 1.98 + 1e-6 ? 0.09 : -0.09}
-.param step_down = {vdd - 0.09 >= 1.62 - 1e-6 ? -0.09 : 0.09}
-vsupply vdd_source 0 pwl(0 {vdd} 640n {vdd} 641n {vdd + step_up} 800n {vdd + step_up}
-+ 801n {vdd + step_down} 960n {vdd + step_down} 961n {vdd})
+* SUPPLY RIPPLE
+* 50 mV at 5 MHz at zero input, two and a half periods, so that the model
+* takes the rings' supply sensitivity at the ripple row's frequency. The
+* rings' rail is recorded beside it. heltock.characterise finds the ripple
+* in the recorded source.
+bsupply vdd_source 0 v = {vdd} + 0.05 * sin(2 * 3.14159265 * 5e6 * (time - 641e-9))
++ * u(time - 641e-9) * u(1141e-9 - time)
 rsupply vdd_source vdd 0.5
 ibias vdd ibias 20u
 vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 
 * INPUT LEVELS
 * Seven differential levels from -0.4 to +0.4 V, with zero input held over
-* the two supply steps. heltock.characterise finds the levels and their
+* the supply ripple. heltock.characterise finds the levels and their
 * windows in the recorded sources, so only the settling time is shared
 * with it.
 vsignal_p signal_p vcm pwl(0 -0.2 160n -0.2 161n -0.133333 320n -0.133333
-+ 321n -0.0666667 480n -0.0666667 481n 0 960n 0 961n 0.0666667 1120n 0.0666667
-+ 1121n 0.133333 1280n 0.133333 1281n 0.2)
++ 321n -0.0666667 480n -0.0666667 481n 0 1140n 0 1141n 0.0666667 1300n 0.0666667
++ 1301n 0.133333 1460n 0.133333 1461n 0.2)
 rsource_p signal_p vinp 1k
 vsignal_n signal_n vcm pwl(0 0.2 160n 0.2 161n 0.133333 320n 0.133333
-+ 321n 0.0666667 480n 0.0666667 481n 0 960n 0 961n -0.0666667 1120n -0.0666667
-+ 1121n -0.133333 1280n -0.133333 1281n -0.2)
++ 321n 0.0666667 480n 0.0666667 481n 0 1140n 0 1141n -0.0666667 1300n -0.0666667
++ 1301n -0.133333 1460n -0.133333 1461n -0.2)
 rsource_n signal_n vinn 1k
 
 * START-UP KICK
@@ -35,7 +35,7 @@ rsource_n signal_n vinn 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save signal_p signal_n vdd_source xcore.ctrlp xcore.ctrln
+save signal_p signal_n vdd_source vdd xcore.ctrlp xcore.ctrln
 + xcore.tp0 xcore.tpb0 xcore.tp1 xcore.tpb1 xcore.tp2 xcore.tpb2 xcore.tp3 xcore.tpb3
 + xcore.tp4 xcore.tpb4 xcore.tp5 xcore.tpb5 xcore.tp6 xcore.tpb6 xcore.tp7 xcore.tpb7
 + xcore.tp8 xcore.tpb8 xcore.tp9 xcore.tpb9 xcore.tp10 xcore.tpb10 xcore.tn0 xcore.tnb0
@@ -45,11 +45,12 @@ save signal_p signal_n vdd_source xcore.ctrlp xcore.ctrln
 + xcore.ck0 xcore.ck1 xcore.ck2 xcore.ck3 xcore.ck4 xcore.ck5 xcore.ck6 xcore.ck7
 + xcore.ck8 xcore.ck9 xcore.ck10 xcore.ck11 xcore.ck12 xcore.ck13 xcore.ck14 xcore.ck15
 + xcore.ck16 xcore.ck17 xcore.ck18 xcore.ck19 xcore.ck20 xcore.ck21
-tran 100p 1440n
+tran 100p 1620n
 
 * WAVES
 let input = v(signal_p) - v(signal_n)
 let source = v(vdd_source)
+let rail = v(vdd)
 let ctrlp = v(xcore.ctrlp)
 let ctrln = v(xcore.ctrln)
 foreach node tp0 tpb0 tp1 tpb1 tp2 tpb2 tp3 tpb3 tp4 tpb4 tp5 tpb5 tp6 tpb6 tp7 tpb7
@@ -58,7 +59,7 @@ foreach node tp0 tpb0 tp1 tpb1 tp2 tpb2 tp3 tpb3 tp4 tpb4 tp5 tpb5 tp6 tpb6 tp7 
 + ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 ck19 ck20 ck21
   let $node = v(xcore.$node)
 end
-wrdata sweep.txt input source ctrlp ctrln tp0 tpb0 tp1 tpb1 tp2 tpb2 tp3 tpb3 tp4 tpb4
+wrdata sweep.txt input source rail ctrlp ctrln tp0 tpb0 tp1 tpb1 tp2 tpb2 tp3 tpb3 tp4 tpb4
 + tp5 tpb5 tp6 tpb6 tp7 tpb7 tp8 tpb8 tp9 tpb9 tp10 tpb10 tn0 tnb0 tn1 tnb1 tn2 tnb2
 + tn3 tnb3 tn4 tnb4 tn5 tnb5 tn6 tnb6 tn7 tnb7 tn8 tnb8 tn9 tnb9 tn10 tnb10 ck0 ck1 ck2
 + ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 ck19 ck20 ck21
