@@ -195,3 +195,68 @@ estimates only.
      - Every run counted, each bench's time-out a factor of two over its
        slowest run.
      - The README's run table, from the final CI run.
+
+Converter as built and the ring supply
+--------------------------------------
+
+The converter as built was reviewed by running its own psr deck with the
+offset step moved to +0.36 V (tt, mismatch sample 1, extracted pair), and by
+rerunning the 20-sample supply rejection on the landed design. The plan for a
+regulated ring rail was then read against the design by hand estimates. The
+ring supply is not yet in the design, so most of these cases stand open in
+signoff/pending with the runs made so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The gain follows the supply. Each ring swings rail to rail at a
+       fixed control current, so a 90 mV step changes the gain by about 5%.
+       Steps at +0.36 V gave 17.9 dB (11.5 mV input-referred), the
+       differential shift 1.9 times the common one.
+     - Serious
+     - Planned: the rings and the control diodes on vring, a regulated rail
+       from a new block, ring_supply. Not in the design yet.
+     - The psr bench repeats its steps at +0.36 V and prints
+       rejection_fs_db and the shift ratios. The project rows on them come
+       with the regulator (signoff/pending, ring_supply and
+       supply_rejection_fs).
+   * - The 20-sample supply rejection and the crossings in the README
+       predate the buffer's last change.
+     - Minor
+     - Rerun on the final design.
+     - `make mismatch` and `make crossings`, not yet rerun, because the
+       design is to change again with the ring supply.
+   * - The buffer's mirror loses its headroom on a 1.42 to 1.47 V rail at
+       slow_cold, 1.62 V and +full scale.
+     - Serious
+     - Planned: control-diode and auxiliary units widened together.
+     - Row buffer_headroom with vring in the stack, once the rail is built.
+   * - A bench current in a poly resistor spreads vring by about ±12.5%,
+       and no auxiliary current then meets both ring_fmin and
+       ring_overrange.
+     - Serious
+     - Planned: a bandgap reference from the kit's PNP.
+     - Rows ring_fmin and ring_overrange and a project row on the vring
+       band, once the rail is built.
+   * - An uncascoded copy of the bias in the reference moves vring by 9 to
+       15 mV for a 90 mV step.
+     - Serious
+     - Planned: cascoded copies, or the reference hung from vring itself.
+     - A project row on the vring shift in the psr bench, once the rail is
+       built.
+   * - The start-up post counts a ring against 0.8 vdd, which taps that peak
+       at vring may never reach.
+     - Minor
+     - Planned: count against 80% of the settled vring and check that vring
+       settles in its band.
+     - Rows startup and startup_fast, once the rail is built.
+   * - A row on the ratio of differential to common shift fails when the
+       regulator works, because both shifts are then tiny.
+     - Minor
+     - The ratio is printed, not bounded.
+     - The psr bench's shift_ratio figures.

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -462,7 +463,10 @@ def analyse_sweep(time, wave, vdd):
         times, slopes, levels = boundaries(time, wave, ring)
         f = [frequency(times, *w) for w in windows]
         sensitivity = frequency_ripple(times, *ripple) / supply
-        tuning, residual = fit_tuning([level[k] for k in plain], [f[k] for k in plain], sensitivity.real, vdd)
+        # The model's supply term is real, so it takes the whole magnitude,
+        # signed by the in-phase part; the rings lag the ripple by about 60 degrees.
+        kdd = math.copysign(abs(sensitivity), sensitivity.real)
+        tuning, residual = fit_tuning([level[k] for k in plain], [f[k] for k in plain], kdd, vdd)
         phases = [phase_errors(times, *windows[k]) for k in plain]
         phases = [p for p in phases if p is not None]
         if not phases:

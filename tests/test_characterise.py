@@ -119,11 +119,13 @@ def test_sweep_in_reverse_order():
     assert result["tuning_n"].kdd == pytest.approx(5e6, rel=0.02)
 
 
-def test_sweep_takes_the_in_phase_ripple():
-    result = ch.analyse_sweep(*sweep(lag=0.6), 1.8)
+@pytest.mark.parametrize("lag, sign", [(0.6, 1), (2.8, -1)])
+def test_sweep_takes_the_ripple_magnitude(lag, sign):
+    result = ch.analyse_sweep(*sweep(lag=lag), 1.8)
     assert result["tuning_p"].kdd == pytest.approx(4e6, rel=0.02)
-    assert result["tuning_n"].kdd == pytest.approx(5e6 * np.cos(0.6), rel=0.02)
-    assert result["ripple_n"].imag == pytest.approx(-5e6 * np.sin(0.6), rel=0.02)
+    assert result["tuning_n"].kdd == pytest.approx(sign * 5e6, rel=0.02)
+    assert result["ripple_n"].real == pytest.approx(5e6 * np.cos(lag), rel=0.02)
+    assert result["ripple_n"].imag == pytest.approx(-5e6 * np.sin(lag), rel=0.02)
 
 
 def test_late_boundary_and_late_clock():

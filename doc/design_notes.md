@@ -97,7 +97,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Supply steps at +0.1 V gave 27 dB.** In a trial of the psr bench at tt with the steps repeated at +0.1 V, the input-referred error grew from 0.3 mV at zero input to 3.9 mV (27.2 dB, first mismatch sample). Cause: at a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so the supply scales the converter's gain (a ratiometric gain, as an ADC referred to its supply has) and the error grows with the input, about x times 90 mV / vdd at an input x. Not fixed in this cut: the psr bench repeats its steps at +20 mV, twice the lock band that the plan estimates for interleaved rings, where the gain term is about 1 mV, and the ratiometric gain is stated as such. A supply-independent gain needs either a swing that does not follow vdd or a ratio of the two rings' counts in the logic, which is an architecture change.
 - **Whole-circuit runs hung in d_cosim.** After the logic gained its test outputs, a 0.3 us run of the whole deck had not finished after 13 minutes, and a cut-down deck with only the co-simulated logic and a clock hung as well, its main thread spinning in ngspice's Icarus shim while the Verilog thread waited. Cause, as far as read: the shim compares each output port's bits in 32-bit words, so a 36-bit output port cannot be handled, and runs whose outputs were unknown at time 0 also hung; which of the two set each hang was not separated. Fix: the test outputs are a port of their own, and both ports are held at 0 until reset is released. The same cut-down deck then ran 200 ns in under a second, and the agreement bench's five 2.1 us runs finished in CI.
 - **Slow ring gave too few edges at +20 mV.** The psr bench's 100 ns windows held only two rising edges of a 21 MHz ring, and the measurement asked for three. Fix: two edges are enough for an interpolated period, as in the ring bench.
-
+- **A post read windows that had moved.** A deadband run made while its windows were being shortened printed 11.97 mV, because its post read the new windows on the old deck's waveform; the same waveform read with its own windows gave 0.71 mV. Fix: a deck and the windows in its post change in one commit.
 
 ## Model
 
@@ -111,3 +111,17 @@ The figures below come from the model bench (`signoff sim signoff/heltock.toml m
 - **Model run over its CPU budget.** The first complete model run at tt took 10.3 CPU-minutes for its two samples, against 4 for each run in the plan: the sweep about 3.9 minutes, the offset ramp 57 s and the noise deck 34 s. Fix: each trim and level sweep of the noise deck is five times narrower than the one before (4 s), and the offset ramp runs with a 500 ps time step, which moved two of the 22 offsets of tt, sample 1, by one ramp step (29 s). A 200 ps step in the sweep saved a quarter of its time but, at tt, sample 1, raised ring_p's fit residual from 13 to 41 kHz and moved ring_n's cubic coefficient by 14%, while a 50 ps step moved both cubic coefficients by 1% or less, so the sweep keeps 100 ps. A model run now takes 4.7 to 5.4 CPU-minutes, two samples in turn on a machine shared with other simulations, and the bench's limit is 15 minutes.
 - **Ripple read from the words.** The first ripple figure came from the 12-bit words: -123.3 dBFS at tt, sample 1, where the sinc² output before rounding gives -102.0 dBFS with the jitter off. Cause: the component is about 0.005 LSB, and the rounding of an almost constant word decides what is left of it. Fix: ripple_dbfs is read from the sinc² output before rounding, and the words' own figure is printed as ripple_word_dbfs. Note that bin 2047 also holds jitter and quantisation noise (-105.5 dBFS at tt, sample 1, without ripple), and that the two rings' supply slopes differ by less than the sweep resolves, so ripple_dbfs (-95.8 to -105.3 dBFS over the six runs) is an upper bound.
 - **Slow ring left a window without a period.** Under the planted fault ring_control_width, ring_n ran at 19.5 MHz at +0.4 V (tt, sample 1), boundary 0 crossed once in the last window, and the bench stopped without a figure, which a fault check does not count as a catch. Fix: a window that holds no whole period of boundary 0 is left out of the boundary timing, and a window's frequency needs two crossings of four boundaries, not eleven.
+
+## Ring supply (first cuts, not yet in the design)
+
+The rings and their control diodes are to move to a regulated rail, vring, about 1.44 V. The first cuts below were run with the ring supply as a separate block on development copies of the design, and none of them is in the design yet. The figures are from the extracted ring pair with schematic blocks around it, or from the regulator alone with a current load where so stated.
+
+- **Regulator amplifier load too small.** A PMOS mirror load of 4/2 needed Vsg = 1.48 V, so the amplifier's output sat low. Fix: a wider lvt load.
+- **Tail copies in triode.** With the amplifier's inputs at VBE (0.74 V) its l = 4 tail copies sat at 0.18 V against the 0.35 V they need. Fix: the inputs sense taps 0.25 V above the emitter nodes of the bandgap core.
+- **Standard PMOS pass device could not be driven.** Its threshold is about 1.0 V and the amplifier's output cannot go below about 0.45 V, so it failed at 1.62 V. Fix: an lvt pass device (800/1).
+- **Kit model error at ss.** A pfet of 0.42/20 falls in a bin with a negative Pclm, and ngspice stops. Fix: l = 8.
+- **Decoupling capacitor a sixtieth of its size.** The decoupling device was written as one 20/10 nfet with mult=58, and the regulator's first AC and transient figures were taken with it. A second pass device written with mult=2 changed no figure, while the same device as a second instance did, so this ngspice ignores mult on the kit's devices and the rail had about 1.7 pF, not 100 pF. Fix: repeated instances, as for our own subcircuits; the size is still open.
+- **Regulator relaxed at start-up.** After a 10 ns ramp to 1.8 V (tt, regulator alone with a 1 mA load), the start-up pulled the pass gate down, vring overshot to 1.75 V, the amplifier then shut the pass device, and vring fell through about 1.0 V, where the amplifier's input pair and tail stop working, and on to 0 V. The start-up caught it only 100 ns later, because its sense node recovered through 1 uA, and at ss -40 C, 1.62 V, vring was still at 0.21 V after 400 ns. Cause: the error reaches the amplifier through the bandgap core, which passes about 1/20 of a vring error, so the amplifier slews slowly against the pass gate and its zero capacitor (about 17 pF), and it dies below about 1.0 V. With a detector of two lvt thresholds, two inverters to the pull-down and an 80 uA tail, the collapse no longer occurred at tt, ss -40 C and ff 85 C, but vring still overshot to 1.6 to 1.9 V and took up to 600 ns to settle at ss -40 C, and the tail's phase margin fell to 36 to 47 degrees at ff. Not fixed.
+- **Supply steps kick vring.** With the regulator alone (1 mA load, 3 pF of ring load, 1.7 pF of decoupling), a 90 mV step with 1 ns edges kicked vring by 44 mV at tt and 66 mV at ss -40 C, 1.62 V, and the mean over 50 to 150 ns after the step was still 6 to 23 mV away, against the 4 mV that the planned vring shift row allows. Cause: the pass gate follows vdd, but the pass device's output conductance (gm/gds about 19, and far less in triode at 1.62 V) turns the step into a current step on a small capacitance, faster than the loop (1 to 5 MHz) corrects it. Not fixed.
+- **Mirror in triode on the lower rail.** With the first 0.48/0.5 diode and auxiliary units on a 1.44 V rail, the buffer's mirror output kept 0.08 V at slow_cold and +full scale, and Ictl stopped at 255 uA. Fix: 0.96/0.5 units in both places, which keep 0.25 to 0.28 V.
+- **Taps crossed at up to 1.08 V on the lower rail.** At slow_cold -40 C the taps crossed from 0.14 to 1.08 V and the fast ring ran 8% fast. Cause: the 0.42/3 latch is too weak for the smaller swing, and a ring's two halves drifted about 1 ns apart. Fix: a shorter latch; with 2 um one mismatch sample at slow_cold still fell into the same state at ring_n's fastest level (model SNDR 35.0 dB, HD2 -35 dBc), and 1.5 um gave 51.8 and 52.4 dB there with an ideal 1.44 V rail.
