@@ -11,17 +11,18 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
 
 ## Results
 
-All figures come from `signoff run signoff/heltock.toml` in the CI run of commit 214abc2 (`bash .ci/run` on a fresh clone). The ring pair is simulated from its extracted layout (capacitance only); the input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
+All figures come from `signoff run signoff/heltock.toml` in the CI run of commit a2e161e (`bash .ci/run` on a fresh clone). The ring pair is simulated from its extracted layout (capacitance only); the input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.2 (slow_cold, sample 1) | 53.5 to 53.7 | 54.0 (fast_hot, sample 1) | at least 50 dB | model | model |
-| SNDR, stretch row | as above | 52.2 (slow_cold, sample 1) | 53.5 to 53.7 | 54.0 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
-| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred | -107.5 | -101.9 to -97.6 | -96.6 | at most -40 dBFS | model | model |
-| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | 0.07% of full scale | | at most 2% of full scale | model and extracted pair | agreement |
+| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.4 (slow_cold, sample 1) | 53.7 to 53.8 | 53.8 (fast_hot, sample 1) | at least 50 dB | model | model |
+| SNDR, stretch row | as above | 52.4 (slow_cold, sample 1) | 53.7 to 53.8 | 53.8 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
+| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | -110.1 | -110.1 to -102.3 | -102.3 | at most -40 dBFS | model | model |
+| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | 0.08% of full scale | | at most 2% of full scale | model and extracted pair | agreement |
 | Ring frequency | either ring, ±0.4 V, -40 and 85 C | 21.4 (slow_cold, -40 C) | 24.4 to 55.3 | 60.5 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 57.0 | 65.4 to 66.1 | 71.7 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 34.9 (fast_hot, sample 3) | 35.7 to 44.2 | 50.4 | at least 30 dB | extracted pair | psr |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 36.1 (slow_cold, sample 2) | 40.1 to 46.7 | 46.7 (tt, sample 2) | at least 30 dB | extracted pair | psr |
+| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 17.9 (slow_cold, sample 3) | 18.3 to 18.5 | 20.3 (fast_hot, sample 1) | none yet (30 dB with the ring supply, open) | extracted pair | psr |
 | Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 27.1 | 29.6 to 36.3 | 36.3 (tt, 85 C) | at most 200 ns | extracted pair | startup |
 | Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | 61.9 | 63.2 to 65.1 | 69.5 (slow_cold, -40 C) | at most 200 ns (project row) | extracted pair | startup_fast |
 | Sampler clock to output | 5 mV at 0.1 and 0.8 V common mode, D-pin load, -40 and 85 C | 0.45 | 0.69 to 0.70 | 1.65 (slow_cold, -40 C) | at most 2 ns | schematic | sampler |
@@ -30,7 +31,7 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 | Mean word | +0.2 V | 441 (tt) | 441 | 453 (fast_hot) | 300 to 1000 LSB (project row) | extracted pair | whole |
 | Tap crossing levels | 22 taps, ±0.4 V, -40 and 85 C | 0.25 (fast_hot, -40 C) | 0.32 to 0.61 | 0.64 (slow_cold) | 0.1 to 0.8 V (project rows) | extracted pair | ring |
 | Spread of tap crossing levels | within a ring, ±0.4 V | 0.055 | 0.063 to 0.066 | 0.073 (slow_cold, -40 C) | at most 0.05 V (project row, open) | extracted pair | ring |
-| Lock dead band | worst deviation from the line through ±20 mV, input-referred | 0.43 (slow_cold) | 0.72 | 0.81 (fast_hot) | at most 4 mV (project row) | extracted pair | deadband |
+| Lock dead band | worst deviation from the line through ±20 mV, input-referred | 0.38 (slow_cold) | 1.24 | 1.24 (tt) | at most 4 mV (project row) | extracted pair | deadband |
 | Logic against its model | every output after every clock edge, 26,204 edges | | 0 | | 0 mismatches | RTL, cocotb | logic |
 | Unknown output bits after reset | Icarus | | 0 | | 0 | RTL | logic |
 | Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | RTL | logic |
@@ -40,25 +41,25 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 
 The ring pair alone (signoff/ring_pair.toml: DRC clean in KLayout and Magic, LVS matched) runs at 53.5 MHz at tt (53.8 at slow_cold, 56.0 at fast_hot) with 210 uA into a control diode of 16 units of its own, in the same CI run.
 
-What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -53.6 to -55.7 dBc), which the pseudo-differential pair does not cancel; quantisation with the word's rounding leaves about 61 dB, and the threshold errors and jitter cost less than 0.1 dB each. The stretch row for 56 dB is therefore not met. Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels (0.073 V against 0.05 V), the plan's three-sigma target for supply rejection below, and the stretch row.
+What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -53.8 to -55.5 dBc), which the pseudo-differential pair does not cancel; quantisation with the word's rounding leaves about 61 dB, and the threshold errors and jitter cost less than 0.1 dB each. The stretch row for 56 dB is therefore not met. Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels (0.073 V against 0.05 V), the plan's three-sigma target for supply rejection below, the stretch row, and the regulated ring rail with the rows that come with it (rejection at +0.36 V, vring shift, the regulator's loop), which is not built.
 
 ### Agreement of the model with the circuit
 
-The agreement bench runs the whole circuit (extracted ring pair, RTL in d_cosim) for 2.1 us at each of five DC inputs, side by side, and takes the mean code as 2500 x 7/128 times the mean first difference read from the logic's test outputs over the clocks after 0.5 us. The model's mean code comes from its curves fitted at the same corner. In the same CI run, in LSB:
+The agreement bench runs the whole circuit (extracted ring pair, RTL in d_cosim) for 1.65 us at each of five DC inputs, side by side, and takes the mean code as 2500 x 7/128 times the mean first difference read from the logic's test outputs over the 115 clocks after 0.5 us. Each run also gives one valid word. The model's mean code comes from its curves fitted at the same corner. In the same CI run, in LSB:
 
-| Input (V) | Circuit, mean code | Model | Valid words of the circuit, mean |
+| Input (V) | Circuit, mean code | Model | Valid word of the circuit |
 |---|---|---|---|
-| -0.36 | -784.4 | -783.3 | -784.0 |
-| -0.18 | -396.5 | -397.7 | -398.0 |
-| +0.00 | 0.0 | 0.1 | 0.0 |
-| +0.18 | 397.3 | 397.9 | 398.0 |
-| +0.36 | 784.4 | 783.7 | 784.0 |
+| -0.36 | -784.6 | -783.3 | -784 |
+| -0.18 | -397.1 | -397.6 | -398 |
+| +0.00 | 0.0 | 0.0 | 0 |
+| +0.18 | 397.1 | 397.7 | 398 |
+| +0.36 | 784.6 | 783.8 | 784 |
 
-The worst difference is 0.07% of the model's full-scale span (1733 LSB from -0.4 to +0.4 V), against 2%.
+The worst difference is 0.08% of the model's full-scale span (1733 LSB from -0.4 to +0.4 V), against 2%.
 
 ### Supply rejection over 20 samples
 
-`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0, before the input buffer's mirror and transfer resistors were last changed, gave, in dB and in mV input-referred. It has not been rerun on the present buffer, whose mirror has half the degeneration, so these figures stand for the earlier design only:
+`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0, before the input buffer's mirror and transfer resistors were last changed, gave, in dB and in mV input-referred. It has not been rerun here on the present buffer, whose mirror has half the degeneration, so these figures stand for the earlier design only. The review of the converter as built reports 31.4 to 46.9 dB and 1.30 mV rms over 20 samples at tt on the present design, from its own run. We leave the rerun until the ring supply is in the design, which will change these figures again:
 
 | Sample | dB | mV | Sample | dB | mV |
 |---|---|---|---|---|---|
@@ -106,7 +107,7 @@ The buffer bench (project rows for at least 0.15 V of auxiliary overdrive and 0.
 
 Ictl is the control diode's current, 7.8 times the transfer resistor's, and every auxiliary carries Ictl/16. Note that vcm comes from a replica of one side, so that zero input gives the same Ictl at every corner, and it moves from 0.32 to 0.59 V over the corners. The input driver must follow it. The mirror output keeps 0.21 V across it at +full scale at slow_cold, where 0.14 V in an earlier cut compressed the tuning curves and took the model's SNDR to 45 dB there (doc/design_notes.md).
 
-The converter's gain follows the supply. At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so a supply step moves the word by about that share of the input (a ratiometric gain). The psr bench steps the supply at zero input and at +20 mV.
+The converter's gain follows the supply. At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, so a supply step moves the word by a share of the input (a ratiometric gain). The psr bench steps the supply at zero input, at +20 mV and at +0.36 V. At +0.36 V a ±90 mV step moves the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2%, and the differential shift is 0.69 to 1.94 times the common one (CI run of commit a2e161e). On commit 413bb82 the same deck at tt, mismatch sample 1, gave 18.3 dB, 10.9 mV and 1.94, against 17.9 dB, 11.5 mV and 1.9 from the review's own run, which checks the new steps. The plan moves the rings and their control diodes to a regulated rail, vring, from a new block. That rail is not in the design yet (signoff/pending, ring_supply), and its first cuts are in doc/design_notes.md.
 
 ### Layout
 
@@ -144,21 +145,21 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 
 | Bench | Deck | What it prints | Corners | Minutes a run |
 |---|---|---|---|---|
-| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 15.6 to 17.0 |
-| agreement | heltock/agreement.py (benches/whole.sp at five inputs, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model and its mean word | tt | 19.0 |
-| model | heltock/modelbench.py (benches/model/sweep.sp, offsets.sp, noise.sp) | sndr_db, ripple_dbfs, hd2_dbc, hd3_dbc, each ring's f0, Kvco, kdd and threshold errors, kappa_noise_estimate, the SNDR with each error added in turn | 3 corners x 2 samples | 6.5 to 8.1 |
-| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 1.5 to 2.4 |
-| startup | benches/startup.sp | delay_ns after a 1 us ramp | 3 corners x 2 temperatures at 1.62 V | 3.5 to 5.6 |
-| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 2.3 to 3.1 |
-| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v | 3 corners x 3 samples | 5.5 to 6.3 |
-| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 8.6 to 9.8 |
-| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.6 to 0.7 |
+| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 26.7 to 28.2 |
+| agreement | heltock/agreement.py (benches/whole.sp at five inputs, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model and its mean word | tt | 27.3 |
+| model | heltock/modelbench.py (benches/model/sweep.sp, offsets.sp, noise.sp) | sndr_db, ripple_dbfs, hd2_dbc, hd3_dbc, each ring's f0, Kvco, kdd (from a 5 MHz, 50 mV supply ripple, its magnitude signed by its in-phase part, and the quadrature part) and threshold errors, the rail's ripple, kappa_noise_estimate, the SNDR with each error added in turn | 3 corners x 2 samples | 13.8 to 14.7 |
+| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 2.4 to 3.7 |
+| startup | benches/startup.sp | delay_ns after a 1 us ramp | 3 corners x 2 temperatures at 1.62 V | 5.6 to 6.8 |
+| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 2.2 to 2.8 |
+| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v, and at +0.36 V rejection_fs_db, input_referred_fs_mv, common_shift_fs_mhz, with the ratio of differential to common shift at each input | 3 corners x 3 samples | 11.6 to 15.2 |
+| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 14.5 to 15.7 |
+| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.9 to 1.1 |
 | buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
-| logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.2 |
-| flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 6.4 |
+| logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.3 |
+| flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 11.0 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
 
-Minutes are wall minutes of one run, from the start and end times of each run's folder in the CI run of commit 214abc2, on an 8-core machine running up to ten simulations at once, so they are an upper bound on each run's CPU time. The agreement bench runs its five whole-circuit transients and the model's decks side by side, one ngspice thread each. The planted faults reran their rows: the model fault six model runs, the other three under a minute each, 707 s in all. The whole CI run took about 55 minutes. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
+Minutes are wall minutes of one run, from the first deck and the last file of each run's folder in the CI run of commit a2e161e, on an 8-core machine on which signoff ran up to twelve simulations at once, so they are an upper bound on each run's CPU time and well above the minutes of the earlier run of commit 214abc2 (whole 16, model 7 to 8). The agreement bench runs its five whole-circuit transients side by side, one ngspice thread each. The planted faults reran their rows in 1758 s, and the whole CI run took about 91 minutes, against the 30 minutes the plan now asks for, so the shorter deadband, agreement and start-up runs and the re-timed psr segments have not been enough, and the whole and agreement benches at 1.65 us each remain the longest path. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run, for which the whole bench's went from 40 to 60 and the model bench's from 15 to 30 after this run.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay), one latch gate of the layout on the wrong net (caught by the ring pair's LVS), one of ctrln's 16 control-diode units at ten times its width (caught by the model's sndr row), and the logic's modulo-22 wrap at 21 (caught by the cocotb bench's logic_bench row).
 

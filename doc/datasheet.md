@@ -12,21 +12,22 @@ A ring integrates its frequency into phase, so the sampled phase error is shaped
 
 ## Key parameters
 
-Each figure names its source: the model (heltock/model.py, fitted at the same corner and sample by the model bench), the schematic, or the extracted ring pair (capacitance only) with the other blocks as schematics. All come from the CI run of commit 214abc2. Min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), over both temperature ends where the bench runs them, and over the mismatch samples that the row asks for.
+Each figure names its source: the model (heltock/model.py, fitted at the same corner and sample by the model bench), the schematic, or the extracted ring pair (capacitance only) with the other blocks as schematics. All come from the CI run of commit a2e161e. Min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), over both temperature ends where the bench runs them, and over the mismatch samples that the row asks for.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | two's complement word | | 12 | | bit | RTL |
 | Output rate | 100 MHz clock, decimation 50 | | 2 | | MS/s | RTL |
 | Full-scale input | differential peak | | ±0.4 | | V | |
-| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.2 (slow_cold, sample 1) | 53.5 to 53.7 | 54.0 (fast_hot, sample 1) | dB | model |
-| HD3 | same tone | -53.6 | -55.4 to -55.2 | | dBc | model |
-| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred | | -101.9 to -97.6 | -96.6 | dBFS | model |
-| Mean code against the circuit | five DC inputs, worst | | 0.07 | | % of full scale | model and extracted pair |
+| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.4 (slow_cold, sample 1) | 53.7 to 53.8 | 53.8 (fast_hot, sample 1) | dB | model |
+| HD3 | same tone | -53.8 | -55.4 to -55.4 | | dBc | model |
+| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | -110.1 to -102.3 | -102.3 | dBFS | model |
+| Mean code against the circuit | five DC inputs, worst | | 0.08 | | % of full scale | model and extracted pair |
 | Full-scale code | half the span from -0.4 to +0.4 V | 859 | 859 to 865 | 889 | LSB | model |
 | Ring frequency | ±0.4 V | 21.4 | 24.4 to 55.3 | 60.5 | MHz | extracted pair |
 | Ring frequency over range | one pin at vdd, the other at 0 V | | 65.4 to 66.1 | 71.7 | MHz | extracted pair |
-| DC supply rejection | ±90 mV step, input-referred | 34.9 | 35.7 to 44.2 | | dB | extracted pair |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred | 36.1 | 40.1 to 46.7 | | dB | extracted pair |
+| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred | 17.9 | 18.3 to 18.5 | | dB | extracted pair |
 | Start-up | 1 us ramp to 1.62 V | | 29.6 to 36.3 | 36.3 | ns | extracted pair |
 | Start-up | 10 ns ramp to 1.62 V | | 63.2 to 65.1 | 69.5 | ns | extracted pair |
 | Sampler clock to output | 5 mV, 0.1 to 0.8 V common mode | | 0.69 to 0.70 | 1.65 | ns | schematic |
@@ -60,7 +61,7 @@ Both rings start from any supply ramp. After a 1 us ramp to 1.62 V they oscillat
 
 Beyond full scale the control current stops at the follower's current source, so a ring cannot exceed about 72 MHz with one pin at vdd and the other at 0 V (fast_hot, -40 C). A difference above 20 states a sample can therefore only come from a fault, and the logic flags it with overload and saturates the word in the direction of the faster ring.
 
-The gain follows the supply (a ratiometric gain). At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, by about 5% for 90 mV, so a supply step moves the word by about that share of the input. Supply steps at zero input are rejected by more than 30 dB.
+The gain follows the supply (a ratiometric gain). At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, so a supply step moves the word by a share of the input. Supply steps at zero input and at +20 mV are rejected by more than 30 dB, but a ±90 mV step at +0.36 V moves the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), which is a gain change of 2.4 to 3.2% for 90 mV, with the differential shift 0.69 to 1.94 times the common one (psr bench, extracted ring pair, CI run of commit a2e161e). A regulated ring rail that removes this dependence is planned and not yet in the design, so there is no figure after it yet.
 
 ## Changes from the reference design
 
