@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading it against the
 specification, with hand calculations and the kit's model files; nothing was
 simulated in the review. A second reading of the plan added the last case.
 Each row is a failing case that the review showed, the fix now in the design,
-and the test or run that covers it. Every test and row named below ran in the
-CI run of commit 214abc2 (`bash .ci/run` on a fresh clone), and the runs
+and the test or run that covers it. Every test and row named below as covering a case ran in the
+CI run of commit a2e161e (`bash .ci/run` on a fresh clone), and the runs
 outside CI are the ones recorded in the README.
 
 .. list-table::
