@@ -465,7 +465,7 @@ def analyse_sweep(time, wave, vdd):
         sensitivity = frequency_ripple(times, *ripple) / supply
         # The model's supply term is real, so it takes the whole magnitude,
         # signed by the in-phase part; at tt and fast_hot the rings lag the ripple
-        # by about 40 degrees, at slow_cold hardly at all.
+        # by about 55 degrees, at slow_cold hardly at all.
         kdd = math.copysign(abs(sensitivity), sensitivity.real)
         tuning, residual = fit_tuning([level[k] for k in plain], [f[k] for k in plain], kdd, vdd)
         phases = [phase_errors(times, *windows[k]) for k in plain]
