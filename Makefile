@@ -33,7 +33,7 @@ $(BUILD)/rtl/heltock_dsp_tb.vvp: $(RTL) benches/logic/heltock_dsp_tb.sv
 # One flat file of the four blocks and the core, for plain ngspice runs.
 netlist: $(BUILD)/spice/heltock.spice
 
-$(BUILD)/spice/heltock.spice: spice/input_buffer.spice spice/ring_pair.spice spice/sampler.spice spice/clock_tree.spice spice/heltock_core.spice
+$(BUILD)/spice/heltock.spice: spice/ring_supply.spice spice/input_buffer.spice spice/ring_pair.spice spice/sampler.spice spice/clock_tree.spice spice/heltock_core.spice
 	mkdir -p $(@D)
 	cat $^ > $@
 

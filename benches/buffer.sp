@@ -10,7 +10,8 @@ vdn nsource vcm dc 0
 rsp psource vinp 1k
 rsn nsource vinn 1k
 
-xdut vinp vinn ibias vcm ctrlp ctrln vdd 0 input_buffer
+xsupply ibias vring vdd 0 ring_supply
+xdut vinp vinn ibias vcm ctrlp ctrln vring vdd 0 input_buffer
 
 * RING AUXILIARY LOAD
 .subckt aux_load ctrl vdd
@@ -39,8 +40,8 @@ xa22 vdd ctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.13
 cwire ctrl 0 20f
 .ends aux_load
 
-xloadp ctrlp vdd aux_load
-xloadn ctrln vdd aux_load
+xloadp ctrlp vring aux_load
+xloadn ctrln vring aux_load
 
 * CONTROL CURRENT MONITORS
 * Each monitor is a copy of the control diode (16 auxiliary units) whose drain
@@ -67,7 +68,7 @@ xu15 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.5
 xu16 d g s s sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
 .ends diode_copy
 
-vmon vmon 0 pwl(0 0 100n {vdd})
+emon vmon 0 vring 0 1
 vmonp vmon monsp 0
 vmonn vmon monsn 0
 emonp mondp 0 ctrlp 0 1
@@ -77,7 +78,7 @@ xmonn mondn ctrln monsn diode_copy
 
 .control
 set noaskquit
-save v(vdd) v(vcm) v(ctrlp) v(ctrln) i(vsup) i(vmonp) i(vmonn)
+save v(vdd) v(vring) v(vcm) v(ctrlp) v(ctrln) i(vsup) i(vmonp) i(vmonn)
 save v(xdut.sp) v(xdut.sn) v(xdut.fp) v(xdut.fn) v(xdut.pbias) v(xdut.rs)
 save @m.xmonp.xu1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xmonn.xu1.msky130_fd_pr__pfet_01v8_lvt[vth]
 
@@ -88,11 +89,13 @@ meas tran ipz avg i(vmonp) from=0.8u to=1u
 meas tran inz avg i(vmonn) from=0.8u to=1u
 meas tran isup avg i(vsup) from=0.8u to=1u
 meas tran vsupply avg v(vdd) from=0.8u to=1u
+meas tran vrail avg v(vring) from=0.8u to=1u
 meas tran vrs avg v(xdut.rs) from=0.8u to=1u
 let power = -isup*vsupply*1e3
 let rep = vsupply - vrs
 set vcm_zero = "$&vcm_v"
 set vdd_zero = "$&vsupply"
+set vring_zero = "$&vrail"
 set ip_zero = "$&ipz"
 set in_zero = "$&inz"
 set power_zero = "$&power"
@@ -117,8 +120,8 @@ foreach polarity 1 -1
   meas tran vcm_fs avg v(vcm) from=0.8u to=1u
   meas tran vthp avg @m.xmonp.xu1.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
   meas tran vthn avg @m.xmonn.xu1.msky130_fd_pr__pfet_01v8_lvt[vth] from=0.8u to=1u
-  let odp = $vdd_zero - vgp - abs(vthp)
-  let odn = $vdd_zero - vgn - abs(vthn)
+  let odp = $vring_zero - vgp - abs(vthp)
+  let odn = $vring_zero - vgn - abs(vthn)
   let ds1 = $vdd_zero - vsp
   let ds2 = $vdd_zero - vsn
   let ds3 = vgp - vfp
@@ -162,6 +165,7 @@ let ds_min_v = vecmin(dsset)
 let ictl_overrange_top_ua = iptop*1e6
 let ictl_overrange_bottom_ua = inbottom*1e6
 echo "vcm_v = $vcm_zero"
+echo "vring_v = $vring_zero"
 echo "ictl_zero_p_ua = $&ictl_zero_p_ua"
 echo "ictl_zero_n_ua = $&ictl_zero_n_ua"
 echo "ictl_max_p_ua = $&ictl_max_p_ua"

@@ -1,45 +1,48 @@
 Ring pair alone on its extracted layout, fixed control current
 
 * SUPPLY
+* The rings' rail at the ring supply's nominal level; the samplers stay on vdd.
+.param rail = 1.44
 vsupply vdd 0 {vdd}
+vrail vring 0 {rail}
 
 * CONTROL
 * Each control line comes from a diode of 16 auxiliary units, as in the
 * buffer, fed 210 uA, which is Ictl at zero input (206 to 217 uA over the
 * corners).
-xdiode_p1 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p2 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p3 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p4 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p5 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p6 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p7 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p8 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p9 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p10 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p11 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p12 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p13 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p14 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p15 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_p16 ctrlp ctrlp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p1 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p2 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p3 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p4 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p5 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p6 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p7 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p8 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p9 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p10 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p11 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p12 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p13 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p14 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p15 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_p16 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
 ictl_p ctrlp 0 210u
-xdiode_n1 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n2 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n3 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n4 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n5 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n6 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n7 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n8 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n9 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n10 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n11 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n12 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n13 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n14 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n15 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xdiode_n16 ctrln ctrln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n1 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n2 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n3 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n4 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n5 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n6 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n7 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n8 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n9 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n10 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n11 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n12 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n13 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n14 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n15 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xdiode_n16 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
 ictl_n ctrln 0 210u
 
 * RING PAIR
@@ -48,7 +51,7 @@ xdut ctrlp ctrln
 + tpb0 tpb1 tpb2 tpb3 tpb4 tpb5 tpb6 tpb7 tpb8 tpb9 tpb10
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10
 + tnb0 tnb1 tnb2 tnb3 tnb4 tnb5 tnb6 tnb7 tnb8 tnb9 tnb10
-+ vdd 0 ring_pair
++ vring 0 ring_pair
 
 * SAMPLER INPUTS
 * One gate of the sampler's input device on every tap, its channel on vdd.

@@ -454,7 +454,7 @@ for {set k 0} {$k < $stages} {incr k} {
     }
 }
 set xf {0 0 0}
-port_label vdd $vdd_x $top
+port_label vring $vdd_x $top
 port_label vss $shield_in $top
 
 save ring_pair

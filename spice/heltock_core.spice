@@ -3,14 +3,17 @@
 + qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10
 + clk_logic vdd vss
 
+* RING RAIL
+xsupply ibias vring vdd vss ring_supply
+
 * SIGNAL PATH
-xbuffer vinp vinn ibias vcm ctrlp ctrln vdd vss input_buffer
+xbuffer vinp vinn ibias vcm ctrlp ctrln vring vdd vss input_buffer
 xrings ctrlp ctrln
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10
 + tpb0 tpb1 tpb2 tpb3 tpb4 tpb5 tpb6 tpb7 tpb8 tpb9 tpb10
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10
 + tnb0 tnb1 tnb2 tnb3 tnb4 tnb5 tnb6 tnb7 tnb8 tnb9 tnb10
-+ vdd vss ring_pair
++ vring vss ring_pair
 xclocks clk
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10
 + ck11 ck12 ck13 ck14 ck15 ck16 ck17 ck18 ck19 ck20 ck21

@@ -35,7 +35,7 @@ rsource_n signal_n vinn 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save signal_p signal_n vdd_source vdd xcore.ctrlp xcore.ctrln
+save signal_p signal_n vdd_source vdd xcore.vring xcore.ctrlp xcore.ctrln
 + xcore.tp0 xcore.tpb0 xcore.tp1 xcore.tpb1 xcore.tp2 xcore.tpb2 xcore.tp3 xcore.tpb3
 + xcore.tp4 xcore.tpb4 xcore.tp5 xcore.tpb5 xcore.tp6 xcore.tpb6 xcore.tp7 xcore.tpb7
 + xcore.tp8 xcore.tpb8 xcore.tp9 xcore.tpb9 xcore.tp10 xcore.tpb10 xcore.tn0 xcore.tnb0
@@ -50,7 +50,7 @@ tran 100p 1620n
 * WAVES
 let input = v(signal_p) - v(signal_n)
 let source = v(vdd_source)
-let rail = v(vdd)
+let rail = v(xcore.vring)
 let ctrlp = v(xcore.ctrlp)
 let ctrln = v(xcore.ctrln)
 foreach node tp0 tpb0 tp1 tpb1 tp2 tpb2 tp3 tpb3 tp4 tpb4 tp5 tpb5 tp6 tpb6 tp7 tpb7
