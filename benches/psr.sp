@@ -1,17 +1,37 @@
 Heltock supply rejection with the rings running
 .include common/harness.spice
 
+* SEGMENTS
+* heltock.psr holds the same lengths and reads the last 100 ns of each.
+* A stepped segment lasts until the rings' rail has settled, which the post
+* checks.
+.param base_zero = 200n
+.param stepped = 250n
+.param kdiff_segment = 150n
+.param base_offset = 200n
+.param base_full = 250n
+.param t1 = {base_zero}
+.param t2 = {t1 + stepped}
+.param t3 = {t2 + stepped}
+.param t4 = {t3 + kdiff_segment}
+.param t5 = {t4 + kdiff_segment}
+.param t6 = {t5 + base_offset}
+.param t7 = {t6 + stepped}
+.param t8 = {t7 + stepped}
+.param t9 = {t8 + base_full}
+.param t10 = {t9 + stepped}
+.param t11 = {t10 + stepped}
+
 * SUPPLY STEPS
 * 90 mV each way from the corner's supply, inward where a step would leave
-* 1.62 to 1.98 V, at zero input, at +20 mV and at +0.36 V. heltock.psr holds
-* the matching windows.
+* 1.62 to 1.98 V, at zero input, at +20 mV and at +0.36 V.
 .param step_up = {vdd + 0.09 <= 1.98 + 1e-6 ? 0.09 : -0.09}
 .param step_down = {vdd - 0.09 >= 1.62 - 1e-6 ? -0.09 : 0.09}
-vsupply vdd_source 0 pwl(0 {vdd} 200n {vdd} 201n {vdd + step_up} 350n {vdd + step_up}
-+ 351n {vdd + step_down} 500n {vdd + step_down} 501n {vdd} 1000n {vdd}
-+ 1001n {vdd + step_up} 1150n {vdd + step_up} 1151n {vdd + step_down} 1300n {vdd + step_down}
-+ 1301n {vdd} 1550n {vdd} 1551n {vdd + step_up} 1700n {vdd + step_up}
-+ 1701n {vdd + step_down} 1850n {vdd + step_down})
+vsupply vdd_source 0 pwl(0 {vdd} {t1} {vdd} {t1 + 1n} {vdd + step_up} {t2} {vdd + step_up}
++ {t2 + 1n} {vdd + step_down} {t3} {vdd + step_down} {t3 + 1n} {vdd} {t6} {vdd}
++ {t6 + 1n} {vdd + step_up} {t7} {vdd + step_up} {t7 + 1n} {vdd + step_down} {t8} {vdd + step_down}
++ {t8 + 1n} {vdd} {t9} {vdd} {t9 + 1n} {vdd + step_up} {t10} {vdd + step_up}
++ {t10 + 1n} {vdd + step_down} {t11} {vdd + step_down})
 rsupply vdd_source vdd 0.5
 ibias vdd ibias 20u
 vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -20,13 +40,12 @@ vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 * Zero input for the first steps, +50 mV then -50 mV differential at the base
 * supply for Kdiff, then +20 mV and +0.36 V for the same steps again. Rings
 * that pulled each other into lock at zero input would hide their mismatch
-* there. The buffer has a tail of about 25 ns after an input step, so the
-* base segments at +20 mV and +0.36 V settle for 100 and 150 ns.
-vsignal_p signal_p vcm pwl(0 0 500n 0 501n 0.025 650n 0.025 651n -0.025 800n -0.025
-+ 801n 0.01 1300n 0.01 1301n 0.18)
+* there.
+vsignal_p signal_p vcm pwl(0 0 {t3} 0 {t3 + 1n} 0.025 {t4} 0.025 {t4 + 1n} -0.025 {t5} -0.025
++ {t5 + 1n} 0.01 {t8} 0.01 {t8 + 1n} 0.18)
 rsource_p signal_p vinp 1k
-vsignal_n signal_n vcm pwl(0 0 500n 0 501n -0.025 650n -0.025 651n 0.025 800n 0.025
-+ 801n -0.01 1300n -0.01 1301n -0.18)
+vsignal_n signal_n vcm pwl(0 0 {t3} 0 {t3 + 1n} -0.025 {t4} -0.025 {t4 + 1n} 0.025 {t5} 0.025
++ {t5 + 1n} -0.01 {t8} -0.01 {t8 + 1n} -0.18)
 rsource_n signal_n vinn 1k
 
 * START-UP KICK
@@ -37,10 +56,12 @@ rsource_n signal_n vinn 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0
-tran 100p 1850n
+save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 xcore.vring
+* t11
+tran 100p 2450n
 let tap_p = v(xcore.tp0) - v(xcore.tpb0)
 let tap_n = v(xcore.tn0) - v(xcore.tnb0)
-wrdata psr.txt tap_p tap_n
+let rail = v(xcore.vring)
+wrdata psr.txt tap_p tap_n rail
 .endc
 .end

@@ -5,6 +5,7 @@ import numpy as np
 from heltock.waves import MeasureError, parse_time, read_wrdata, run_post
 
 RAMP_END = "1u"
+SETTLED_SPAN = 20e-9  # s
 
 
 def oscillating_since(time, value, swing, after, count=3):
@@ -42,16 +43,29 @@ def ramp_seconds(text):
     return seconds
 
 
+def settled_rail(time, rail, supply, span=SETTLED_SPAN):
+    """The rings' rail as the run ends: its mean over the last `span` seconds."""
+    last = time >= time[-1] - span
+    level = float(np.mean(rail[last]))
+    if not level > 0.5 * supply[-1]:
+        raise MeasureError(f"the rings' rail ends at {level:.3f} V, under half the supply")
+    return level
+
+
 def measure(path, ramp_end=RAMP_END):
-    """Start-up delay: the later ring's third full-swing crossing after the ramp's end."""
+    """Start-up delay: the later ring's third full-swing crossing after the ramp's end.
+
+    Full swing is 80% of the rings' own rail as it has settled, never of vdd,
+    because the taps swing between ground and that rail.
+    """
     ramp_end = ramp_seconds(ramp_end)
-    time, wave = read_wrdata(path, ["tap_p", "tap_n", "supply"])
+    time, wave = read_wrdata(path, ["tap_p", "tap_n", "supply", "rail"])
     if time[-1] <= ramp_end:
         raise MeasureError(f"the run ends before the ramp does at {ramp_end:.3e} s")
-    vdd = wave["supply"][-1]
-    later = max(oscillating_since(time, wave[ring], 0.8 * vdd, ramp_end)
+    vring = settled_rail(time, wave["rail"], wave["supply"])
+    later = max(oscillating_since(time, wave[ring], 0.8 * vring, ramp_end)
                 for ring in ("tap_p", "tap_n"))
-    return {"delay_ns": (later - ramp_end) * 1e9}
+    return {"delay_ns": (later - ramp_end) * 1e9, "vring_v": vring}
 
 
 if __name__ == "__main__":

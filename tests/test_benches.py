@@ -1,9 +1,12 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 from conftest import tone, write_wrdata
 
 from heltock import psr, ring, startup, whole
-from heltock.waves import MeasureError
+from heltock.waves import MeasureError, parse_time
 
 
 # WHOLE
@@ -75,21 +78,32 @@ def test_rejection_gain_sign():
 
 @pytest.fixture
 def psr_time():
-    """Irregular time steps over 2 us, longer than the psr run."""
-    return np.cumsum(np.random.default_rng(11).uniform(5e-12, 40e-12, 90000))
+    """Irregular time steps over 2.6 us, longer than the psr run."""
+    return np.cumsum(np.random.default_rng(11).uniform(5e-12, 40e-12, 115000))
 
 
-PSR_EDGES = [0, 200e-9, 350e-9, 500e-9, 650e-9, 800e-9, 1000e-9, 1150e-9, 1300e-9,
-             1550e-9, 1700e-9, 1e-5]
+PSR_EDGES = [start for start, _ in psr.segment_edges()] + [1e-5]
+RAIL_LEVEL = 1.44  # V
 
 
-def psr_file(path, time, segments):
+def psr_file(path, time, segments, rail=None):
     pick = [(time >= a) & (time < b) for a, b in zip(PSR_EDGES, PSR_EDGES[1:])]
     step = np.diff(time, prepend=0)
     f_p = np.select(pick, [s[0] for s in segments])
     f_n = np.select(pick, [s[1] for s in segments])
+    if rail is None:
+        rail = np.full_like(time, RAIL_LEVEL)
     return write_wrdata(path, time, tap_p=np.sin(2 * np.pi * np.cumsum(f_p * step)),
-                        tap_n=np.sin(2 * np.pi * np.cumsum(f_n * step)))
+                        tap_n=np.sin(2 * np.pi * np.cumsum(f_n * step)), rail=rail)
+
+
+def settling_rail(time, shifts, kicks, tau=30e-9):
+    """Rail that moves to RAIL_LEVEL + shift in each segment, from a kick decaying with tau."""
+    rail = np.full_like(time, RAIL_LEVEL)
+    for (start, stop), shift, kick in zip(psr.segment_edges(), shifts, kicks):
+        inside = (time >= start) & (time < stop)
+        rail[inside] += shift + kick * np.exp(-(time[inside] - start) / tau)
+    return rail
 
 
 # 100 MHz/V, and 0.5 mV referred at one input, 1 mV at the other
@@ -115,6 +129,8 @@ def test_psr_file(tmp_path, psr_time, worse):
     assert figures[f"shift_ratio_{worse}"] == pytest.approx(0.1 / 0.95, rel=0.03)
     assert figures[f"shift_ratio_{better}"] == pytest.approx(0.05 / 0.975, rel=0.03)
     assert figures["kdiff_mhz_per_v"] == pytest.approx(100, rel=0.01)
+    assert figures["vring_v"] == pytest.approx(RAIL_LEVEL, abs=1e-9)
+    assert figures["vring_shift_mv"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -130,10 +146,73 @@ def test_psr_full_scale_steps(tmp_path, psr_time, order):
     assert figures["rejection_db"] == pytest.approx(45.1, abs=0.3)
 
 
+def kick_settles(kick, length, tau=30e-9):
+    """Settling of a kick decaying with tau in a segment of `length`, against
+    the window mean, which still holds a little of the kick's tail. The
+    centred 20 ns mean of the kick is 1.0166 times the kick itself."""
+    window = psr.WINDOW
+    tail = kick * tau / window * (np.exp(-(length - window) / tau) - np.exp(-length / tau))
+    return tau * np.log(kick * 1.0166 / (psr.SETTLED + tail)), tail
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_psr_rail_shift_and_settling(tmp_path, psr_time, order):
+    # Stepped segments 1 and 9 carry +3 mV and -2 mV, in either order; every
+    # segment after the first starts with a kick decaying with 30 ns, 30 mV on
+    # the -2 mV segment and 0.4 mV, inside the band, elsewhere. The 30 mV
+    # kick settles after 122 ns, which leaves its window less margin than the
+    # 50 ns of the Kdiff segments.
+    shifts = [0.0] * 11
+    shifts[1], shifts[9] = (3e-3, -2e-3)[::1 - 2 * order]
+    kicks = [0.0] + [0.4e-3] * 10
+    kicks[1 if order else 9] = 30e-3
+    rail = settling_rail(psr_time, shifts, kicks)
+    figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + HALF, rail))
+    settle, _ = kick_settles(30e-3, psr.STEPPED)
+    assert figures["vring_shift_mv"] == pytest.approx(3.0, abs=0.005)
+    assert figures["vring_settle_ns"] == pytest.approx(settle * 1e9, abs=1.0)
+    assert figures["window_margin_ns"] == pytest.approx((psr.STEPPED - psr.WINDOW - settle) * 1e9,
+                                                        abs=1.0)
+
+
+def test_psr_window_before_settling(tmp_path, psr_time):
+    # A 150 mV kick decaying with 30 ns on the +0.36 V base segment settles
+    # only inside its window (158 ns), and stays in the band to its end.
+    kicks = [0.0] * 11
+    kicks[8] = 150e-3
+    rail = settling_rail(psr_time, [0.0] * 11, kicks)
+    figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + HALF, rail))
+    settle, _ = kick_settles(150e-3, psr.BASE_FULL)
+    assert settle > psr.BASE_FULL - psr.WINDOW
+    assert figures["window_margin_ns"] == pytest.approx((psr.BASE_FULL - psr.WINDOW - settle) * 1e9,
+                                                        abs=1.0)
+    assert figures["vring_settle_ns"] == pytest.approx(settle * 1e9, abs=1.0)
+
+
 def test_psr_short_file_fails(tmp_path, psr_time):
-    time = psr_time[psr_time < 1.7e-6]
+    time = psr_time[psr_time < 2.3e-6]
     with pytest.raises(MeasureError):
         psr.measure(psr_file(tmp_path / "psr.txt", time, HALF + KDIFF + HALF + HALF))
+
+
+def test_psr_without_rail_fails(tmp_path, psr_time):
+    path = psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + HALF)
+    lines = open(path).read().splitlines()
+    kept = [" ".join(line.split()[:-1]) for line in lines]
+    open(path, "w").write("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError):
+        psr.measure(path)
+
+
+def test_psr_deck_matches_segments():
+    deck = (Path(__file__).parents[1] / "benches" / "psr.sp").read_text()
+    params = dict(re.findall(r"^\.param (\w+) = (\S+)$", deck, re.M))
+    lengths = [parse_time(params[name]) for name in
+               ("base_zero", "stepped", "kdiff_segment", "base_offset", "base_full")]
+    assert lengths == pytest.approx([psr.BASE_ZERO, psr.STEPPED, psr.KDIFF_SEGMENT,
+                                     psr.BASE_OFFSET, psr.BASE_FULL], rel=1e-9)
+    stop = re.search(r"^tran 100p (\S+)$", deck, re.M).group(1)
+    assert parse_time(stop) == pytest.approx(psr.segment_edges()[-1][1], rel=1e-9)
 
 
 # RING
@@ -198,10 +277,13 @@ def test_ring_dead_at_rail_fails(tmp_path, uneven_time):
 
 
 # STARTUP
-def startup_wave(time, start, hertz):
+RAIL = 1.44  # V
+
+
+def startup_wave(time, start, hertz, peak=1.7):
     """Ring growing from noise to full swing from `start` on."""
     grow = np.clip((time - start) / 30e-9, 0, 1)
-    return 1.7 * grow * np.sin(2 * np.pi * hertz * (time - start)) + 0.001
+    return peak * grow * np.sin(2 * np.pi * hertz * (time - start)) + 0.001
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -211,7 +293,8 @@ def test_startup_later_ring(tmp_path, order):
     path = write_wrdata(tmp_path / "startup.txt", time,
                         tap_p=startup_wave(time, starts[0], 50e6),
                         tap_n=startup_wave(time, starts[1], 50e6),
-                        supply=np.minimum(time / 1e-6, 1) * 1.62)
+                        supply=np.minimum(time / 1e-6, 1) * 1.62,
+                        rail=np.minimum(time / 1e-6, 1) * RAIL)
     # The later ring crosses every 10 ns from 1.10 us on, and its peaks reach
     # 80% of 1.62 V from the one at 25 ns, so the crossings at 30, 40 and
     # 50 ns count: 150 ns after the ramp.
@@ -223,7 +306,8 @@ def test_startup_dead_ring_fails(tmp_path):
     path = write_wrdata(tmp_path / "startup.txt", time,
                         tap_p=startup_wave(time, 1.02e-6, 50e6),
                         tap_n=0.2 * np.sin(2 * np.pi * 50e6 * time),
-                        supply=np.minimum(time / 1e-6, 1) * 1.62)
+                        supply=np.minimum(time / 1e-6, 1) * 1.62,
+                        rail=np.minimum(time / 1e-6, 1) * RAIL)
     with pytest.raises(MeasureError):
         startup.measure(path)
 
@@ -234,7 +318,8 @@ def fast_ramp_file(tmp_path):
     return write_wrdata(tmp_path / "startup.txt", time,
                         tap_p=startup_wave(time, 20e-9, 50e6),
                         tap_n=startup_wave(time, 60e-9, 50e6),
-                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+                        supply=np.minimum(time / 10e-9, 1) * 1.62,
+                        rail=np.minimum(time / 10e-9, 1) * RAIL)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -244,7 +329,8 @@ def test_startup_fast_ramp(tmp_path, order):
     path = write_wrdata(tmp_path / "startup.txt", time,
                         tap_p=startup_wave(time, starts[0], 50e6),
                         tap_n=startup_wave(time, starts[1], 50e6),
-                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+                        supply=np.minimum(time / 10e-9, 1) * 1.62,
+                        rail=np.minimum(time / 10e-9, 1) * RAIL)
     # The later ring's crossings at 30, 40 and 50 ns after its start count,
     # which is 110 ns into the run and 100 ns after the ramp's end.
     assert startup.measure(path, "10n")["delay_ns"] == pytest.approx(100, abs=0.5)
@@ -257,7 +343,8 @@ def test_startup_default_ramp_is_1us(tmp_path):
     path = write_wrdata(tmp_path / "startup.txt", time,
                         tap_p=startup_wave(time, 1.02e-6, 50e6),
                         tap_n=startup_wave(time, 1.10e-6, 50e6),
-                        supply=np.minimum(time / 1e-6, 1) * 1.62)
+                        supply=np.minimum(time / 1e-6, 1) * 1.62,
+                        rail=np.minimum(time / 1e-6, 1) * RAIL)
     assert startup.measure(path)["delay_ns"] == pytest.approx(150, abs=0.5)
     assert startup.measure(path, "1u")["delay_ns"] == pytest.approx(150, abs=0.5)
 
@@ -279,6 +366,48 @@ def test_startup_post_takes_ramp_end(tmp_path, monkeypatch, capsys):
     fast_ramp_file(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.run_post("startup", startup.measure, None, ["10n"]) == 0
-    name, value = capsys.readouterr().out.split(" = ")
-    assert name == "delay_ns" and float(value) == pytest.approx(100, abs=0.5)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["delay_ns"]) == pytest.approx(100, abs=0.5)
+    assert float(printed["vring_v"]) == pytest.approx(1.44, abs=1e-6)
     assert startup.run_post("startup", startup.measure, None, ["ten"]) != 0
+
+
+def rail_file(tmp_path, rail_level, peak):
+    """Rings that start 20 and 60 ns into a 10 ns ramp and peak at `peak`."""
+    time = np.linspace(0, 0.4e-6, 80001)
+    return write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, 20e-9, 50e6, peak),
+                        tap_n=startup_wave(time, 60e-9, 50e6, peak),
+                        supply=np.minimum(time / 10e-9, 1) * 1.62,
+                        rail=np.minimum(time / 10e-9, 1) * rail_level)
+
+
+def test_startup_counts_against_the_rail(tmp_path):
+    # Taps peaking at 1.25 V reach 80% of a 1.44 V rail (1.152 V) but not
+    # 80% of the 1.62 V supply (1.296 V). The later ring's peak 25 ns after
+    # its start is still under 1.152 V, so its crossings at 40, 50 and 60 ns
+    # count: 110 ns after the ramp.
+    figures = startup.measure(rail_file(tmp_path, 1.44, 1.25), "10n")
+    assert figures["delay_ns"] == pytest.approx(110, abs=0.5)
+    assert figures["vring_v"] == pytest.approx(1.44, abs=1e-6)
+
+
+def test_startup_taps_short_of_the_rail_fail(tmp_path):
+    # The same taps on a 1.60 V rail stay under 80% of it (1.28 V).
+    with pytest.raises(MeasureError):
+        startup.measure(rail_file(tmp_path, 1.60, 1.25), "10n")
+
+
+def test_startup_dead_rail_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        startup.measure(rail_file(tmp_path, 0.3, 1.25), "10n")
+
+
+def test_startup_without_rail_fails(tmp_path):
+    time = np.linspace(0, 0.4e-6, 80001)
+    path = write_wrdata(tmp_path / "startup.txt", time,
+                        tap_p=startup_wave(time, 20e-9, 50e6),
+                        tap_n=startup_wave(time, 60e-9, 50e6),
+                        supply=np.minimum(time / 10e-9, 1) * 1.62)
+    with pytest.raises(MeasureError):
+        startup.measure(path, "10n")
