@@ -24,29 +24,29 @@ xr1p sp dp vss sky130_fd_pr__res_high_po w=5.73 l=100 $ transfer slope
 xmdp dp dp ep vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short, little channel charge
 xrdp ep vss vss sky130_fd_pr__res_high_po w=5.73 l=25.85 $ mirror degeneration
 * The mirror gain (xmop width over xmdp, xrop length) sets the ring current;
-* the control diode count follows it, so each auxiliary carries 7.8/16 of the
+* the control diode count follows it, so each auxiliary carries 7.2/16 of the
 * R1 current.
-xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=187.2 l=2 ad=54.29 as=54.29 pd=374.98 ps=374.98 $ gain 7.8
-xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.314 $ rd over 7.8
+xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=172.8 l=2 ad=50.112 as=50.112 pd=346.18 ps=346.18 $ gain 7.2
+xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.59 $ rd over 7.2
 * The control node floats until the diode conducts, so the mirror output's
 * channel charge at turn-on would lift it above vdd without this capacitor.
 xmkp vss ctrlp vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
-xmcp1 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
-xmcp2 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp3 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp4 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp5 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp6 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp7 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp8 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp9 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp10 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp11 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp12 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp13 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp14 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp15 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcp16 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcp1 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit, 16 a side, wide for mirror headroom on vring
+xmcp2 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp3 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp4 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp5 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp6 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp7 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp8 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp9 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp10 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp11 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp12 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp13 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp14 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp15 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcp16 ctrlp ctrlp vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
 
 * NEGATIVE SIDE
 xmcsn sn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ics 3x, matched pair
@@ -54,25 +54,25 @@ xmfn vss vinn sn sn sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 ad=116 as=116 pd=800
 xr1n sn dn vss sky130_fd_pr__res_high_po w=5.73 l=100 $ transfer slope
 xmdn dn dn en vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short, little channel charge
 xrdn en vss vss sky130_fd_pr__res_high_po w=5.73 l=25.85 $ mirror degeneration
-xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=187.2 l=2 ad=54.29 as=54.29 pd=374.98 ps=374.98 $ gain 7.8
-xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.314 $ rd over 7.8
+xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=172.8 l=2 ad=50.112 as=50.112 pd=346.18 ps=346.18 $ gain 7.2
+xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.59 $ rd over 7.2
 xmkn vss ctrln vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
-xmcn1 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit, 16 a side
-xmcn2 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn3 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn4 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn5 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn6 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn7 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn8 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn9 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn10 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn11 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn12 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn13 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn14 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn15 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
-xmcn16 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ auxiliary unit
+xmcn1 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit, 16 a side, wide for mirror headroom on vring
+xmcn2 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn3 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn4 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn5 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn6 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn7 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn8 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn9 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn10 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn11 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn12 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn13 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn14 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn15 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
+xmcn16 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit
 
 * ESTIMATED WIRE LOADS
 cwp ctrlp vss 5f $ estimated wire load

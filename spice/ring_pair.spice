@@ -3,10 +3,10 @@
 .subckt ring_cell inp inn outp outn ctrl vring vss
 xinp outn inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; overpowers latch and aux
 xinn outp inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; overpowers latch and aux
-xlatchp outn outp vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak latch, low floor
-xlatchn outp outn vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak latch, low floor
-xauxp outp ctrl vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 nf=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54  ; sets tuning slope
-xauxn outn ctrl vring vring sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.5 nf=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54  ; sets tuning slope
+xlatchp outn outp vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak latch, 1.5 um to keep the halves together on vring
+xlatchn outp outn vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak latch, 1.5 um to keep the halves together on vring
+xauxp outp ctrl vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5  ; as the diode units, wide for mirror headroom
+xauxn outn ctrl vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5  ; as the diode units, wide for mirror headroom
 .ends ring_cell
 
 .subckt ring_pair ctrlp ctrln tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tpb0 tpb1 tpb2 tpb3 tpb4 tpb5 tpb6 tpb7 tpb8 tpb9 tpb10
