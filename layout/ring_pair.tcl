@@ -1,6 +1,6 @@
 # GEOMETRY
 set W 8.0          ;# cell pitch
-set H 6.45         ;# cell height, vss rail at 0, vdd rail at H
+set H 6.93         ;# cell height, vss rail at 0, vring rail at H
 set stages 11
 set row_a 6        ;# stages 0..5 run to the right in row A, 6..10 come back in row B
 
@@ -10,16 +10,18 @@ set track_b_in 2.5 ;# last stretch into the right gate
 set track_b 3.0    ;# right spine to the next cell
 set hop_a 3.5      ;# right spine to the left latch gate (bottom bar)
 set hop_b 4.56     ;# left spine to the right latch gate (top bar)
-set ctrl_y 5.91
+set ctrl_y [expr {$H - 0.54}]
 
 # device centres, left half; the right half is the mirror about W/2
 set spine 3.65     ;# left spine centre
 set nmos_x 3.295
 set nmos_y 0.9
-set latch_x 1.93
+set latch_l 1.5
+set latch_x [expr {3.43 - $latch_l / 2}] ;# drain contact on the spine
 set latch_y 4.03
+set aux_w 0.96
 set aux_x 3.255
-set aux_y 5.35
+set aux_y [expr {$ctrl_y - 0.32 - $aux_w / 2}]
 set gate_jog 3.0   ;# left gate via, moved off the spine's via
 set jog_b 0.3      ;# where a right link drops from track_b to track_b_in
 set hop_up 3.35    ;# where a right link climbs to metal3 to pass both spines
@@ -116,9 +118,9 @@ proc device {name kind w l top bottom} {
 }
 
 device ring_nin sky130_fd_pr__nfet_01v8 1 0.15 1 0
-device ring_latch_bottom sky130_fd_pr__pfet_01v8 0.42 3 0 1
-device ring_latch_top sky130_fd_pr__pfet_01v8 0.42 3 1 0
-device ring_aux sky130_fd_pr__pfet_01v8_lvt 0.48 0.5 1 0
+device ring_latch_bottom sky130_fd_pr__pfet_01v8 0.42 $latch_l 0 1
+device ring_latch_top sky130_fd_pr__pfet_01v8 0.42 $latch_l 1 0
+device ring_aux sky130_fd_pr__pfet_01v8_lvt $aux_w 0.5 1 0
 
 # DELAY CELL
 # Two mirrored halves, each an input NMOS, a latch PMOS and an auxiliary PMOS
@@ -143,11 +145,11 @@ foreach side {0 1} {
     getcell ring_aux child 0 0 parent [grid [hx $aux_x]]um [grid [expr {$aux_y + 0.18}]]um
 
     # output spine: input drain, latch drain, auxiliary drain
-    rect m1 [hx [expr {$spine - 0.07}]] [expr {$nmos_y - 0.5}] [hx [expr {$spine + 0.07}]] [expr {$aux_y + 0.24}]
+    rect m1 [hx [expr {$spine - 0.07}]] [expr {$nmos_y - 0.5}] [hx [expr {$spine + 0.07}]] [expr {$aux_y + $aux_w / 2}]
 
     # sources to the rails
     rect m1 [hx [expr {$nmos_x - 0.335}]] 0 [hx [expr {$nmos_x - 0.105}]] [expr {$nmos_y - 0.4}]
-    rect m1 [hx [expr {$latch_x - 1.76}]] $latch_y [hx [expr {$latch_x - 1.62}]] $H
+    rect m1 [hx [expr {$latch_x - $latch_l / 2 - 0.26}]] $latch_y [hx [expr {$latch_x - $latch_l / 2 - 0.12}]] $H
     rect m1 [hx [expr {$aux_x - 0.51}]] $aux_y [hx [expr {$aux_x - 0.37}]] $H
 
     # auxiliary gate onto the control line
@@ -201,12 +203,12 @@ for {set k 0} {$k < $stages} {incr k} {
     }
 
     # cross-couplings: right spine to the left latch gate, left spine to the right one
-    via1 [expr {$latch_x + 1.27}] $hop_a x
+    via1 [expr {$latch_x + $latch_l / 2 - 0.23}] $hop_a x
     via1 [expr {$W - $spine - 0.11}] $hop_a x
-    wire m2 0.14 [expr {$latch_x + 1.27}] $hop_a [expr {$W - $spine - 0.11}] $hop_a
+    wire m2 0.14 [expr {$latch_x + $latch_l / 2 - 0.23}] $hop_a [expr {$W - $spine - 0.11}] $hop_a
     via1 [expr {$spine + 0.11}] $hop_b x
-    via1 [expr {$W - $latch_x - 1.27}] $hop_b x
-    wire m2 0.14 [expr {$spine + 0.11}] $hop_b [expr {$W - $latch_x - 1.27}] $hop_b
+    via1 [expr {$W - $latch_x - $latch_l / 2 + 0.23}] $hop_b x
+    wire m2 0.14 [expr {$spine + 0.11}] $hop_b [expr {$W - $latch_x - $latch_l / 2 + 0.23}] $hop_b
 }
 
 # right link over both spines of its cell on metal3
@@ -262,7 +264,7 @@ right_hop $hop_up [expr {$W - $gate_jog}] $track_b_in
 # link, with a vss metal4 line between any two neighbouring stubs. Row B's
 # stubs rise between row A's metal3 crossings, and stage 5 takes its taps
 # from the turn.
-set top_edge 7.75
+set top_edge [expr {$H + 1.3}]
 # Each stub is {x y tail}: the via on the link at (x, y), and metal4 on to
 # the tail as well. A right link couples 0.3 fF to the next stage against
 # 0.1 fF for a left one, so the tails leave every left-spine net about 0.2 fF

@@ -113,7 +113,7 @@ The converter's gain follows the supply. At a fixed control current each ring's 
 
 ![Ring pair layout](doc/ring_pair_layout.png)
 
-The ring pair is 54.5 x 30.9 um. Ring_p's two rows lie above ring_n's, which are their mirror image, so stage k of both rings sits in the same column. A grounded shield runs between the rings and between each ring's two rows. Each ring is folded so that its turn and wrap are no longer than its other links, and its taps leave on shielded metal4 stubs, ring_p's at the top edge and ring_n's at the bottom. Every tap net carries 5.5 to 6.8 fF of wiring, and no coupling between the rings exceeds 0.04 fF.
+The ring pair is 54.5 x 32.8 um. Ring_p's two rows lie above ring_n's, which are their mirror image, so stage k of both rings sits in the same column. A grounded shield runs between the rings and between each ring's two rows. Each ring is folded so that its turn and wrap are no longer than its other links, and its taps leave on shielded metal4 stubs, ring_p's at the top edge and ring_n's at the bottom. Every tap net carries 5.1 to 6.5 fF of wiring, and no coupling between the rings exceeds 0.04 fF.
 
 ## Set-up
 
