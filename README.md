@@ -132,8 +132,8 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 7.8, control diodes of 16 auxiliary units at vdd, each control line held by a 1.4 pF NMOS capacitor |
-| ring_pair | spice/ring_pair.spice, layout/ring_pair.tcl | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vdd vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
+| input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vring vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 7.2, control diodes of 16 auxiliary units on vring, each control line held by a 1.4 pF NMOS capacitor |
+| ring_pair | spice/ring_pair.spice, layout/ring_pair.tcl | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vring vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
 | sampler | spice/sampler.spice | inp inn clk q qb vdd vss | PMOS-input StrongARM latch that evaluates while clk is low, a dummy on each input against the tail's kick-back, one inverter a side, NAND SR latch |
 | clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | three inversions to each sampler clock (ck0..ck21 are clk inverted), four to clk_logic, balanced |
 | heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the four blocks joined with the tap routes' estimated loads; included by the benches, never listed as a cell |

@@ -27,6 +27,8 @@ Each entry is a failure met while designing, its cause and its fix.
   - the mirror gain raised to 7.8 (xmop and xmon w = 187.2, xrop and xron l = 3.314) to restore the current at -full scale: fmin 21.4 MHz at slow_cold, -40 C, and 51.7 and 52.4 dB, with HD3 -53 dBc and 0.22 V across the mirror output at +full scale.
   What is left of the distortion is each ring's own compression (frequency grows about as the 0.8th power of the auxiliary current). The stretch row (56 dB) stays open.
 - **Bench monitors loaded the supply.** The first power figure was 27 uA too high because the Ictl monitors drew from the block's supply. Fix: the monitors have their own supply.
+- **Mirror in triode on the lower rail.** With the 0.48/0.5 diode and auxiliary units on a 1.44 V rail, the mirror output kept 0.08 V at slow_cold and +full scale, and Ictl stopped at 255 uA. Cause: the control diode's Vsg now comes off vring, not vdd. Fix: 0.96/0.5 units in the diodes and in the ring cells alike, which keep the mirror ratio and leave 0.24 to 0.31 V across the mirror output there with vring from 1.40 to 1.47 V.
+- **Rings fast on the ring rail.** On a 1.44 V rail the ring pair alone ran at 72.7 to 80.3 MHz with 210 uA in each control diode, against 53.5 to 56.0 MHz on vdd. Cause: each node swings to vring in place of vdd, and the 1.5 um latch is about twice as strong as the 3 um one. Fix: mirror gain 7.2 (xmop and xmon w = 172.8, xrop and xron l = 3.59), which gives Ictl of 185 to 197 uA at zero input. With vring from 1.40 to 1.48 V (1.47 V at 1.62 V) the ring bench then gives fmin of at least 24.8 MHz (slow_cold, -40 C, 1.40 V), fmax of at most 73.0 MHz and over range of at most 87.9 MHz (fast_hot, -40 C, 1.40 V), and ff, 1.62 V, -40 C gives 82.1 MHz over range at 1.44 V. Note that a lower gain would centre the range between the rows, but we keep the margin at fmin, where the rail's spread moves the figure most.
 
 ## Ring pair
 
@@ -34,6 +36,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Three-edge mode.** With a latch length of 4 um one ring stayed in a three-edge mode for 500 ns after a 20 ns ramp. Fix: latch length 3 um; rings started in three- and five-edge states fall back to the fundamental within one period.
 - **Full circuit 20% faster than the block bench.** With the real buffer and samplers the first cut reached 87.8 MHz at full scale and 103 MHz over range at fast_hot, -40 C (rows 85 and 100 MHz). Cause: the block bench loaded each tap with a plain NMOS gate, which is heavier than the StrongARM input while its tail is off, and Ictl over range is higher at -40 C. Fix: auxiliary width from 0.55 to 0.48 um.
 - **Even taps cross higher than odd ones.** On the extracted pair, with the couplings balanced and the samplers' kick compensated, the mean crossing levels of a ring's taps still alternate by about 0.04 V from tap to tap (spread 0.057 to 0.064 V at the three corners, against 0.011 to 0.014 V on the schematic with equal plain-C links). Cause: the outgoing link of every cell couples 0.30 to 0.37 fF to the next stage, which switches later, and the cells alternate in orientation along a row. A run with these couplings moved to ground and equal totals gave the same spread, so plain capacitance does not explain all of it. Not fixed: the project row ring_crossing_spread (0.05 V) stays open with its best figure. A cell whose outgoing link does not cross its own cell would remove it. The spread is a fixed phase error of each threshold, which the model is to carry.
+- **Taps crossed at up to 1.08 V on the lower rail.** At slow_cold -40 C on a 1.44 V rail the taps crossed from 0.14 to 1.08 V and the fast ring ran 8% fast. Cause: the 0.42/3 latch is too weak for the smaller swing, and a ring's two halves drifted about 1 ns apart. A 2 um latch still let one mismatch sample at slow_cold fall into the same state at ring_n's fastest level (model SNDR 35.0 dB, HD2 -35 dBc). Fix: a 0.42/1.5 latch. With it and the other re-centring (Input buffer) the model gave 52.5 to 53.5 dB at slow_cold on both mismatch samples, with vring at 1.40, 1.44 and 1.47 V, HD2 stayed at -66 dBc or below, and the taps crossed from 0.41 to 0.68 V at slow_cold on every rail.
 
 ## Layout
 
@@ -75,6 +78,8 @@ Each entry is a failure met while designing, its cause and its fix.
 | fast_hot, -40 C | 27.29 | 59.60 | 69.89 | 0.178 | 0.593 | 0.080 |
 | fast_hot, 85 C | 27.32 | 55.46 | 67.37 | 0.174 | 0.582 | 0.070 |
 
+- **Wider auxiliaries need a taller cell.** The auxiliary sits between the right latch's gate contact and the control line, with about 0.4 um to spare below it, so a 0.96 um device does not fit at the old height. Fix: the cell is 0.48 um taller (6.93 um), and the auxiliaries, the control line and the vring rail move up with it. The 1.5 um latch keeps its drain contact on the spine and leaves its outer end of the cell empty, but the cell pitch stays 8 um, so that the links, stubs and shields keep the geometry whose couplings were balanced above. The stubs of both rows are longer by the added height, and the taps carry 5.1 to 6.5 fF of wiring (5.5 to 6.8 fF before), probably because each latch gate contact is half as long. The pair is 54.5 x 32.8 um.
+
 ## Sampler and clock tree
 
 - **Memory offset through the SR latch.** Driving the NAND latch straight from the StrongARM nodes gave a memory offset above 5 mV, so a decision repeated the one before. Cause: the NAND gate capacitance follows the stored state. Fix: one buffer inverter on each latch node. The PMOS-input latch keeps them, and with alternating 0.5 mV inputs it still flips every decision at tt 85 C and at slow_cold -40 C.
@@ -114,7 +119,7 @@ The figures below come from the model bench (`signoff sim signoff/heltock.toml m
 
 ## Ring supply (first cuts, not yet in the design)
 
-The rings and their control diodes are to move to a regulated rail, vring, about 1.44 V. The first cuts below were run with the ring supply as a separate block on development copies of the design, and none of them is in the design yet. The figures are from the extracted ring pair with schematic blocks around it, or from the regulator alone with a current load where so stated.
+The rings and their control diodes sit on a regulated rail, vring, about 1.44 V, from a block of its own. The first cuts of that block below were run on development copies of the design, and none of them is in the design yet. What the move to vring changed in the rings and the buffer is under Input buffer, Ring pair and Layout. The figures are from the extracted ring pair with schematic blocks around it, or from the regulator alone with a current load where so stated.
 
 - **Regulator amplifier load too small.** A PMOS mirror load of 4/2 needed Vsg = 1.48 V, so the amplifier's output sat low. Fix: a wider lvt load.
 - **Tail copies in triode.** With the amplifier's inputs at VBE (0.74 V) its l = 4 tail copies sat at 0.18 V against the 0.35 V they need. Fix: the inputs sense taps 0.25 V above the emitter nodes of the bandgap core.
@@ -123,5 +128,3 @@ The rings and their control diodes are to move to a regulated rail, vring, about
 - **Decoupling capacitor a sixtieth of its size.** The decoupling device was written as one 20/10 nfet with mult=58, and the regulator's first AC and transient figures were taken with it. A second pass device written with mult=2 changed no figure, while the same device as a second instance did, so this ngspice ignores mult on the kit's devices and the rail had about 1.7 pF, not 100 pF. Fix: repeated instances, as for our own subcircuits; the size is still open.
 - **Regulator relaxed at start-up.** After a 10 ns ramp to 1.8 V (tt, regulator alone with a 1 mA load), the start-up pulled the pass gate down, vring overshot to 1.75 V, the amplifier then shut the pass device, and vring fell through about 1.0 V, where the amplifier's input pair and tail stop working, and on to 0 V. The start-up caught it only 100 ns later, because its sense node recovered through 1 uA, and at ss -40 C, 1.62 V, vring was still at 0.21 V after 400 ns. Cause: the error reaches the amplifier through the bandgap core, which passes about 1/20 of a vring error, so the amplifier slews slowly against the pass gate and its zero capacitor (about 17 pF), and it dies below about 1.0 V. With a detector of two lvt thresholds, two inverters to the pull-down and an 80 uA tail, the collapse no longer occurred at tt, ss -40 C and ff 85 C, but vring still overshot to 1.6 to 1.9 V and took up to 600 ns to settle at ss -40 C, and the tail's phase margin fell to 36 to 47 degrees at ff. Not fixed.
 - **Supply steps kick vring.** With the regulator alone (1 mA load, 3 pF of ring load, 1.7 pF of decoupling), a 90 mV step with 1 ns edges kicked vring by 44 mV at tt and 66 mV at ss -40 C, 1.62 V, and the mean over 50 to 150 ns after the step was still 6 to 23 mV away, against the 4 mV that the planned vring shift row allows. Cause: the pass gate follows vdd, but the pass device's output conductance (gm/gds about 19, and far less in triode at 1.62 V) turns the step into a current step on a small capacitance, faster than the loop (1 to 5 MHz) corrects it. Not fixed.
-- **Mirror in triode on the lower rail.** With the first 0.48/0.5 diode and auxiliary units on a 1.44 V rail, the buffer's mirror output kept 0.08 V at slow_cold and +full scale, and Ictl stopped at 255 uA. Fix: 0.96/0.5 units in both places, which keep 0.25 to 0.28 V.
-- **Taps crossed at up to 1.08 V on the lower rail.** At slow_cold -40 C the taps crossed from 0.14 to 1.08 V and the fast ring ran 8% fast. Cause: the 0.42/3 latch is too weak for the smaller swing, and a ring's two halves drifted about 1 ns apart. Fix: a shorter latch; with 2 um one mismatch sample at slow_cold still fell into the same state at ring_n's fastest level (model SNDR 35.0 dB, HD2 -35 dBc), and 1.5 um gave 51.8 and 52.4 dB there with an ideal 1.44 V rail.
