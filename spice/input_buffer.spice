@@ -26,7 +26,7 @@ xrdp ep vss vss sky130_fd_pr__res_high_po w=5.73 l=25.85 $ mirror degeneration
 * The mirror gain (xmop width over xmdp, xrop length) sets the ring current;
 * the control diode count follows it, so each auxiliary carries 7.2/16 of the
 * R1 current.
-xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=172.8 l=2 ad=50.112 as=50.112 pd=346.18 ps=346.18 $ gain 7.2
+xmop ctrlp dp fp vss sky130_fd_pr__nfet_01v8 w=172.8 l=2 ad=50.112 as=50.112 pd=346.18 ps=346.18 $ gain 7.2, ring range on vring
 xrop fp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.59 $ rd over 7.2
 * The control node floats until the diode conducts, so the mirror output's
 * channel charge at turn-on would lift it above vdd without this capacitor.
@@ -54,7 +54,7 @@ xmfn vss vinn sn sn sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 ad=116 as=116 pd=800
 xr1n sn dn vss sky130_fd_pr__res_high_po w=5.73 l=100 $ transfer slope
 xmdn dn dn en vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short, little channel charge
 xrdn en vss vss sky130_fd_pr__res_high_po w=5.73 l=25.85 $ mirror degeneration
-xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=172.8 l=2 ad=50.112 as=50.112 pd=346.18 ps=346.18 $ gain 7.2
+xmon ctrln dn fn vss sky130_fd_pr__nfet_01v8 w=172.8 l=2 ad=50.112 as=50.112 pd=346.18 ps=346.18 $ gain 7.2, ring range on vring
 xron fn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.59 $ rd over 7.2
 xmkn vss ctrln vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 pF, ctrl below vdd at start-up
 xmcn1 ctrln ctrln vring vring sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ auxiliary unit, 16 a side, wide for mirror headroom on vring
