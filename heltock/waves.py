@@ -9,7 +9,7 @@ class MeasureError(RuntimeError):
 
 
 # WAVEFORM FILES
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -27,13 +27,13 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
     columns = {name.lower(): data[:, k] for k, name in enumerate(header)}
-    missing = [n for n in ["time", *names] if n.lower() not in columns]
+    missing = [n for n in [scale, *names] if n.lower() not in columns]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    time = columns["time"]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path} has time running backwards")
-    return time, {name: columns[name.lower()] for name in names}
+    axis = columns[scale]
+    if np.any(np.diff(axis) < 0):
+        raise MeasureError(f"{path} has {scale} running backwards")
+    return axis, {name: columns[name.lower()] for name in names}
 
 
 # CROSSINGS
