@@ -33,7 +33,7 @@ xmrc vdd pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.
 * feeds the inverting tap; once the core runs, its copy lifts sdet to vdd.
 xmrd sdet pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the core current
 xmrk sdet ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 uA
-xmrs ta sdet vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick
+xmrs ta sdet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick
 
 * REFERENCE FILTER
 * The error amplifier's tail kicks its reference input through the gate

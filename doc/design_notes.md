@@ -112,9 +112,22 @@ The figures below come from the model bench (`signoff sim signoff/heltock.toml m
 - **Ripple read from the words.** The first ripple figure came from the 12-bit words: -123.3 dBFS at tt, sample 1, where the sinc² output before rounding gives -102.0 dBFS with the jitter off. Cause: the component is about 0.005 LSB, and the rounding of an almost constant word decides what is left of it. Fix: ripple_dbfs is read from the sinc² output before rounding, and the words' own figure is printed as ripple_word_dbfs. Note that bin 2047 also holds jitter and quantisation noise (-105.5 dBFS at tt, sample 1, without ripple), and that the two rings' supply slopes differ by less than the sweep resolves, so ripple_dbfs (-95.8 to -105.3 dBFS over the six runs) is an upper bound.
 - **Slow ring left a window without a period.** Under the planted fault ring_control_width, ring_n ran at 19.5 MHz at +0.4 V (tt, sample 1), boundary 0 crossed once in the last window, and the bench stopped without a figure, which a fault check does not count as a catch. Fix: a window that holds no whole period of boundary 0 is left out of the boundary timing, and a window's frequency needs two crossings of four boundaries, not eleven.
 
-## Ring supply (first cuts, not yet in the design)
+## Ring supply
 
-The rings and their control diodes are to move to a regulated rail, vring, about 1.44 V. The first cuts below were run with the ring supply as a separate block on development copies of the design, and none of them is in the design yet. The figures are from the extracted ring pair with schematic blocks around it, or from the regulator alone with a current load where so stated.
+The rings and their control diodes run from vring, about 1.44 V, made by ring_supply from vdd. A bandgap core of the kit's PNP (one unit against eight, 5 uA each) is held by its own amplifier, whose inputs are taps 0.5 V above the emitters; the tap above the eight units is the reference, about 1.24 V, and its sources are lvt PMOS devices with cascodes. The error amplifier compares that reference, behind a 100 kOhm and 5 pF filter, with a divider of vring (1.16 to 1) and works for any vring from 0 V, because its NMOS pair's tail is held by the reference input. Its output has a lead-lag network to vdd (17.5 kOhm and 5 pF, zero near 2 MHz). The pass gate is the gate of an lvt diode from vdd, a tenth of the 1200/0.5 lvt pass device, so it is a low impedance that follows vdd; the amplifier sets the diode's current through an lvt PMOS and an NMOS mirror of 16, bounded by a 30 uA limiter to about 5 mA of pass current. A start-up pull-down on the pass gate is switched by vring itself through an hvt pull-up stack and a long pull-down, and draws nothing once vring is up. The decoupling is one nfet of 20/10 with m = 58 (92 pF read from the impedance at 200 MHz).
+
+The supply bench (benches/supply.sp) runs the regulator on the buffer and the extracted ring pair with the sampler gates and routes on the taps. The load is 0.70 to 0.79 mA at zero input and 0.56 to 0.70 mA with one pin over range, so the over-range case is the lighter one: the fast ring's extra current is less than what the stopped ring saves.
+
+- **Bandgap sources could not reach their current.** With regular pfet sources (threshold near 1 V) the reference amplifier's output sat at its floor, the two taps differed by 11 mV and vring came up at 1.29 V at tt. Fix: lvt sources.
+- **Reference moved with vdd through its sources.** Without cascodes, vref rose 3.3 mV from 1.71 to 1.8 V at tt, because the reference amplifier had to move the sources' gate against their channel-length modulation. Fix: cascodes biased from a narrow lvt diode on a 5 uA copy of the bias, which left 0.7 mV.
+- **Lead-lag zero too low.** With 23 pF in the lead-lag (zero near 0.4 MHz) vring was still 10 to 13 mV off 300 to 400 ns after a load step at tt. Cause: the amplifier's lag integrates the error only at gm/C of that capacitor. Fix: 5 pF, zero near 2 MHz; the margin stayed above 60 degrees once the pass gate's diode took a tenth of the pass device's width (gate pole near 40 MHz), where a twentieth gave 42 degrees.
+- **A filter on one tap of the bandgap.** An RC on vref alone made vref wander from 1.04 to 1.65 V in the supply bench. Cause: above the filter's corner the loaded tap had the lower impedance, so the core's feedback turned positive. Fix: the same RC on the other tap.
+- **A faster reference filter passed the reference's own supply response.** With 30 kOhm in place of 100 kOhm the error 300 ns after a supply step rose from 0.81 to 2.08 mV at tt. Cause: vref settles over about 1 us after a 90 mV step (its amplifier's pole on a 1.7 pF gate capacitance) and moves 1 to 2 mV at DC. Not fixed: the reference's own supply rejection is the open item.
+- **A stronger reference amplifier latched high.** A 20 uA tail with half the gate capacitance sent vref to vdd - 0.2 V in the supply bench at tt. Cause not found in the time. Not used.
+- **Reference did not start after a 10 ns ramp.** With a regular pfet as the reference's start-up device, vref stayed at 5 mV after a 10 ns ramp at slow_cold (-40 and 85 C), so vring rose on the start-up path alone to about 0.86 V and then fell to 0.7 to 0.77 V. Cause: at ss, -40 C that device's threshold leaves almost no current at 1.62 V. Fix: an lvt device, as in the first version.
+- **Load step back from over range.** Returning from one pin over range to zero input, the buffer's vcm is pulled to about 1.1 V by the gate charge of its input devices and takes about 250 ns to come back, while the rings draw up to 0.3 mA more. vring dips by 57 to 152 mV and is still 21 to 97 mV off 300 ns after the edge. Not fixed: the regulator cannot hold vring against a load that is itself still moving, so the load-step row fails at every corner.
+
+The first cuts below were run on development copies, with the regulator alone or an earlier topology, and still explain parts of the design.
 
 - **Regulator amplifier load too small.** A PMOS mirror load of 4/2 needed Vsg = 1.48 V, so the amplifier's output sat low. Fix: a wider lvt load.
 - **Tail copies in triode.** With the amplifier's inputs at VBE (0.74 V) its l = 4 tail copies sat at 0.18 V against the 0.35 V they need. Fix: the inputs sense taps 0.25 V above the emitter nodes of the bandgap core.
