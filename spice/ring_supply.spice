@@ -34,6 +34,12 @@ xmrc vdd pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.
 xmrd sdet pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the core current
 xmrk sdet ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 uA
 xmrs ta sdet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick
+* The reference amplifier's 5 uA tail alone needs about 250 ns to pull the
+* sources' gate down against its capacitance, so xmrq pulls it while sdet is
+* low.
+xmip sdetb sdet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
+xmin sdetb sdet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
+xmrq pref sdetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 uA
 
 * REFERENCE FILTER
 * The error amplifier's tail kicks its reference input through the gate
@@ -46,8 +52,8 @@ xrfa ta tfilt vss sky130_fd_pr__res_high_po w=0.69 l=210 $ matched to xrf
 xcfa vss tfilt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 $ matched to xcf
 
 * DIVIDER
-* vref times 1.2; the tap reaches the amplifier's gate through xrs, which the
-* regulator bench opens to inject its loop probe.
+* The tap reaches the amplifier's gate through xrs, so a bench can break the
+* loop for AC with a source across it.
 xrtop vring fb vss sky130_fd_pr__res_high_po w=0.69 l=19 $ 9.1 kOhm, vring 1.16 times vref
 xrbot fb vss vss sky130_fd_pr__res_high_po w=0.69 l=126 $ 60 kOhm, 20 uA
 xrs fb fbg vss sky130_fd_pr__res_high_po w=0.69 l=10 $ probe point
@@ -70,7 +76,7 @@ xcz vdd zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 
 xmlb plim ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA copy of the bias
 xmld plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limit reference
 xmlim dsrc plim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 uA, about 5 mA of pass current
-xmdrv nd drive dsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at full load
+xmdrv nd drive dsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at full load, strong inversion for a low gm
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 xmns pgate nd vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ times 16
 xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ a tenth of the pass device, gate pole near 40 MHz
@@ -85,10 +91,10 @@ xmpass vring pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 
 xmup1 sup vring vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up
 xmup2 sun vring sup vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked against leakage
 xmdn sun vring vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xmsp pgate sun vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 100 uA, 2 mA of pass current
+xmsp pgate sun vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 100 uA, 1 mA of pass current
 
 * DECOUPLING
-xmdec vss vring vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=58 $ 100 pF
+xmdec vss vring vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=58 $ 92 pF at 1.44 V, read from the impedance
 
 * ESTIMATED WIRE LOADS
 cwr vref vss 5f $ estimated wire load

@@ -125,6 +125,7 @@ The supply bench (benches/supply.sp) runs the regulator on the buffer and the ex
 - **A faster reference filter passed the reference's own supply response.** With 30 kOhm in place of 100 kOhm the error 300 ns after a supply step rose from 0.81 to 2.08 mV at tt. Cause: vref settles over about 1 us after a 90 mV step (its amplifier's pole on a 1.7 pF gate capacitance) and moves 1 to 2 mV at DC. Not fixed: the reference's own supply rejection is the open item.
 - **A stronger reference amplifier latched high.** A 20 uA tail with half the gate capacitance sent vref to vdd - 0.2 V in the supply bench at tt. Cause not found in the time. Not used.
 - **Reference did not start after a 10 ns ramp.** With a regular pfet as the reference's start-up device, vref stayed at 5 mV after a 10 ns ramp at slow_cold (-40 and 85 C), so vring rose on the start-up path alone to about 0.86 V and then fell to 0.7 to 0.77 V. Cause: at ss, -40 C that device's threshold leaves almost no current at 1.62 V. Fix: an lvt device, as in the first version.
+- **Reference and rail slow after a 10 ns ramp.** Even with the lvt kick, the reference amplifier's 5 uA tail needed about 250 ns to pull the sources' gate down against its capacitance. Fix: an inverter on sdet and a 10 uA pull-down on that gate, after which vref passes 1.27 V at 200 ns (slow_cold, -40 C). Not fixed: the error amplifier follows vref through the 0.5 us filter, so vring was still at 0.76 V (-40 C) and 0.68 V (85 C) at the end of the startup_fast run (230 ns), after the start-up path had lifted it to 0.86 and 0.81 V and let go. The filter needs a bypass while the reference starts, or a shorter time constant once the reference's own supply response is fixed.
 - **Load step back from over range.** Returning from one pin over range to zero input, the buffer's vcm is pulled to about 1.1 V by the gate charge of its input devices and takes about 250 ns to come back, while the rings draw up to 0.3 mA more. vring dips by 57 to 152 mV and is still 21 to 97 mV off 300 ns after the edge. Not fixed: the regulator cannot hold vring against a load that is itself still moving, so the load-step row fails at every corner.
 
 The first cuts below were run on development copies, with the regulator alone or an earlier topology, and still explain parts of the design.
