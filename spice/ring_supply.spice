@@ -8,8 +8,8 @@ xqb vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 $ eight units, ln 8 of delt
 xr1 rb eb vss sky130_fd_pr__res_high_po w=0.69 l=22.7 $ delta VBE over 5 uA
 xrta ta ea vss sky130_fd_pr__res_high_po w=0.69 l=228 $ PTAT gain, bandgap at the tap
 xrtb vref rb vss sky130_fd_pr__res_high_po w=0.69 l=228 $ matched to xrta
-xmsa sa pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, low overdrive for headroom
-xmsb sb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmsa
+xmsa sa pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, 64 um2 for current matching
+xmsb sb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmsa
 xmka ta pcas sa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xmkb vref pcas sb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
@@ -22,10 +22,10 @@ xmcc vdd pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.
 
 * REFERENCE AMPLIFIER
 xmrt rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA copy of the bias
-xmrp rload vref rtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-xmrn pref ta rtail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-xmrl1 rload rload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xmrl2 pref rload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xmrp rload vref rtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 32 um2 because its offset reaches vref 11 times
+xmrn pref ta rtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmrp
+xmrl1 rload rload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, 32 um2; l=8 needs 1.17 V at ss, -40 C
+xmrl2 pref rload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmrl1
 xmrc vdd pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ 1.7 pF, dominant pole, gate follows vdd
 
 * REFERENCE START-UP
@@ -43,27 +43,28 @@ xmrq pref sdetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 p
 
 * REFERENCE FILTER
 * The error amplifier's tail kicks its reference input through the gate
-* capacitance after a load step, so the core is kept behind an RC. The
+* capacitance after a step on vring, so the core sits behind a short RC. The
 * other tap carries an equal RC, because a load on vref alone would turn the
-* core's feedback positive above the filter's corner.
-xrf vref vfilt vss sky130_fd_pr__res_high_po w=0.69 l=210 $ 100 kOhm
-xcf vss vfilt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 $ 5 pF, 0.5 us
-xrfa ta tfilt vss sky130_fd_pr__res_high_po w=0.69 l=210 $ matched to xrf
-xcfa vss tfilt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 $ matched to xcf
+* core's feedback positive above the filter's corner. A longer RC passes the
+* reference's own slow recovery on to vring.
+xrf vref vfilt vss sky130_fd_pr__res_high_po w=0.69 l=21 $ 10 kOhm
+xcf vss vfilt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ 1.7 pF, 17 ns
+xrfa ta tfilt vss sky130_fd_pr__res_high_po w=0.69 l=21 $ matched to xrf
+xcfa vss tfilt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ matched to xcf
 
 * DIVIDER
 * The tap reaches the amplifier's gate through xrs, so a bench can break the
 * loop for AC with a source across it.
-xrtop vring fb vss sky130_fd_pr__res_high_po w=0.69 l=19 $ 9.1 kOhm, vring 1.16 times vref
+xrtop vring fb vss sky130_fd_pr__res_high_po w=0.69 l=20.4 $ 9.7 kOhm, vring 1.16 times vref
 xrbot fb vss vss sky130_fd_pr__res_high_po w=0.69 l=126 $ 60 kOhm, 20 uA
 xrs fb fbg vss sky130_fd_pr__res_high_po w=0.69 l=10 $ probe point
 
 * ERROR AMPLIFIER
 xmat atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA copy of the bias
-xmap aload fbg atail vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair, 20 uS
-xman drive vfilt atail vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair
-xmal1 aload aload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xmal2 drive aload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xmap aload fbg atail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, short for gm with little gate charge
+xman drive vfilt atail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmap
+xmal1 aload aload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, 32 um2 for offset
+xmal2 drive aload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmal1
 
 * LEAD-LAG
 xrz drive zn vss sky130_fd_pr__res_high_po w=0.69 l=37 $ 17.5 kOhm, gain 0.35 above the zero

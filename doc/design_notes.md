@@ -114,7 +114,7 @@ The figures below come from the model bench (`signoff sim signoff/heltock.toml m
 
 ## Ring supply
 
-The rings and their control diodes run from vring, about 1.44 V, made by ring_supply from vdd. A bandgap core of the kit's PNP (one unit against eight, 5 uA each) is held by its own amplifier, whose inputs are taps 0.5 V above the emitters; the tap above the eight units is the reference, about 1.24 V, and its sources are lvt PMOS devices with cascodes. The error amplifier compares that reference, behind a 100 kOhm and 5 pF filter, with a divider of vring (1.16 to 1) and works for any vring from 0 V, because its NMOS pair's tail is held by the reference input. Its output has a lead-lag network to vdd (17.5 kOhm and 5 pF, zero near 2 MHz). The pass gate is the gate of an lvt diode from vdd, a tenth of the 1200/0.5 lvt pass device, so it is a low impedance that follows vdd; the amplifier sets the diode's current through an lvt PMOS and an NMOS mirror of 16, bounded by a 30 uA limiter to about 5 mA of pass current. A start-up pull-down on the pass gate is switched by vring itself through an hvt pull-up stack and a long pull-down, and draws nothing once vring is up. The decoupling is one nfet of 20/10 with m = 58 (92 pF read from the impedance at 200 MHz).
+The rings and their control diodes run from vring, about 1.44 V, made by ring_supply from vdd. A bandgap core of the kit's PNP (one unit against eight, 5 uA each) is held by its own amplifier, whose inputs are taps 0.5 V above the emitters; the tap above the eight units is the reference, about 1.24 V, and its sources are lvt PMOS devices with cascodes. The reference amplifier's pair (8/4) and mirror load (8/4, lvt) and the core's sources (8/8, lvt) are sized for matching, because the amplifier's offset and the sources' current ratio reach vref about 11 times. The error amplifier compares that reference, behind a 10 kOhm and 1.7 pF filter (17 ns), with a divider of vring (1.16 to 1) and works for any vring from 0 V, because its NMOS pair's tail is held by the reference input. Its output has a lead-lag network to vdd (17.5 kOhm and 5 pF, zero near 2 MHz). The pass gate is the gate of an lvt diode from vdd, a tenth of the 1200/0.5 lvt pass device, so it is a low impedance that follows vdd; the amplifier sets the diode's current through an lvt PMOS and an NMOS mirror of 16, bounded by a 30 uA limiter to about 5 mA of pass current. A start-up pull-down on the pass gate is switched by vring itself through an hvt pull-up stack and a long pull-down, and draws nothing once vring is up. The decoupling is one nfet of 20/10 with m = 58 (92 pF read from the impedance at 200 MHz).
 
 The supply bench (benches/supply.sp) runs the regulator on the buffer and the extracted ring pair with the sampler gates and routes on the taps. The load is 0.70 to 0.79 mA at zero input and 0.56 to 0.70 mA with one pin over range, so the over-range case is the lighter one: the fast ring's extra current is less than what the stopped ring saves.
 
@@ -126,6 +126,10 @@ The supply bench (benches/supply.sp) runs the regulator on the buffer and the ex
 - **A stronger reference amplifier latched high.** A 20 uA tail with half the gate capacitance sent vref to vdd - 0.2 V in the supply bench at tt. Cause not found in the time. Not used.
 - **Reference did not start after a 10 ns ramp.** With a regular pfet as the reference's start-up device, vref stayed at 5 mV after a 10 ns ramp at slow_cold (-40 and 85 C), so vring rose on the start-up path alone to about 0.86 V and then fell to 0.7 to 0.77 V. Cause: at ss, -40 C that device's threshold leaves almost no current at 1.62 V. Fix: an lvt device, as in the first version.
 - **Reference and rail slow after a 10 ns ramp.** Even with the lvt kick, the reference amplifier's 5 uA tail needed about 250 ns to pull the sources' gate down against its capacitance. Fix: an inverter on sdet and a 10 uA pull-down on that gate, after which vref passes 1.27 V at 200 ns (slow_cold, -40 C). Not fixed: the error amplifier follows vref through the 0.5 us filter, so vring was still at 0.76 V (-40 C) and 0.68 V (85 C) at the end of the startup_fast run (230 ns), after the start-up path had lifted it to 0.86 and 0.81 V and let go. The filter needs a bypass while the reference starts, or a shorter time constant once the reference's own supply response is fixed.
+- **Reference offset from mismatch.** With the kit's mismatch on, vring sat at 1.53 to 1.57 V (psr deck, tt, sample 1). Cause: the reference amplifier's pair (4/1) and load (2/2) and the core's sources (4/2) are small, and their offset reaches vref about 11 times. Fix: pair and load of 32 um2 each and sources of 64 um2. On the regulator alone with a 0.75 mA resistive load, three mismatch draws at tt gave 1.394 to 1.413 V against 1.426 V without mismatch, so the divider was raised by 1% to centre the spread.
+- **Long mirror loads left the regulator at ss, -40 C.** With loads of 4/8 the error amplifier's diode needed 1.17 V at 1.62 V, its pair fell into triode and vring sat at 1.56 V with no loop gain. Fix: 8/4 loads, the same area.
+- **Short core sources let vref wander.** Sources of 8/2 gave a DC vring shift of only 0.2 to 0.5 mV for 90 mV, but vref then moved 3 to 9 mV after each step in the transient and three mismatch draws spread vring from 1.30 to 1.42 V. Fix: 8/8 sources. Note that their DC shift is 1.6 to 4.6 mV for 90 mV (regulator alone), because the cascodes are biased in triode (0.04 to 0.06 V across them). A wider cascode diode raised the shift, and the cause is not found yet.
+- **A large error amplifier pair kicked the reference.** A pair of 8/4 behind a 20 kOhm and 0.85 pF filter moved vref by 4 to 9 mV after a 0.3 mA load step. Cause: the tail follows the divider's tap, and the pair's gate charge reaches vref. Fix: a pair of 8/1 and a 10 kOhm, 1.7 pF filter, which also raised the crossing to 6 to 9 MHz (45 to 64 degrees) on the regulator alone. The error amplifier's offset reaches vring only 1.16 times.
 - **Load step back from over range.** Returning from one pin over range to zero input, the buffer's vcm is pulled to about 1.1 V by the gate charge of its input devices and takes about 250 ns to come back, while the rings draw up to 0.3 mA more. vring dips by 57 to 152 mV and is still 21 to 97 mV off 300 ns after the edge. Not fixed: the regulator cannot hold vring against a load that is itself still moving, so the load-step row fails at every corner.
 
 The first cuts below were run on development copies, with the regulator alone or an earlier topology, and still explain parts of the design.
