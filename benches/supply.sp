@@ -2,10 +2,10 @@ Heltock ring supply: loop gain, decoupling and step responses on its real load
 
 * SUPPLY, BIAS AND INPUTS
 * The supply steps 90 mV up, back, down and back from the corner's supply,
-* inward where a step would leave 1.62 to 1.98 V; then the load steps from
-* zero input to one pin over range (vinp at vdd, vinn at 0 V) and back.
+* inward where a step would leave 1.62 to 1.98 V; then iload adds 0.3 mA to
+* the regulator's output and removes it, with the rings running at zero input.
 * heltock.supply holds the matching edge times. over = 1 holds the inputs
-* over range for the second loop gain.
+* over range (vinp at vdd, vinn at 0 V) for the second loop gain.
 .param step_up = {vdd + 0.09 <= 1.98 + 1e-6 ? 0.09 : -0.09}
 .param step_down = {vdd - 0.09 >= 1.62 - 1e-6 ? -0.09 : 0.09}
 .param vcm_level = 0.45
@@ -14,12 +14,12 @@ vsupply vdd_source 0 pwl(0 {vdd} 300n {vdd} 301n {vdd + step_up} 800n {vdd + ste
 + 801n {vdd} 1300n {vdd} 1301n {vdd + step_down} 1800n {vdd + step_down} 1801n {vdd})
 rsupply vdd_source vdd 0.5
 ibias vdd ibias 20u
-vsignal_p signal_p vcm pwl(0 {over * (vdd - vcm_level)} 2300n {over * (vdd - vcm_level)}
-+ 2301n {vdd - vcm_level} 2800n {vdd - vcm_level} 2801n 0)
+vsignal_p signal_p vcm {over * (vdd - vcm_level)}
 rsource_p signal_p vinp 1k
-vsignal_n signal_n vcm pwl(0 {-over * vcm_level} 2300n {-over * vcm_level}
-+ 2301n {-vcm_level} 2800n {-vcm_level} 2801n 0)
+vsignal_n signal_n vcm {-over * vcm_level}
 rsource_n signal_n vinn 1k
+vstep vring_out step 0
+iload step 0 pwl(0 0 2300n 0 2301n 0.3m 2800n 0.3m 2801n 0)
 
 * REGULATOR AND ITS LOAD
 xsupply ibias vring_out vdd 0 ring_supply
@@ -173,10 +173,11 @@ wrdata supply_loop_high.txt mag_high phase_high
 * STEP RESPONSES
 alterparam over = 0
 reset
-save vring vload#branch
+save vring vload#branch vstep#branch
 tran 100p 3400n
 let rail = v(vring)
 let load = i(vload)
-wrdata supply_steps.txt rail load
+let step_load = i(vstep)
+wrdata supply_steps.txt rail load step_load
 .endc
 .end

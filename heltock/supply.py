@@ -6,7 +6,7 @@ import numpy as np
 from heltock.waves import MeasureError, read_wrdata
 
 # Edges of the supply bench, in seconds: the supply steps up, back, down and
-# back, then the load steps to one pin over range and back. Every segment
+# back, then a bench source adds 0.3 mA to the rail and removes it. Every segment
 # runs to the next edge, and the last one to STOP.
 SUPPLY_EDGES = [300e-9, 800e-9, 1300e-9, 1800e-9]
 LOAD_EDGES = [2300e-9, 2800e-9]
@@ -95,7 +95,7 @@ def step(time, value, edge, stop):
     return {"kick": kick, "late": late, "settle": settle, "final": final}
 
 
-def step_figures(time, rail, load):
+def step_figures(time, rail, load, step_load):
     edges = SUPPLY_EDGES + LOAD_EDGES
     stops = edges[1:] + [STOP]
     steps = [step(time, rail, edge, stop) for edge, stop in zip(edges, stops)]
@@ -107,7 +107,8 @@ def step_figures(time, rail, load):
     shift_down = supply[2]["final"] - supply[3]["final"]
 
     zero_input = window_mean(time, load, SUPPLY_EDGES[-1], LOAD_EDGES[0])
-    over_range = window_mean(time, load, LOAD_EDGES[0] + LATE, LOAD_EDGES[1])
+    stepped = window_mean(time, step_load, LOAD_EDGES[0] + LATE, LOAD_EDGES[1])
+    idle = window_mean(time, step_load, SUPPLY_EDGES[-1], LOAD_EDGES[0])
     return {
         "vring_v": supply[1]["final"],
         "kick_mv": max(s["kick"] for s in supply) * 1e3,
@@ -120,7 +121,7 @@ def step_figures(time, rail, load):
         "load_settle_mv": max(s["late"] for s in loads) * 1e3,
         "load_settle_ns": max(s["settle"] for s in loads) * 1e9,
         "load_zero_ma": zero_input * 1e3,
-        "load_over_ma": over_range * 1e3,
+        "load_step_ma": (stepped - idle) * 1e3,
     }
 
 
@@ -129,8 +130,8 @@ def measure(folder):
     high = read_wrdata(os.path.join(folder, "supply_loop_high.txt"), ["mag_high", "phase_high"], "frequency")
     figures = loop_figures((low[0], low[1]["mag_low"], low[1]["phase_low"]),
                            (high[0], high[1]["mag_high"], high[1]["phase_high"]))
-    time, wave = read_wrdata(os.path.join(folder, "supply_steps.txt"), ["rail", "load"])
-    figures.update(step_figures(time, wave["rail"], wave["load"]))
+    time, wave = read_wrdata(os.path.join(folder, "supply_steps.txt"), ["rail", "load", "step_load"])
+    figures.update(step_figures(time, wave["rail"], wave["load"], wave["step_load"]))
     return figures
 
 

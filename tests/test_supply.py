@@ -89,15 +89,16 @@ def test_step_outside_the_waveform_fails():
         step(time, np.full_like(time, 1.44), 300e-9, 1000e-9)
 
 
-def bench_waveform(kicks, shifts=(0.002, -0.001), load_ma=(1.0, 1.3)):
+def bench_waveform(kicks, shifts=(0.002, -0.001), load_ma=1.0, step_ma=0.3):
     time = np.linspace(0, STOP, 68001)
     rail = np.full_like(time, 1.44)
     for edge, kick in zip(SUPPLY_EDGES + LOAD_EDGES, kicks):
         rail += decay(time, edge, kick, 40e-9)
     rail += np.where((time > SUPPLY_EDGES[0]) & (time <= SUPPLY_EDGES[1]), shifts[0], 0.0)
     rail += np.where((time > SUPPLY_EDGES[2]) & (time <= SUPPLY_EDGES[3]), shifts[1], 0.0)
-    load = np.where((time > LOAD_EDGES[0]) & (time <= LOAD_EDGES[1]), load_ma[1], load_ma[0]) * 1e-3
-    return time, rail, load
+    load = np.full_like(time, load_ma * 1e-3)
+    step_load = np.where((time > LOAD_EDGES[0]) & (time <= LOAD_EDGES[1]), step_ma, 0.0) * 1e-3
+    return time, rail, load, step_load
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -118,7 +119,7 @@ def test_shifts_keep_their_sign():
     assert figures["vring_shift_mv"] == pytest.approx(2, abs=0.05)
     assert figures["vring_v"] == pytest.approx(1.44, abs=1e-4)
     assert figures["load_zero_ma"] == pytest.approx(1.0, abs=1e-3)
-    assert figures["load_over_ma"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["load_step_ma"] == pytest.approx(0.3, abs=1e-3)
 
 
 # FILES
@@ -128,8 +129,8 @@ def write_bench(folder, loop_phase=0.0):
         with open(folder / f"supply_loop_{name}.txt", "w") as handle:
             handle.write(f"frequency mag_{name} phase_{name}\n")
             np.savetxt(handle, np.column_stack([frequency, magnitude, phase + loop_phase]))
-    time, rail, load = bench_waveform([0.01] * 6)
-    write_wrdata(folder / "supply_steps.txt", time, rail=rail, load=load)
+    time, rail, load, step_load = bench_waveform([0.01] * 6)
+    write_wrdata(folder / "supply_steps.txt", time, rail=rail, load=load, step_load=step_load)
 
 
 def test_whole_folder(tmp_path):
@@ -149,5 +150,13 @@ def test_missing_loop_file_fails(tmp_path):
 def test_garbled_steps_fail(tmp_path):
     write_bench(tmp_path)
     (tmp_path / "supply_steps.txt").write_text((CASES / "garbled_wrdata.txt").read_text())
+    with pytest.raises(MeasureError):
+        measure(tmp_path)
+
+
+def test_missing_step_load_fails(tmp_path):
+    write_bench(tmp_path)
+    time, rail, load, _ = bench_waveform([0.01] * 6)
+    write_wrdata(tmp_path / "supply_steps.txt", time, rail=rail, load=load)
     with pytest.raises(MeasureError):
         measure(tmp_path)
