@@ -129,6 +129,7 @@ The supply bench (benches/supply.sp) runs the regulator on the buffer and the ex
 - **Reference offset from mismatch.** With the kit's mismatch on, vring sat at 1.53 to 1.57 V (psr deck, tt, sample 1). Cause: the reference amplifier's pair (4/1) and load (2/2) and the core's sources (4/2) are small, and their offset reaches vref about 11 times. Fix: pair and load of 32 um2 each and sources of 64 um2. On the regulator alone with a 0.75 mA resistive load, three mismatch draws at tt gave 1.394 to 1.413 V against 1.426 V without mismatch, so the divider was raised by 1% to centre the spread.
 - **Long mirror loads left the regulator at ss, -40 C.** With loads of 4/8 the error amplifier's diode needed 1.17 V at 1.62 V, its pair fell into triode and vring sat at 1.56 V with no loop gain. Fix: 8/4 loads, the same area.
 - **Short core sources let vref wander.** Sources of 8/2 gave a DC vring shift of only 0.2 to 0.5 mV for 90 mV, but vref then moved 3 to 9 mV after each step in the transient and three mismatch draws spread vring from 1.30 to 1.42 V. Fix: 8/8 sources. Note that their DC shift is 1.6 to 4.7 mV for 90 mV (regulator alone), because the cascodes are biased in triode (0.04 to 0.06 V across them). A wider cascode diode raised the shift, and the cause is not found yet.
+- **Supply rejection lost on the real load.** With the sizes above, the supply bench at tt (nominal and three mismatch samples, earlier load step) gave a crossing of 7.9 to 8.9 MHz at 51 to 60 degrees and vring 1.439 to 1.480 V, but a DC shift of 5.6 to 12.2 mV for 90 mV, an error of 1.4 to 3.4 mV 300 ns after a supply step and no settling within 0.5 mV in the 500 ns segments. Cause: the core's sources change their current with vdd, because their cascodes sit in triode, and the reference recovers slowly. Not fixed: the cascode bias must keep both devices in saturation from 1.62 V, or the core must take its current from resistors on a regulated node.
 - **A large error amplifier pair kicked the reference.** A pair of 8/4 behind a 20 kOhm and 0.85 pF filter moved vref by 4 to 9 mV after a 0.3 mA load step. Cause: the tail follows the divider's tap, and the pair's gate charge reaches vref. Fix: a pair of 8/1 and a 10 kOhm, 1.7 pF filter, which also raised the crossing to 6 to 9 MHz (46 to 62 degrees) on the regulator alone. The error amplifier's offset reaches vring only 1.16 times.
 - **Load step back from over range.** Returning from one pin over range to zero input, the buffer's vcm is pulled to about 1.1 V by the gate charge of its input devices and takes about 250 ns to come back, while the rings draw up to 0.3 mA more. vring dips by 57 to 152 mV and is still 21 to 97 mV off 300 ns after the edge. The regulator cannot hold vring against a load that is itself still moving, so that row read the buffer. Fix: the supply bench now steps a bench current source of 0.3 mA on the regulator's output with the rings at zero input, and the over-range load is kept for the second loop gain only.
 
