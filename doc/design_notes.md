@@ -117,9 +117,23 @@ The figures below come from the model bench (`signoff sim signoff/heltock.toml m
 - **Ripple read from the words.** The first ripple figure came from the 12-bit words: -123.3 dBFS at tt, sample 1, where the sinc² output before rounding gives -102.0 dBFS with the jitter off. Cause: the component is about 0.005 LSB, and the rounding of an almost constant word decides what is left of it. Fix: ripple_dbfs is read from the sinc² output before rounding, and the words' own figure is printed as ripple_word_dbfs. Note that bin 2047 also holds jitter and quantisation noise (-105.5 dBFS at tt, sample 1, without ripple), and that the two rings' supply slopes differ by less than the sweep resolves, so ripple_dbfs (-95.8 to -105.3 dBFS over the six runs) is an upper bound.
 - **Slow ring left a window without a period.** Under the planted fault ring_control_width, ring_n ran at 19.5 MHz at +0.4 V (tt, sample 1), boundary 0 crossed once in the last window, and the bench stopped without a figure, which a fault check does not count as a catch. Fix: a window that holds no whole period of boundary 0 is left out of the boundary timing, and a window's frequency needs two crossings of four boundaries, not eleven.
 
-## Ring supply (first cuts, not yet in the design)
+## Ring supply
 
-The rings and their control diodes sit on a regulated rail, vring, about 1.44 V, from a block of its own. The first cuts of that block below were run on development copies of the design, and none of them is in the design yet. What the move to vring changed in the rings and the buffer is under Input buffer, Ring pair and Layout. The figures are from the extracted ring pair with schematic blocks around it, or from the regulator alone with a current load where so stated.
+The rings and their control diodes run from vring, about 1.44 V, made by ring_supply from vdd. The reference is a current-mode bandgap of the kit's PNP (one unit against eight separate units): an amplifier holds the two emitter nodes equal, so each branch carries delta VBE over 25 kOhm plus VBE over 264 kOhm, and a copy of twice that current in 104 kOhm gives vref, about 0.98 V. Its sources are long lvt devices (10/10) without cascodes. The error amplifier compares vref with a divider of vring (1.49 to 1) and works for any vring from 0 V. Its output has a lead-lag network (17.5 kOhm and 5 pF, zero near 2 MHz) whose capacitor returns to a diode copy of the drive transistor, which follows vdd. The pass gate is the gate of an lvt diode from vdd, a tenth of the 1200/0.5 lvt pass device, so it is a low impedance that follows vdd, and the amplifier sets the diode's current through an lvt PMOS and an NMOS mirror of 16. The decoupling is one nfet of 20/10 with m = 58, 92 pF read from the impedance at 200 MHz. What the move to vring changed in the rings and the buffer is under Input buffer, Ring pair and Layout.
+
+The supply bench (benches/supply.sp) runs the regulator on the buffer and the extracted ring pair with the sampler gates and routes on the taps. The load is 0.70 to 0.79 mA at zero input and 0.56 to 0.70 mA with one pin over range, so the over-range case is the lighter one.
+
+- **Bandgap sources could not reach their current.** With regular pfet sources (threshold near 1 V) the reference amplifier's output sat at its floor and vring came up at 1.12 V at tt. Fix: lvt sources.
+- **Reference offset from mismatch.** A first core whose amplifier sensed taps of a resistor string above the emitters (pair 4/1, load 2/2, sources 4/2) put vring at 1.53 to 1.57 V with the kit's mismatch (psr deck, tt, sample 1), because the amplifier's offset reached vref about 11 times. In the current-mode core the offset reaches vref about four times (the ratio of the output resistor to the delta-VBE resistor). With a pair of 64 um2 and sources of 25 um2, twelve mismatch draws of the regulator alone at tt spread vring by 2% rms; sources of 100 um2 gave 1% rms (1.41 to 1.46 V). Note that m = 8 on the kit's PNP is one mismatch draw for all eight, so the eight units are separate instances.
+- **Cascodes in triode moved the reference with vdd.** Cascoded sources biased from a narrow diode left 0.04 to 0.06 V across the cascodes at 1.62 V, and the reference moved 1 to 2 mV at DC and settled over about 1 us after a 90 mV step, which set the settling of vring. Fix: long sources (l = 10) without cascodes. The DC sweep of the regulator alone then gives vref within 0.5 mV and vring within 1 mV for 90 mV at every corner.
+- **Slow and overshooting reference start.** After a 10 ns ramp the first start-up paths either left pg near vdd for hundreds of nanoseconds (a weak pull-up on the start node, an nfet switch with its source near 0.8 V) or pulled pg far past its working point, so that vref overshot to 1.3 to 1.5 V and vring followed to 1.58 V. Causes: the gate charge of the long sources on pg; the emitter nodes, held back by the amplifier's input gates, lag the core's current by about 70 ns, so the amplifier keeps pulling pg down after the core already carries its current; and the amplifier's mirror had no current while its tail was off. Fix: a copy of a source detects the core's current directly and stops a 30 uA pull on pg at 2 uA; the amplifier's main tail comes on about 60 ns later through a slow inverter, and a 2.5 uA tail keeps its mirror biased. Until the reference starts, the same signal holds the pass gate down, so vring rises with vdd and the rings start while the reference settles.
+- **Lead-lag capacitor to vdd slewed at start-up.** With the lag capacitor on vdd, the error amplifier's 10 uA tail needed about 450 ns to bring the drive node down to its working level. Fix: the capacitor returns to a diode copy of the drive transistor, so it starts charged near that level and keeps following vdd.
+- **Lead-lag zero too low.** With 23 pF in the lead-lag (zero near 0.4 MHz) vring was still 10 to 13 mV off 300 to 400 ns after a load step at tt. Fix: 5 pF, zero near 2 MHz; the margin stayed above 55 degrees once the pass gate's diode took a tenth of the pass device's width (gate pole near 40 MHz), where a twentieth gave 42 degrees.
+- **A filter on one tap of the first bandgap.** An RC on vref alone made vref wander from 1.04 to 1.65 V. Cause: above the filter's corner the loaded tap had the lower impedance, so the core's feedback turned positive. The current-mode core has no filter.
+- **Load step back from over range.** Returning from one pin over range to zero input, the buffer's vcm is pulled to about 1.1 V by the gate charge of its input devices and takes about 250 ns to come back, so a load step made that way read the buffer and not the regulator. Fix: the supply bench steps a bench current source of 0.3 mA on the regulator's output with the rings at zero input; the over-range load is kept for the second loop gain.
+- **Start-up from a 10 ns ramp settles late.** The rings oscillate at full swing about 60 ns after the ramp, on the start-up path's rail, but vring overshoots to about 1.57 V and settles within 2 mV only about 600 ns after the ramp (slow_cold, -40 C). The startup_fast run is therefore long enough for vring to settle before the post reads it.
+
+The first cuts below were run on development copies, with the regulator alone or an earlier topology, and still explain parts of the design.
 
 - **Regulator amplifier load too small.** A PMOS mirror load of 4/2 needed Vsg = 1.48 V, so the amplifier's output sat low. Fix: a wider lvt load.
 - **Tail copies in triode.** With the amplifier's inputs at VBE (0.74 V) its l = 4 tail copies sat at 0.18 V against the 0.35 V they need. Fix: the inputs sense taps 0.25 V above the emitter nodes of the bandgap core.
