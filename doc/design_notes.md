@@ -36,7 +36,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Three-edge mode.** With a latch length of 4 um one ring stayed in a three-edge mode for 500 ns after a 20 ns ramp. Fix: latch length 3 um; rings started in three- and five-edge states fall back to the fundamental within one period.
 - **Full circuit 20% faster than the block bench.** With the real buffer and samplers the first cut reached 87.8 MHz at full scale and 103 MHz over range at fast_hot, -40 C (rows 85 and 100 MHz). Cause: the block bench loaded each tap with a plain NMOS gate, which is heavier than the StrongARM input while its tail is off, and Ictl over range is higher at -40 C. Fix: auxiliary width from 0.55 to 0.48 um.
 - **Even taps cross higher than odd ones.** On the extracted pair, with the couplings balanced and the samplers' kick compensated, the mean crossing levels of a ring's taps still alternate by about 0.04 V from tap to tap (spread 0.057 to 0.064 V at the three corners, against 0.011 to 0.014 V on the schematic with equal plain-C links). Cause: the outgoing link of every cell couples 0.30 to 0.37 fF to the next stage, which switches later, and the cells alternate in orientation along a row. A run with these couplings moved to ground and equal totals gave the same spread, so plain capacitance does not explain all of it. Not fixed: the project row ring_crossing_spread (0.05 V) stays open with its best figure. A cell whose outgoing link does not cross its own cell would remove it. The spread is a fixed phase error of each threshold, which the model is to carry.
-- **Taps crossed at up to 1.08 V on the lower rail.** At slow_cold -40 C on a 1.44 V rail the taps crossed from 0.14 to 1.08 V and the fast ring ran 8% fast. Cause: the 0.42/3 latch is too weak for the smaller swing, and a ring's two halves drifted about 1 ns apart. A 2 um latch still let one mismatch sample at slow_cold fall into the same state at ring_n's fastest level (model SNDR 35.0 dB, HD2 -35 dBc). Fix: a 0.42/1.5 latch. With it and the other re-centring (Input buffer) the model gave 52.5 to 53.5 dB at slow_cold on both mismatch samples, with vring at 1.40, 1.44 and 1.47 V, HD2 stayed at -66 dBc or below, and the taps crossed from 0.41 to 0.68 V at slow_cold on every rail.
+- **Taps crossed at up to 1.08 V on the lower rail.** At slow_cold -40 C on a 1.44 V rail the taps crossed from 0.14 to 1.08 V and the fast ring ran 8% fast. Cause: the 0.42/3 latch is too weak for the smaller swing, and a ring's two halves drifted about 1 ns apart. A 2 um latch still let one mismatch sample at slow_cold fall into the same state at ring_n's fastest level (model SNDR 35.0 dB, HD2 -35 dBc). Fix: a 0.42/1.5 latch. With it and the re-centred current (Input buffer) the model gave 52.3 to 53.6 dB on both mismatch samples at tt, slow_cold and fast_hot, with vring at 1.40, 1.44 and 1.48 V (1.47 V at slow_cold). HD2 stayed at -65 dBc or below, and the taps crossed from 0.41 to 0.68 V at slow_cold on every rail.
 
 ## Layout
 
