@@ -54,7 +54,7 @@ xmsl sk ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 p
 * DIVIDER
 * The tap reaches the amplifier's gate through xrs, so a bench can break the
 * loop for AC with a source across it.
-xrtop vring fb vss sky130_fd_pr__res_high_po w=0.69 l=51.5 $ 24.5 kOhm, vring 1.49 times vref
+xrtop vring fb vss sky130_fd_pr__res_high_po w=0.69 l=50.3 $ 24 kOhm, vring 1.48 times vref
 xrbot fb vss vss sky130_fd_pr__res_high_po w=0.69 l=104.5 $ 50 kOhm, 20 uA
 xrs fb fbg vss sky130_fd_pr__res_high_po w=0.69 l=10 $ probe point
 

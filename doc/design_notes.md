@@ -119,7 +119,7 @@ The figures below come from the model bench (`signoff sim signoff/heltock.toml m
 
 ## Ring supply
 
-The rings and their control diodes run from vring, about 1.44 V, made by ring_supply from vdd. The reference is a current-mode bandgap of the kit's PNP (one unit against eight separate units): an amplifier holds the two emitter nodes equal, so each branch carries delta VBE over 25 kOhm plus VBE over 264 kOhm, and a copy of twice that current in 104 kOhm gives vref, about 0.98 V. Its sources are long lvt devices (10/10) without cascodes. The error amplifier compares vref with a divider of vring (1.49 to 1) and works for any vring from 0 V. Its output has a lead-lag network (17.5 kOhm and 5 pF, zero near 2 MHz) whose capacitor returns to a diode copy of the drive transistor, which follows vdd. The pass gate is the gate of an lvt diode from vdd, a tenth of the 1200/0.5 lvt pass device, so it is a low impedance that follows vdd, and the amplifier sets the diode's current through an lvt PMOS and an NMOS mirror of 16. The decoupling is one nfet of 20/10 with m = 58, 92 pF read from the impedance at 200 MHz. What the move to vring changed in the rings and the buffer is under Input buffer, Ring pair and Layout.
+The rings and their control diodes run from vring, about 1.44 V, made by ring_supply from vdd. The reference is a current-mode bandgap of the kit's PNP (one unit against eight separate units): an amplifier holds the two emitter nodes equal, so each branch carries delta VBE over 25 kOhm plus VBE over 264 kOhm, and a copy of twice that current in 104 kOhm gives vref, about 0.98 V. Its sources are long lvt devices (10/10) without cascodes. The error amplifier compares vref with a divider of vring (1.48 to 1) and works for any vring from 0 V. Its output has a lead-lag network (17.5 kOhm and 5 pF, zero near 2 MHz) whose capacitor returns to a diode copy of the drive transistor, which follows vdd. The pass gate is the gate of an lvt diode from vdd, a tenth of the 1200/0.5 lvt pass device, so it is a low impedance that follows vdd, and the amplifier sets the diode's current through an lvt PMOS and an NMOS mirror of 16. The decoupling is one nfet of 20/10 with m = 58, 92 pF read from the impedance at 200 MHz. What the move to vring changed in the rings and the buffer is under Input buffer, Ring pair and Layout.
 
 The supply bench (benches/supply.sp) runs the regulator on the buffer and the extracted ring pair with the sampler gates and routes on the taps. The load is 0.70 to 0.79 mA at zero input and 0.56 to 0.70 mA with one pin over range, so the over-range case is the lighter one.
 
