@@ -3,13 +3,14 @@ Heltock supply rejection with the rings running
 
 * SEGMENTS
 * heltock.psr holds the same lengths and reads the last 100 ns of each.
-* A stepped segment lasts until the rings' rail has settled, which the post
-* checks.
-.param base_zero = 200n
-.param stepped = 250n
-.param kdiff_segment = 150n
+* Every segment that starts with a supply step lasts until the rings' rail
+* has settled within 0.5 mV (about 150 ns), which the post checks; the first
+* one also waits for the rings and the rail to settle from the start.
+.param base_zero = 300n
+.param stepped = 280n
+.param kdiff_segment = 250n
 .param base_offset = 200n
-.param base_full = 250n
+.param base_full = 300n
 .param t1 = {base_zero}
 .param t2 = {t1 + stepped}
 .param t3 = {t2 + stepped}
@@ -58,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 xcore.vring
 * t11
-tran 100p 2450n
+tran 100p 2980n
 let tap_p = v(xcore.tp0) - v(xcore.tpb0)
 let tap_n = v(xcore.tn0) - v(xcore.tnb0)
 let rail = v(xcore.vring)

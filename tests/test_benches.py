@@ -78,8 +78,8 @@ def test_rejection_gain_sign():
 
 @pytest.fixture
 def psr_time():
-    """Irregular time steps over 2.6 us, longer than the psr run."""
-    return np.cumsum(np.random.default_rng(11).uniform(5e-12, 40e-12, 115000))
+    """Irregular time steps over 3.2 us, longer than the psr run."""
+    return np.cumsum(np.random.default_rng(11).uniform(5e-12, 40e-12, 142000))
 
 
 PSR_EDGES = [start for start, _ in psr.segment_edges()] + [1e-5]
@@ -149,10 +149,12 @@ def test_psr_full_scale_steps(tmp_path, psr_time, order):
 def kick_settles(kick, length, tau=30e-9):
     """Settling of a kick decaying with tau in a segment of `length`, against
     the window mean, which still holds a little of the kick's tail. The
-    centred 20 ns mean of the kick is 1.0166 times the kick itself."""
-    window = psr.WINDOW
+    centred mean over the smoothing span scales the kick by
+    (2 tau / span) sinh(span / (2 tau))."""
+    window, half = psr.WINDOW, psr.SMOOTHING / 2
     tail = kick * tau / window * (np.exp(-(length - window) / tau) - np.exp(-length / tau))
-    return tau * np.log(kick * 1.0166 / (psr.SETTLED + tail)), tail
+    smoothing = tau / half * np.sinh(half / tau)
+    return tau * np.log(kick * smoothing / (psr.SETTLED + tail)), tail
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -176,13 +178,13 @@ def test_psr_rail_shift_and_settling(tmp_path, psr_time, order):
 
 
 def test_psr_window_before_settling(tmp_path, psr_time):
-    # A 150 mV kick decaying with 30 ns on the +0.36 V base segment settles
-    # only inside its window (158 ns), and stays in the band to its end.
+    # A 150 mV kick decaying with 40 ns on the +0.36 V base segment settles
+    # only inside its window (207 ns), and stays in the band to its end.
     kicks = [0.0] * 11
     kicks[8] = 150e-3
-    rail = settling_rail(psr_time, [0.0] * 11, kicks)
+    rail = settling_rail(psr_time, [0.0] * 11, kicks, tau=40e-9)
     figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + HALF, rail))
-    settle, _ = kick_settles(150e-3, psr.BASE_FULL)
+    settle, _ = kick_settles(150e-3, psr.BASE_FULL, tau=40e-9)
     assert settle > psr.BASE_FULL - psr.WINDOW
     assert figures["window_margin_ns"] == pytest.approx((psr.BASE_FULL - psr.WINDOW - settle) * 1e9,
                                                         abs=1.0)
@@ -190,7 +192,7 @@ def test_psr_window_before_settling(tmp_path, psr_time):
 
 
 def test_psr_short_file_fails(tmp_path, psr_time):
-    time = psr_time[psr_time < 2.3e-6]
+    time = psr_time[psr_time < 2.9e-6]
     with pytest.raises(MeasureError):
         psr.measure(psr_file(tmp_path / "psr.txt", time, HALF + KDIFF + HALF + HALF))
 
