@@ -132,11 +132,13 @@ foreach polarity 1 -1
     set in_min = "$&in"
     set od_pos = "$&odp $&odn"
     set ds_pos = "$&ds1 $&ds2 $&ds3 $&ds4 $&vcm_fs $&vpb"
+    set mirror_pos = "$&ds3 $&ds4"
   else
     set ip_min = "$&ip"
     set in_max = "$&in"
     set od_neg = "$&odp $&odn"
     set ds_neg = "$&ds1 $&ds2 $&ds3 $&ds4 $&vcm_fs $&vpb"
+    set mirror_neg = "$&ds3 $&ds4"
   end
 end
 
@@ -152,6 +154,7 @@ meas tran inbottom avg i(vmonn) from=0.8u to=1u
 * FIGURES
 compose odset values $od_pos $od_neg
 compose dsset values $ds_pos $ds_neg $ds_replica
+compose mirrorset values $mirror_pos $mirror_neg
 let slope = ($ip_max - $ip_min + $in_max - $in_min)/0.8
 let slope_us = slope*1e6
 let ictl_zero_p_ua = $ip_zero*1e6
@@ -162,6 +165,7 @@ let ictl_max_n_ua = $in_max*1e6
 let ictl_min_n_ua = $in_min*1e6
 let aux_overdrive_min_v = vecmin(odset)
 let ds_min_v = vecmin(dsset)
+let mirror_min_v = vecmin(mirrorset)
 let ictl_overrange_top_ua = iptop*1e6
 let ictl_overrange_bottom_ua = inbottom*1e6
 echo "vcm_v = $vcm_zero"
@@ -175,6 +179,7 @@ echo "ictl_min_n_ua = $&ictl_min_n_ua"
 echo "slope_us = $&slope_us"
 echo "aux_overdrive_min_v = $&aux_overdrive_min_v"
 echo "ds_min_v = $&ds_min_v"
+echo "mirror_min_v = $&mirror_min_v"
 echo "ictl_overrange_top_ua = $&ictl_overrange_top_ua"
 echo "ictl_overrange_bottom_ua = $&ictl_overrange_bottom_ua"
 echo "buffer_power_mw = $power_zero"
