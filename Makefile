@@ -77,7 +77,7 @@ sim: rtl
 # the CI corners leave out, once each. The README records the result.
 crossings: all
 	mkdir -p $(BUILD)
-	signoff sim benches/crossings/crossings.toml ring sampler -j 4 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	signoff sim benches/crossings/crossings.toml ring sampler buffer supply -j 4 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 # MISMATCH
 # Supply rejection over 20 fixed-seed samples at tt, outside CI. A sample that

@@ -202,9 +202,9 @@ Converter as built and the ring supply
 The converter as built was reviewed by running its own psr deck with the
 offset step moved to +0.36 V (tt, mismatch sample 1, extracted pair), and by
 rerunning the 20-sample supply rejection on the landed design. The plan for a
-regulated ring rail was then read against the design by hand estimates. The
-ring supply is not yet in the design, so most of these cases stand open in
-signoff/pending with the runs made so far.
+regulated ring rail was then read against the design by hand estimates, and
+the regulator's first cuts were read from the design notes against the plan
+and the kit's model files. Nothing was simulated in those two readings.
 
 .. list-table::
    :header-rows: 1
@@ -219,44 +219,79 @@ signoff/pending with the runs made so far.
        Steps at +0.36 V gave 17.9 dB (11.5 mV input-referred), the
        differential shift 1.9 times the common one.
      - Serious
-     - Planned: the rings and the control diodes on vring, a regulated rail
-       from a new block, ring_supply. Not in the design yet.
-     - The psr bench repeats its steps at +0.36 V and prints
-       rejection_fs_db and the shift ratios. The project rows on them come
-       with the regulator (signoff/pending, ring_supply and
-       supply_rejection_fs).
+     - The rings and the control diodes run from vring, a regulated rail
+       from a new block, ring_supply.
+     - Project rows supply_rejection_fs (at least 30 dB at +0.36 V) and
+       vring_shift (at most 4 mV), psr bench, three corners, three mismatch
+       samples.
    * - The 20-sample supply rejection and the crossings in the README
        predate the buffer's last change.
      - Minor
-     - Rerun on the final design.
-     - `make mismatch` and `make crossings`, not yet rerun, because the
-       design is to change again with the ring supply.
+     - Both rerun on the design with the ring supply.
+     - `make mismatch` and `make crossings`, recorded in the README.
    * - The buffer's mirror loses its headroom on a 1.42 to 1.47 V rail at
        slow_cold, 1.62 V and +full scale.
      - Serious
-     - Planned: control-diode and auxiliary units widened together.
-     - Row buffer_headroom with vring in the stack, once the rail is built.
+     - Control-diode and auxiliary units widened together to 0.96/0.5,
+       mirror gain 7.2.
+     - Project rows buffer_mirror_headroom (at least 0.15 V) and
+       buffer_headroom, buffer bench, three corners.
    * - A bench current in a poly resistor spreads vring by about ±12.5%,
        and no auxiliary current then meets both ring_fmin and
        ring_overrange.
      - Serious
-     - Planned: a bandgap reference from the kit's PNP.
-     - Rows ring_fmin and ring_overrange and a project row on the vring
-       band, once the rail is built.
+     - A current-mode bandgap reference from the kit's PNP.
+     - Project row supply_level (1.40 to 1.48 V, three corners, three
+       mismatch samples); rows ring_fmin and ring_overrange; the crossings.
    * - An uncascoded copy of the bias in the reference moves vring by 9 to
        15 mV for a 90 mV step.
      - Serious
-     - Planned: cascoded copies, or the reference hung from vring itself.
-     - A project row on the vring shift in the psr bench, once the rail is
-       built.
+     - The reference takes no bias copy: its core sets its own current,
+       through long sources (l = 10), and the DC sweep of the regulator
+       alone moves vref by under 0.5 mV for 90 mV.
+     - Project row vring_shift (psr bench); the supply bench prints the
+       DC shift.
    * - The start-up post counts a ring against 0.8 vdd, which taps that peak
        at vring may never reach.
      - Minor
-     - Planned: count against 80% of the settled vring and check that vring
-       settles in its band.
-     - Rows startup and startup_fast, once the rail is built.
+     - The post counts against 80% of the settled vring and prints it.
+     - Rows startup and startup_fast, and project rows startup_vring and
+       startup_fast_vring on the vring band.
    * - A row on the ratio of differential to common shift fails when the
        regulator works, because both shifts are then tiny.
      - Minor
      - The ratio is printed, not bounded.
      - The psr bench's shift_ratio figures.
+   * - The regulator's first decoupling capacitor was one device, because
+       the kit's devices take mult only into their mismatch.
+     - Serious
+     - m = 58 on the kit's nfet, and the capacitance read from the
+       impedance at 200 MHz.
+     - Project row supply_decoupling (at least 80 pF).
+   * - A supply step is a current step into vring through the pass
+       device's output conductance, and a window that opens too early
+       reads the regulator's transient as DC error.
+     - Serious
+     - The pass gate is a diode to vdd and the lag capacitor returns to a
+       node that follows vdd; the psr windows open after the rail has
+       settled within 0.5 mV.
+     - Project rows supply_kick (at most 30 mV), supply_settle (at most
+       1 mV 300 ns after a step) and psr_rail_settled.
+   * - The first regulator's loop ran through the reference and could switch
+       itself off at a low vring.
+     - Serious
+     - The error amplifier compares vref with a divider of vring and works
+       from 0 V; the pass gate is held on until the reference runs.
+     - Rows startup and startup_fast with their vring rows, every corner,
+       both temperatures.
+   * - The phase margin was shown at one load.
+     - Serious
+     - Margin at zero input and with one pin over range, and a settled
+       load step.
+     - Project rows supply_phase_margin (at least 45 degrees, worse of
+       both loads) and supply_load_settle.
+   * - The 0.42/3 latch lets a ring's halves drift apart on the lower rail.
+     - Minor
+     - Latch 0.42/1.5, ring pair redrawn.
+     - Rows ring_crossing_low and ring_crossing_high; sndr at every corner
+       and sample.
