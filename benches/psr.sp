@@ -4,18 +4,20 @@ Heltock supply rejection with the rings running
 * SEGMENTS
 * heltock.psr holds the same lengths and reads the last 100 ns of each.
 * Every segment that starts with a supply step lasts until the rings' rail
-* has settled within 0.5 mV (about 150 ns), which the post checks; the first
+* has settled within 0.5 mV (up to about 240 ns at slow_cold, where the
+* first Kdiff segment returns to 1.62 V), which the post checks; the first
 * one also waits for the rings and the rail to settle from the start.
-.param base_zero = 300n
-.param stepped = 280n
-.param kdiff_segment = 250n
+.param base_zero = 320n
+.param stepped = 320n
+.param kdiff_plus = 350n
+.param kdiff_minus = 150n
 .param base_offset = 200n
-.param base_full = 300n
+.param base_full = 330n
 .param t1 = {base_zero}
 .param t2 = {t1 + stepped}
 .param t3 = {t2 + stepped}
-.param t4 = {t3 + kdiff_segment}
-.param t5 = {t4 + kdiff_segment}
+.param t4 = {t3 + kdiff_plus}
+.param t5 = {t4 + kdiff_minus}
 .param t6 = {t5 + base_offset}
 .param t7 = {t6 + stepped}
 .param t8 = {t7 + stepped}
@@ -59,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 xcore.vring
 * t11
-tran 100p 2980n
+tran 100p 3270n
 let tap_p = v(xcore.tp0) - v(xcore.tpb0)
 let tap_n = v(xcore.tn0) - v(xcore.tnb0)
 let rail = v(xcore.vring)

@@ -18,7 +18,7 @@ rsource_n signal_n vinn 1k
 set wr_singlescale
 set wr_vecnames
 save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 xcore.ctrlp xcore.ctrln xcore.vring vdd
-tran 100p 1.22u
+tran 100p 1.45u
 let tap_p = v(xcore.tp0) - v(xcore.tpb0)
 let tap_n = v(xcore.tn0) - v(xcore.tnb0)
 let supply = v(vdd)

@@ -78,8 +78,8 @@ def test_rejection_gain_sign():
 
 @pytest.fixture
 def psr_time():
-    """Irregular time steps over 3.2 us, longer than the psr run."""
-    return np.cumsum(np.random.default_rng(11).uniform(5e-12, 40e-12, 142000))
+    """Irregular time steps over 3.5 us, longer than the psr run."""
+    return np.cumsum(np.random.default_rng(11).uniform(5e-12, 40e-12, 156000))
 
 
 PSR_EDGES = [start for start, _ in psr.segment_edges()] + [1e-5]
@@ -160,17 +160,17 @@ def kick_settles(kick, length, tau=30e-9):
 @pytest.mark.parametrize("order", [0, 1])
 def test_psr_rail_shift_and_settling(tmp_path, psr_time, order):
     # Stepped segments 1 and 9 carry +3 mV and -2 mV, in either order; every
-    # segment after the first starts with a kick decaying with 30 ns, 30 mV on
+    # segment after the first starts with a kick decaying with 50 ns, 30 mV on
     # the -2 mV segment and 0.4 mV, inside the band, elsewhere. The 30 mV
-    # kick settles after 122 ns, which leaves its window less margin than the
-    # 50 ns of the Kdiff segments.
+    # kick settles after about 205 ns, which leaves its window less margin
+    # than the 50 ns of the second Kdiff segment.
     shifts = [0.0] * 11
     shifts[1], shifts[9] = (3e-3, -2e-3)[::1 - 2 * order]
     kicks = [0.0] + [0.4e-3] * 10
     kicks[1 if order else 9] = 30e-3
-    rail = settling_rail(psr_time, shifts, kicks)
+    rail = settling_rail(psr_time, shifts, kicks, tau=50e-9)
     figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + HALF, rail))
-    settle, _ = kick_settles(30e-3, psr.STEPPED)
+    settle, _ = kick_settles(30e-3, psr.STEPPED, tau=50e-9)
     assert figures["vring_shift_mv"] == pytest.approx(3.0, abs=0.005)
     assert figures["vring_settle_ns"] == pytest.approx(settle * 1e9, abs=1.0)
     assert figures["window_margin_ns"] == pytest.approx((psr.STEPPED - psr.WINDOW - settle) * 1e9,
@@ -178,13 +178,13 @@ def test_psr_rail_shift_and_settling(tmp_path, psr_time, order):
 
 
 def test_psr_window_before_settling(tmp_path, psr_time):
-    # A 150 mV kick decaying with 40 ns on the +0.36 V base segment settles
-    # only inside its window (207 ns), and stays in the band to its end.
+    # A 150 mV kick decaying with 45 ns on the +0.36 V base segment settles
+    # only inside its window (about 258 ns), and stays in the band to its end.
     kicks = [0.0] * 11
     kicks[8] = 150e-3
-    rail = settling_rail(psr_time, [0.0] * 11, kicks, tau=40e-9)
+    rail = settling_rail(psr_time, [0.0] * 11, kicks, tau=45e-9)
     figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + HALF, rail))
-    settle, _ = kick_settles(150e-3, psr.BASE_FULL, tau=40e-9)
+    settle, _ = kick_settles(150e-3, psr.BASE_FULL, tau=45e-9)
     assert settle > psr.BASE_FULL - psr.WINDOW
     assert figures["window_margin_ns"] == pytest.approx((psr.BASE_FULL - psr.WINDOW - settle) * 1e9,
                                                         abs=1.0)
@@ -192,7 +192,7 @@ def test_psr_window_before_settling(tmp_path, psr_time):
 
 
 def test_psr_short_file_fails(tmp_path, psr_time):
-    time = psr_time[psr_time < 2.9e-6]
+    time = psr_time[psr_time < 3.2e-6]
     with pytest.raises(MeasureError):
         psr.measure(psr_file(tmp_path / "psr.txt", time, HALF + KDIFF + HALF + HALF))
 
@@ -210,8 +210,8 @@ def test_psr_deck_matches_segments():
     deck = (Path(__file__).parents[1] / "benches" / "psr.sp").read_text()
     params = dict(re.findall(r"^\.param (\w+) = (\S+)$", deck, re.M))
     lengths = [parse_time(params[name]) for name in
-               ("base_zero", "stepped", "kdiff_segment", "base_offset", "base_full")]
-    assert lengths == pytest.approx([psr.BASE_ZERO, psr.STEPPED, psr.KDIFF_SEGMENT,
+               ("base_zero", "stepped", "kdiff_plus", "kdiff_minus", "base_offset", "base_full")]
+    assert lengths == pytest.approx([psr.BASE_ZERO, psr.STEPPED, psr.KDIFF_PLUS, psr.KDIFF_MINUS,
                                      psr.BASE_OFFSET, psr.BASE_FULL], rel=1e-9)
     stop = re.search(r"^tran 100p (\S+)$", deck, re.M).group(1)
     assert parse_time(stop) == pytest.approx(psr.segment_edges()[-1][1], rel=1e-9)
