@@ -84,7 +84,7 @@ crossings: all
 # fails the row still gets its line in the summary, so signoff's own exit status
 # is ignored here; a sample that did not run leaves no figures and fails the summary.
 mismatch: layout
-	-signoff sim signoff/heltock.toml psr --corner tt --samples 20 -j 6 --out $(BUILD)/signoff/mismatch
+	-signoff sim signoff/heltock.toml psr --corner tt --samples 20 -j 20 --out $(BUILD)/signoff/mismatch
 	$(PYTHON) -m heltock.mismatch $(BUILD)/signoff/mismatch/spec/psr tt 20 $(BUILD)/mismatch/psr_tt.txt
 
 signoff: all
