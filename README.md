@@ -1,12 +1,13 @@
 # Heltock
 
-Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a differential input of up to ±0.4 V peak about an on-chip common mode into 12-bit words at 2 MS/s, for a 1 MHz band, from a 1.62 to 1.98 V supply over -40 to 85 C. Two 11-stage rings of PMOS cross-coupled delay cells are driven pseudo-differentially by a PMOS source-follower buffer that works in current, 22 StrongARM samplers take every tap at 100 MHz, and the logic decodes each ring's phase, takes its first difference modulo 22, subtracts the rings and decimates by 50 with a sinc² filter.
+Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a differential input of up to ±0.4 V peak about an on-chip common mode into 12-bit words at 2 MS/s, for a 1 MHz band, from a 1.62 to 1.98 V supply over -40 to 85 C. Two 11-stage rings of PMOS cross-coupled delay cells are driven pseudo-differentially by a PMOS source-follower buffer that works in current, 22 StrongARM samplers take every tap at 100 MHz, and the logic decodes each ring's phase, takes its first difference modulo 22, subtracts the rings and decimates by 50 with a sinc² filter. The rings and their control diodes run from vring, a 1.44 V rail that ring_supply regulates from vdd with a bandgap reference, so the gain does not follow the supply.
 
 ```
  vinp ─┐                  ┌─ ring_p (11 stages) ─ 11 taps ─┐
        ├─ input_buffer ───┤                                 ├─ 22 samplers ─ phase_p, phase_n ─ heltock_dsp ─ code[11:0], valid, overload
  vinn ─┘  vcm, ibias      └─ ring_n (11 stages) ─ 11 taps ─┘        ▲
-          ctrlp, ctrln                                         clock_tree ◄─ clk (100 MHz)
+          ctrlp, ctrln        ▲ vring                          clock_tree ◄─ clk (100 MHz)
+                         ring_supply ◄─ vdd, ibias
 ```
 
 ## Results
@@ -113,7 +114,7 @@ The converter's gain follows the supply. At a fixed control current each ring's 
 
 ![Ring pair layout](doc/ring_pair_layout.png)
 
-The ring pair is 54.5 x 32.8 um. Ring_p's two rows lie above ring_n's, which are their mirror image, so stage k of both rings sits in the same column. A grounded shield runs between the rings and between each ring's two rows. Each ring is folded so that its turn and wrap are no longer than its other links, and its taps leave on shielded metal4 stubs, ring_p's at the top edge and ring_n's at the bottom. Every tap net carries 5.1 to 6.5 fF of wiring, and no coupling between the rings exceeds 0.04 fF.
+The ring pair is 54.5 x 32.8 um. Ring_p's two rows lie above ring_n's, which are their mirror image, so stage k of both rings sits in the same column. A grounded shield runs between the rings and between each ring's two rows. Each ring is folded so that its turn and wrap are no longer than its other links, and its taps leave on shielded metal4 stubs, ring_p's at the top edge and ring_n's at the bottom. The ring cells' sources and n-wells are on vring. Every tap net carries 5.1 to 6.5 fF of wiring, and no tap of one ring couples more than 0.007 fF to a tap of the other.
 
 ## Set-up
 
@@ -124,7 +125,7 @@ make            # lint and compile the RTL, build the co-simulation image, assem
 bash .ci/run    # install what is missing, build, run the tests, then signoff on every configuration
 ```
 
-`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest), the Icarus logic testbench and the cocotb bench. `make layout` draws the ring pair into build/layout/ring_pair.gds, and `make layout-png` redraws doc/ring_pair_layout.png from it. After a signoff run, `make plots RUN="..."` redraws doc/tuning_curves.png and doc/spectrum.png from the model bench's runs in build/signoff/heltock/spec/model and names the run in each file. Outside CI, `make mismatch` runs the psr bench at tt over 20 fixed-seed samples and writes each sample's rejection and input-referred error, with their mean, standard deviation and rms, to build/mismatch/psr_tt.txt, and `make crossings` runs the ring and sampler benches at the crossings above.
+`make sim BENCH=whole CORNER=tt` runs one bench at one corner while designing. `make test` runs the measurement tests (pytest), the Icarus logic testbench and the cocotb bench. `make layout` draws the ring pair into build/layout/ring_pair.gds, and `make layout-png` redraws doc/ring_pair_layout.png from it. After a signoff run, `make plots RUN="..."` redraws doc/tuning_curves.png and doc/spectrum.png from the model bench's runs in build/signoff/heltock/spec/model and names the run in each file. Outside CI, `make mismatch` runs the psr bench at tt over 20 fixed-seed samples and writes each sample's rejection and input-referred error, with their mean, standard deviation and rms, to build/mismatch/psr_tt.txt, and `make crossings` runs the ring, sampler, buffer and supply benches at the crossings above.
 
 The project needs `signoff`, the sign-off command of this workplace, on the PATH. CI runs `signoff run` on each configuration in `signoff/` (heltock.toml for the whole channel, ring_pair.toml for the drawn ring pair). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row.
 
@@ -132,11 +133,12 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
+| ring_supply | spice/ring_supply.spice | ibias vring vdd vss | current-mode bandgap of the kit's PNP with its amplifier and start-up, error amplifier with a lead-lag network, pass gate driven as a diode at vdd through a mirror of 16, lvt pass device 1200/0.5, start-up hold on the pass gate, 92 pF of MOS decoupling |
 | input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vring vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 7.2, control diodes of 16 auxiliary units on vring, each control line held by a 1.4 pF NMOS capacitor |
 | ring_pair | spice/ring_pair.spice, layout/ring_pair.tcl | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vring vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
 | sampler | spice/sampler.spice | inp inn clk q qb vdd vss | PMOS-input StrongARM latch that evaluates while clk is low, a dummy on each input against the tail's kick-back, one inverter a side, NAND SR latch |
 | clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | three inversions to each sampler clock (ck0..ck21 are clk inverted), four to clk_logic, balanced |
-| heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the four blocks joined with the tap routes' estimated loads; included by the benches, never listed as a cell |
+| heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the five blocks joined with the tap routes' estimated loads; included by the benches, never listed as a cell |
 | heltock_dsp | rtl/heltock_dsp.sv | clk rst_n phase_p[10:0] phase_n[10:0] code[11:0] valid overload test_phase_p[10:0] test_phase_n[10:0] | falling-edge capture, tap and decode registers, modulo-22 difference, subtraction, sinc² by 50, 12-bit word |
 
 The samplers evaluate while clk is high and reset from its falling edge, on which the logic registers the latch outputs. The logic registers them again on the rising edge and decodes them in a stage of its own, because half a period was too short for the decode and the difference at the slow corner; a sample reaches the word 6 clocks later. The word is the sinc² output (DC gain 2500) times 7/128, rounded and saturated, so the widest ring span that the rows allow (85 against 20 MHz) still fits in 12 bits.

@@ -4,7 +4,9 @@ Heltock converts a differential input of up to ±0.4 V peak into 12-bit words at
 
 ## Design
 
-The input buffer turns each input pin into a control current. A PMOS source follower in its own well drives a poly resistor, and an NMOS mirror (gain 7.5) takes that current to a diode of 16 auxiliary-sized PMOS units at vdd, whose gate is the control line of one ring. Raising vinp speeds ring_p and slows ring_n. Because the control is a current referred to vdd, a supply step moves both rings by about 1 MHz, and the follower's own current source bounds each ring's speed whatever the pin voltage.
+The input buffer turns each input pin into a control current. A PMOS source follower in its own well drives a poly resistor, and an NMOS mirror (gain 7.2) takes that current to a diode of 16 auxiliary-sized PMOS units on vring, whose gate is the control line of one ring. Raising vinp speeds ring_p and slows ring_n. The follower's own current source bounds each ring's speed whatever the pin voltage.
+
+The rings and their control diodes run from vring, about 1.44 V, which ring_supply regulates from vdd with a bandgap reference of the kit's PNP, an error amplifier and an lvt PMOS pass device. Each ring swings between ground and vring at a current fixed by the buffer, so its frequency, and with it the converter's gain, no longer follows vdd. The samplers, the clock tree and the buffer's current sources stay on vdd.
 
 Each ring has 11 PMOS cross-coupled delay cells and a crossed wrap, so its 22 tap crossings a period form a circular thermometer code. The rings run at about 40 MHz at zero input and at 22 to 62 MHz over full scale and the corners, always below the 100 MHz sample rate. Every tap drives a PMOS-input StrongARM latch with an SR latch, clocked through a balanced inverter tree. The logic registers the 22 latch outputs on the falling clock edge, decodes each ring's phase (0 to 21), takes its first difference modulo 22, subtracts the two rings and decimates by 50 with a sinc² filter. The word is the filter output times 7/128, rounded and saturated.
 
