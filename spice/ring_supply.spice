@@ -36,8 +36,9 @@ xml2 pg rload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40
 * REFERENCE START-UP
 * xmdc, a source copy, drives det against a 3.3 uA sink, three quarters of
 * the core's current at its lowest corner and above the current at which
-* the PNPs stop conducting and both branches balance as plain resistors. Until the copy carries more, ks
-* is high: xmss sinks about 30 uA from pg and the amplifier's tail is off.
+* the PNPs stop conducting and both branches balance as plain resistors.
+* Until the copy carries more, ks is high: xmss sinks about 30 uA from pg
+* and the amplifier's tail is off.
 * The copy reads pg at once, so the pull stops in time. The tail comes on
 * about 60 ns later, once the emitter nodes have caught up, so the
 * amplifier takes over near balance rather than pulling pg on from their
