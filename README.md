@@ -60,36 +60,34 @@ The worst difference is 0.08% of the model's full-scale span (1733 LSB from -0.4
 
 ### Supply rejection over 20 samples
 
-`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its two commands (the psr bench with 20 samples, then the summary), run by hand with six simulations at once on commit e52faa0, before the input buffer's mirror and transfer resistors were last changed, gave, in dB and in mV input-referred. It has not been rerun here on the present buffer, whose mirror has half the degeneration, so these figures stand for the earlier design only. The review of the converter as built reports 31.4 to 46.9 dB and 1.30 mV rms over 20 samples at tt on the present design, from its own run. We leave the rerun until the ring supply is in the design, which will change these figures again:
+`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its run on commit cbc84b7, the design of the CI run below except for the start-up threshold of the reference (see the design notes, Ring supply), gave, in dB and in mV input-referred, at zero input and +20 mV (the worse of the two) and at +0.36 V:
 
-| Sample | dB | mV | Sample | dB | mV |
-|---|---|---|---|---|---|
-| 1 | 38.42 | 1.079 | 11 | 37.86 | 1.151 |
-| 2 | 35.94 | 1.437 | 12 | 32.49 | 2.137 |
-| 3 | 39.33 | 0.972 | 13 | 36.08 | 1.414 |
-| 4 | 46.47 | 0.427 | 14 | 43.46 | 0.604 |
-| 5 | 39.37 | 0.968 | 15 | 32.43 | 2.153 |
-| 6 | 33.33 | 1.940 | 16 | 41.69 | 0.741 |
-| 7 | 38.01 | 1.131 | 17 | 34.49 | 1.697 |
-| 8 | 35.12 | 1.578 | 18 | 46.51 | 0.425 |
-| 9 | 37.52 | 1.197 | 19 | 43.72 | 0.586 |
-| 10 | 37.44 | 1.208 | 20 | 43.44 | 0.605 |
+| Sample | dB | mV | dB at +0.36 V | mV at +0.36 V | Sample | dB | mV | dB at +0.36 V | mV at +0.36 V |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 34.00 | 1.795 | 33.59 | 1.883 | 11 | 39.18 | 0.989 | 40.68 | 0.832 |
+| 2 | 42.30 | 0.691 | 38.37 | 1.086 | 12 | 38.16 | 1.112 | 37.10 | 1.257 |
+| 3 | 42.09 | 0.708 | 33.08 | 1.996 | 13 | 36.63 | 1.327 | 44.86 | 0.514 |
+| 4 | 41.40 | 0.766 | 30.82 | 2.589 | 14 | 38.76 | 1.038 | 64.61 | 0.053 |
+| 5 | 48.76 | 0.328 | 35.44 | 1.521 | 15 | 36.57 | 1.336 | 35.93 | 1.437 |
+| 6 | 40.26 | 0.874 | 42.30 | 0.691 | 16 | 47.43 | 0.382 | 40.74 | 0.826 |
+| 7 | 42.57 | 0.669 | 46.47 | 0.427 | 17 | 34.13 | 1.768 | 48.55 | 0.336 |
+| 8 | 40.91 | 0.810 | 37.23 | 1.238 | 18 | 40.96 | 0.806 | 40.59 | 0.841 |
+| 9 | 41.98 | 0.716 | 33.96 | 1.804 | 19 | 37.30 | 1.228 | 38.04 | 1.128 |
+| 10 | 48.26 | 0.348 | 47.92 | 0.362 | 20 | 1.87 | 72.570 | 45.17 | 0.496 |
 
-Every sample meets 30 dB (worst 32.4 dB). The error is a magnitude, so its rms (1.28 mV) stands for the sigma of the signed error, and that misses the plan's 0.95 mV. The standard deviation of the magnitudes is 0.54 mV and their mean 1.17 mV. Part of each figure is the samplers' kick-back, which modulates the ring periods at the beat with the clock and is read in 100 ns windows; the largest mismatch is that of the 22 auxiliary devices of each ring.
+Sample 20 began its run with the reference in a low-current state, vring near 0.4 V, until the first supply step lifted it, so its zero-input figure (1.87 dB) reads that fault and not the rails' mismatch. The start-up threshold was raised to take the reference out of that state, and with it the same sample's operating point starts at vring 1.41 V; the 20-sample run has not been repeated on that design. Over samples 1 to 19 the input-referred error has a mean of 0.93 mV, a standard deviation of 0.42 mV and an rms of 1.02 mV (worst 34.0 dB), so the plan's target of 0.95 mV for its sigma is still missed. At +0.36 V every sample meets 30 dB (worst 30.8 dB, rms 1.24 mV).
 
 ### Crossings
 
-`make crossings` runs the ring and sampler benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml). Its run on commit e52faa0, on the extracted pair, before the input buffer's last change (not rerun since):
+`make crossings` runs the ring, sampler, buffer and supply benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml), with the extracted ring pair. Its run on commit cbc84b7:
 
-| Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Sampler (ns) |
-|---|---|---|---|---|
-| sf, 1.62 V, -40 C | 22.9 | 55.3 | 59.0 | 1.55 |
-| sf, 1.62 V, 85 C | 24.4 | 52.8 | 58.3 | 0.98 |
-| fs, 1.62 V, -40 C | 22.9 | 54.6 | 63.9 | 0.93 |
-| fs, 1.62 V, 85 C | 24.2 | 51.3 | 61.6 | 0.87 |
-| ff, 1.62 V, -40 C | 23.7 | 59.0 | 70.3 | not run |
+| Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Sampler (ns) | vring (V) | Regulator margin (deg) | Mirror headroom (V) |
+|---|---|---|---|---|---|---|---|
+| sf, 1.62 V, -40 / 85 C | 27.2 / 29.8 | 67.2 / 65.9 | 79.2 / 81.8 | 1.55 / 0.98 | 1.463 | 77.4 | 0.305 |
+| fs, 1.62 V, -40 / 85 C | 26.1 / 29.4 | 62.9 / 61.4 | 74.6 / 74.8 | 0.93 / 0.87 | 1.443 | 75.2 | 0.522 |
+| ff, 1.62 V, -40 C | | | 82.1 | not run | 1.441 | 68.5 | 0.458 |
 
-All meet their rows. The start-up bench with a 10 ns ramp at fast_hot and 1.62 V is the CI row startup_fast (52.1 and 57.7 ns).
+All meet their rows. The supply and buffer benches run at each corner's own temperature, 27 C at sf and fs and -40 C at ff.
 
 ### Input buffer
 

@@ -75,7 +75,8 @@ Heltock carries the all-digital VCO-based ADC of the 65 nm thesis (The design of
 | Samplers | D flip-flops on each tap | a PMOS-input StrongARM latch with an SR latch on each differential tap | a decision that does not depend on the taps' rail swing, at their real crossing levels (0.25 to 0.65 V), within 2 ns |
 | Supply | 1 V | 1.62 to 1.98 V | the MCU's core supply on SKY130, whose low-threshold devices need about 0.6 V at -40 C |
 | Ring speed | 77 to 286 MHz at 572 MS/s, each tap's transitions counted by XOR | 22 to 62 MHz against a 100 MHz clock | each ring advances less than one period a sample, so the phase difference modulo 22 is exact and a bound on the control current keeps it so beyond full scale |
-| Control | a voltage on the auxiliary PMOS gates | a current, mirrored into a diode of auxiliary units at vdd | a gate drive referred to vdd rather than to ground, so the ring speed neither follows the supply one for one nor falls to its floor at slow_cold |
+| Control | a voltage on the auxiliary PMOS gates | a current, mirrored into a diode of auxiliary units on the rings' rail | a gate drive referred to the rail rather than to ground, so the ring speed neither follows the supply one for one nor falls to its floor at slow_cold |
+| Ring supply | the core supply | vring, 1.44 V from a bandgap-referenced regulator | a ring that swings rail to rail at a fixed current runs slower on a higher rail, so on vdd the gain followed the supply by about 3% for 90 mV |
 
 ## Plots
 
