@@ -146,15 +146,16 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 | Bench | Deck | What it prints | Corners | Minutes a run |
 |---|---|---|---|---|
 | whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 26.7 to 28.2 |
-| agreement | heltock/agreement.py (benches/whole.sp at five inputs, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model and its mean word | tt | 27.3 |
+| agreement | heltock/agreement.py (benches/whole.sp at five inputs for 1.3 us, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model | tt | 27.3 |
 | model | heltock/modelbench.py (benches/model/sweep.sp, offsets.sp, noise.sp) | sndr_db, ripple_dbfs, hd2_dbc, hd3_dbc, each ring's f0, Kvco, kdd (from a 5 MHz, 50 mV supply ripple, its magnitude signed by its in-phase part, and the quadrature part) and threshold errors, the rail's ripple, kappa_noise_estimate, the SNDR with each error added in turn | 3 corners x 2 samples | 13.8 to 14.7 |
 | ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 2.4 to 3.7 |
-| startup | benches/startup.sp | delay_ns after a 1 us ramp | 3 corners x 2 temperatures at 1.62 V | 5.6 to 6.8 |
-| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp | 3 corners x 2 temperatures at 1.62 V | 2.2 to 2.8 |
-| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v, and at +0.36 V rejection_fs_db, input_referred_fs_mv, common_shift_fs_mhz, with the ratio of differential to common shift at each input | 3 corners x 3 samples | 11.6 to 15.2 |
+| startup | benches/startup.sp | delay_ns after a 1 us ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 5.6 to 6.8 |
+| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 2.2 to 2.8 |
+| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v, and at +0.36 V rejection_fs_db, input_referred_fs_mv, common_shift_fs_mhz, with the ratio of differential to common shift at each input; vring_v, vring_shift_mv, vring_settle_ns and window_margin_ns (time from the rail's settling within 0.5 mV to each window's opening) | 3 corners x 3 samples | 11.6 to 15.2 |
 | deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 14.5 to 15.7 |
+| supply | benches/supply.sp (ring_supply on the buffer and the extracted ring pair, sampler gates and routes on the taps) | phase margin and crossing at zero input and with one pin over range, decoupling_pf from the impedance at 200 MHz, vring_v, kick_mv, settle_mv and settle_ns after +-90 mV steps, the DC shift, and a 0.3 mA load step's kick and error | 3 corners x 3 samples | @supply@ |
 | sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.9 to 1.1 |
-| buffer | benches/buffer.sp | Ictl, vcm, auxiliary overdrive, current-source headroom, power | 3 corners | under 0.1 |
+| buffer | benches/buffer.sp (with ring_supply for vring) | Ictl, vcm, vring, auxiliary overdrive, current-source and mirror headroom, power | 3 corners | under 0.1 |
 | logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.3 |
 | flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 11.0 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
