@@ -142,6 +142,6 @@ The first cuts below were run on development copies, with the regulator alone or
 - **Tail copies in triode.** With the amplifier's inputs at VBE (0.74 V) its l = 4 tail copies sat at 0.18 V against the 0.35 V they need. Fix: the inputs sense taps 0.25 V above the emitter nodes of the bandgap core.
 - **Standard PMOS pass device could not be driven.** Its threshold is about 1.0 V and the amplifier's output cannot go below about 0.45 V, so it failed at 1.62 V. Fix: an lvt pass device (800/1).
 - **Kit model error at ss.** A pfet of 0.42/20 falls in a bin with a negative Pclm, and ngspice stops. Fix: l = 8.
-- **Decoupling capacitor a sixtieth of its size.** The decoupling device was written as one 20/10 nfet with mult=58, and the regulator's first AC and transient figures were taken with it. A second pass device written with mult=2 changed no figure, while the same device as a second instance did, so this ngspice ignores mult on the kit's devices and the rail had about 1.7 pF, not 100 pF. Fix: repeated instances, as for our own subcircuits; the size is still open.
-- **Regulator relaxed at start-up.** After a 10 ns ramp to 1.8 V (tt, regulator alone with a 1 mA load), the start-up pulled the pass gate down, vring overshot to 1.75 V, the amplifier then shut the pass device, and vring fell through about 1.0 V, where the amplifier's input pair and tail stop working, and on to 0 V. The start-up caught it only 100 ns later, because its sense node recovered through 1 uA, and at ss -40 C, 1.62 V, vring was still at 0.21 V after 400 ns. Cause: the error reaches the amplifier through the bandgap core, which passes about 1/20 of a vring error, so the amplifier slews slowly against the pass gate and its zero capacitor (about 17 pF), and it dies below about 1.0 V. With a detector of two lvt thresholds, two inverters to the pull-down and an 80 uA tail, the collapse no longer occurred at tt, ss -40 C and ff 85 C, but vring still overshot to 1.6 to 1.9 V and took up to 600 ns to settle at ss -40 C, and the tail's phase margin fell to 36 to 47 degrees at ff. Not fixed.
-- **Supply steps kick vring.** With the regulator alone (1 mA load, 3 pF of ring load, 1.7 pF of decoupling), a 90 mV step with 1 ns edges kicked vring by 44 mV at tt and 66 mV at ss -40 C, 1.62 V, and the mean over 50 to 150 ns after the step was still 6 to 23 mV away, against the 4 mV that the planned vring shift row allows. Cause: the pass gate follows vdd, but the pass device's output conductance (gm/gds about 19, and far less in triode at 1.62 V) turns the step into a current step on a small capacitance, faster than the loop (1 to 5 MHz) corrects it. Not fixed.
+- **Decoupling capacitor a sixtieth of its size.** The decoupling device was written as one 20/10 nfet with mult=58, and the regulator's first AC and transient figures were taken with it. A second pass device written with mult=2 changed no figure, while the same device as a second instance did, so this ngspice ignores mult on the kit's devices and the rail had about 1.7 pF, not 100 pF. Fix: m = 58 on the kit's instance (one mismatch draw, harmless for a capacitor), and the supply bench reads 92 pF from the impedance at 200 MHz.
+- **Regulator relaxed at start-up.** After a 10 ns ramp to 1.8 V (tt, regulator alone with a 1 mA load), the start-up pulled the pass gate down, vring overshot to 1.75 V, the amplifier then shut the pass device, and vring fell through about 1.0 V, where the amplifier's input pair and tail stop working, and on to 0 V. The start-up caught it only 100 ns later, because its sense node recovered through 1 uA, and at ss -40 C, 1.62 V, vring was still at 0.21 V after 400 ns. Cause: the error reaches the amplifier through the bandgap core, which passes about 1/20 of a vring error, so the amplifier slews slowly against the pass gate and its zero capacitor (about 17 pF), and it dies below about 1.0 V. With a detector of two lvt thresholds, two inverters to the pull-down and an 80 uA tail, the collapse no longer occurred at tt, ss -40 C and ff 85 C, but vring still overshot to 1.6 to 1.9 V and took up to 600 ns to settle at ss -40 C, and the tail's phase margin fell to 36 to 47 degrees at ff. Not fixed in that cut; the design's error amplifier compares a divider of vring with the reference directly and works from 0 V (above).
+- **Supply steps kick vring.** With the regulator alone (1 mA load, 3 pF of ring load, 1.7 pF of decoupling), a 90 mV step with 1 ns edges kicked vring by 44 mV at tt and 66 mV at ss -40 C, 1.62 V, and the mean over 50 to 150 ns after the step was still 6 to 23 mV away, against the 4 mV that the planned vring shift row allows. Cause: the pass gate follows vdd, but the pass device's output conductance (gm/gds about 19, and far less in triode at 1.62 V) turns the step into a current step on a small capacitance, faster than the loop (1 to 5 MHz) corrects it. Not fixed in that cut; the design's 92 pF and its pass gate, a diode to vdd, bring the kick to 15 to 20 mV (above).
