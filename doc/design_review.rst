@@ -275,8 +275,9 @@ and the kit's model files. Nothing was simulated in those two readings.
      - The pass gate is a diode to vdd and the lag capacitor returns to a
        node that follows vdd; the psr windows open after the rail has
        settled within 0.5 mV.
-     - Project rows supply_kick (at most 30 mV), supply_settle (at most
-       1 mV 300 ns after a step) and psr_rail_settled.
+     - Project rows supply_kick (at most 30 mV) and supply_settle (at most
+       1 mV 300 ns after a step); the psr bench prints the margin of each
+       window against the rail's settling within 0.5 mV.
    * - The first regulator's loop ran through the reference and could switch
        itself off at a low vring.
      - Serious
