@@ -12,37 +12,47 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
 
 ## Results
 
-All figures come from `signoff run signoff/heltock.toml` in the CI run of commit a2e161e (`bash .ci/run` on a fresh clone). The ring pair is simulated from its extracted layout (capacitance only); the input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
+All figures come from `signoff run signoff/heltock.toml` in the CI run of commit cbc84b7 (`bash .ci/run` on a fresh clone, with a copy of the shared documents beside it). Later commits raise the reference's start-up threshold, drop a row on the psr windows' margin, and change documents; the start-up threshold's effect was checked with the startup and startup_fast benches at every corner, not with a whole CI run. The ring pair is simulated from its extracted layout (capacitance only); the ring supply, input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.4 (slow_cold, sample 1) | 53.7 to 53.8 | 53.8 (fast_hot, sample 1) | at least 50 dB | model | model |
-| SNDR, stretch row | as above | 52.4 (slow_cold, sample 1) | 53.7 to 53.8 | 53.8 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
-| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | -110.1 | -110.1 to -102.3 | -102.3 | at most -40 dBFS | model | model |
-| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | 0.08% of full scale | | at most 2% of full scale | model and extracted pair | agreement |
-| Ring frequency | either ring, ±0.4 V, -40 and 85 C | 21.4 (slow_cold, -40 C) | 24.4 to 55.3 | 60.5 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
-| Ring frequency over range | one pin at vdd, the other at 0 V | 57.0 | 65.4 to 66.1 | 71.7 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 36.1 (slow_cold, sample 2) | 40.1 to 46.7 | 46.7 (tt, sample 2) | at least 30 dB | extracted pair | psr |
-| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 17.9 (slow_cold, sample 3) | 18.3 to 18.5 | 20.3 (fast_hot, sample 1) | none yet (30 dB with the ring supply, open) | extracted pair | psr |
-| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 27.1 | 29.6 to 36.3 | 36.3 (tt, 85 C) | at most 200 ns | extracted pair | startup |
-| Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | 61.9 | 63.2 to 65.1 | 69.5 (slow_cold, -40 C) | at most 200 ns (project row) | extracted pair | startup_fast |
-| Sampler clock to output | 5 mV at 0.1 and 0.8 V common mode, D-pin load, -40 and 85 C | 0.45 | 0.69 to 0.70 | 1.65 (slow_cold, -40 C) | at most 2 ns | schematic | sampler |
-| Analog power | whole circuit, +0.2 V input | 1.65 (slow_cold) | 2.04 | 2.44 (fast_hot) | at most 2.5 mW at tt | extracted pair | whole |
-| Word error against edge count | +0.2 V, RTL in d_cosim | 0.03 | 0.31 | 0.31 (tt) | at most 4 LSB | extracted pair | whole |
-| Mean word | +0.2 V | 441 (tt) | 441 | 453 (fast_hot) | 300 to 1000 LSB (project row) | extracted pair | whole |
-| Tap crossing levels | 22 taps, ±0.4 V, -40 and 85 C | 0.25 (fast_hot, -40 C) | 0.32 to 0.61 | 0.64 (slow_cold) | 0.1 to 0.8 V (project rows) | extracted pair | ring |
-| Spread of tap crossing levels | within a ring, ±0.4 V | 0.055 | 0.063 to 0.066 | 0.073 (slow_cold, -40 C) | at most 0.05 V (project row, open) | extracted pair | ring |
-| Lock dead band | worst deviation from the line through ±20 mV, input-referred | 0.38 (slow_cold) | 1.24 | 1.24 (tt) | at most 4 mV (project row) | extracted pair | deadband |
+| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.7 (slow_cold, sample 1) | @sndr_tt@ | 53.9 (fast_hot, sample 1) | at least 50 dB | model | model |
+| SNDR, stretch row | as above | 52.7 (slow_cold, sample 1) | @sndr_tt@ | 53.9 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
+| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | @ripple@ | | | at most -40 dBFS | model | model |
+| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | @agree@ | | at most 2% of full scale | model and extracted pair | agreement |
+| Ring frequency | either ring, ±0.4 V, -40 and 85 C | 25.4 (slow_cold, -40 C) | 27.7 to 66.5 | 73.0 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
+| Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 (slow_cold, -40 C) | 80.0 to 81.0 | 87.5 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | @rej_min@ | 34.0 to 42.3 | @rej_max@ | at least 30 dB | extracted pair | psr |
+| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 31.0 (slow_cold, sample 3) | 33.1 to 38.4 | @fs_max@ | at least 30 dB (project row) | extracted pair | psr |
+| vring shift | ±90 mV supply step, 3 mismatch samples | 0.93 (tt, sample 2) | 0.93 to 0.96 | @shift_max@ | at most 4 mV (project row) | schematic regulator, extracted pair | psr |
+| vring | base supply, zero input, 3 mismatch samples | @vring_min@ | @vring_tt@ | @vring_max@ | 1.40 to 1.48 V (project row) | schematic | supply |
+| Regulator phase margin | loop gain at zero input and with one pin over range, worse of both | @pm_min@ | @pm_tt@ | @pm_max@ | at least 45 degrees (project row) | schematic | supply |
+| Regulator kick | ±90 mV supply step, 1 ns edges | @kick_min@ | @kick_tt@ | @kick_max@ | at most 30 mV (project row) | schematic | supply |
+| Regulator error 300 ns after a step | as above | @settle_min@ | @settle_tt@ | @settle_max@ | at most 1 mV (project row) | schematic | supply |
+| Regulator error 300 ns after a load step | 0.3 mA on vring and back, 1 ns edges | @load_min@ | @load_tt@ | @load_max@ | at most 1 mV (project row) | schematic | supply |
+| Decoupling on vring | from the impedance at 200 MHz | @dec_min@ | @dec_tt@ | @dec_max@ | at least 80 pF (project row) | schematic | supply |
+| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | @st_min@ | 26.7 to 28.2 | @st_max@ | at most 200 ns | extracted pair | startup |
+| vring after start-up | 1 us ramp, at the end of the run | @stv_min@ | 1.443 to 1.447 | @stv_max@ | 1.40 to 1.48 V (project row) | extracted pair | startup |
+| Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | @sf_min@ | @sf_tt@ | @sf_max@ | at most 200 ns (project row) | extracted pair | startup_fast |
+| vring after start-up | 10 ns ramp, 700 ns after it | @sfv_min@ | @sfv_tt@ | @sfv_max@ | 1.40 to 1.48 V (project row) | extracted pair | startup_fast |
+| Sampler clock to output | 5 mV at 0.1 and 0.8 V common mode, D-pin load, -40 and 85 C | 0.45 (fast_hot, -40 C) | 0.69 to 0.70 | 1.65 (slow_cold, -40 C) | at most 2 ns | schematic | sampler |
+| Analog power | whole circuit, +0.2 V input | @pw_min@ | @pw_tt@ | @pw_max@ | at most 2.5 mW at tt | extracted pair | whole |
+| Word error against edge count | +0.2 V, RTL in d_cosim | @we_min@ | @we_tt@ | @we_max@ | at most 4 LSB | extracted pair | whole |
+| Mean word | +0.2 V | @w_min@ | @w_tt@ | @w_max@ | 300 to 1000 LSB (project row) | extracted pair | whole |
+| Tap crossing levels | 22 taps, ±0.4 V, -40 and 85 C | 0.34 (fast_hot, 85 C) | 0.39 to 0.66 | 0.67 (slow_cold, -40 C) | 0.1 to 0.8 V (project rows) | extracted pair | ring |
+| Spread of tap crossing levels | within a ring, ±0.4 V | 0.051 (fast_hot, 85 C) | 0.056 to 0.065 | 0.069 (slow_cold, -40 C) | at most 0.05 V (project row, open) | extracted pair | ring |
+| Lock dead band | worst deviation from the line through ±20 mV, input-referred | @db_min@ | @db_tt@ | @db_max@ | at most 4 mV (project row) | extracted pair | deadband |
+| Buffer mirror headroom | mirror outputs at ±full scale | @mh_min@ | @mh_tt@ | @mh_max@ | at least 0.15 V (project row) | schematic | buffer |
 | Logic against its model | every output after every clock edge, 26,204 edges | | 0 | | 0 mismatches | RTL, cocotb | logic |
 | Unknown output bits after reset | Icarus | | 0 | | 0 | RTL | logic |
 | Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | RTL | logic |
-| Setup slack, routed logic | 100 MHz, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | | 0.35 | | at least 0 ns | OpenROAD flow | flow |
-| Hold slack, routed logic | as above | | 0.15 | | at least 0 ns | OpenROAD flow | flow |
-| Route and design-rule violations | routed logic | | 0 | | 0 | OpenROAD flow | flow |
+| Setup slack, routed logic | 100 MHz, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | | @setup@ | | at least 0 ns | OpenROAD flow | flow |
+| Hold slack, routed logic | as above | | @hold@ | | at least 0 ns | OpenROAD flow | flow |
+| Route and design-rule violations | routed logic | | @viol@ | | 0 | OpenROAD flow | flow |
 
-The ring pair alone (signoff/ring_pair.toml: DRC clean in KLayout and Magic, LVS matched) runs at 53.5 MHz at tt (53.8 at slow_cold, 56.0 at fast_hot) with 210 uA into a control diode of 16 units of its own, in the same CI run.
+@ringalone@
 
-What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -53.8 to -55.5 dBc), which the pseudo-differential pair does not cancel; quantisation with the word's rounding leaves about 61 dB, and the threshold errors and jitter cost less than 0.1 dB each. The stretch row for 56 dB is therefore not met. Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels (0.073 V against 0.05 V), the plan's three-sigma target for supply rejection below, the stretch row, and the regulated ring rail with the rows that come with it (rejection at +0.36 V, vring shift, the regulator's loop), which is not built.
+What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -54.1 to -55.8 dBc), which the pseudo-differential pair does not cancel, so the stretch row for 56 dB is not met. The supply rejection near full scale is lowest at slow_cold, where the buffer's vcm replica moves with vdd and the rings' curvature turns the common control-current shift into a difference (design notes, Input buffer). Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels, the plan's three-sigma target for supply rejection, and the stretch row.
 
 ### Agreement of the model with the circuit
 
