@@ -30,7 +30,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Mirror in triode on the lower rail.** With the 0.48/0.5 diode and auxiliary units on a 1.44 V rail, the mirror output kept 0.08 V at slow_cold and +full scale, and Ictl stopped at 255 uA. Cause: the control diode's Vsg now comes off vring, not vdd. Fix: 0.96/0.5 units in the diodes and in the ring cells alike, which keep the mirror ratio and leave 0.24 to 0.31 V across the mirror output there with vring from 1.40 to 1.47 V.
 - **Rings fast on the ring rail.** On a 1.44 V rail the ring pair alone ran at 72.7 to 80.3 MHz with 210 uA in each control diode, against 53.5 to 56.0 MHz on vdd. Cause: each node swings to vring in place of vdd, and the 1.5 um latch is about twice as strong as the 3 um one. Fix: mirror gain 7.2 (xmop and xmon w = 172.8, xrop and xron l = 3.59), which gives Ictl of 185 to 197 uA at zero input. With vring from 1.40 to 1.48 V (1.47 V at 1.62 V) the ring bench then gives fmin of at least 24.8 MHz (slow_cold, -40 C, 1.40 V), fmax of at most 73.0 MHz and over range of at most 87.9 MHz (fast_hot, -40 C, 1.40 V), and ff, 1.62 V, -40 C gives 82.1 MHz over range at 1.44 V. Note that a lower gain would centre the range between the rows, but we keep the margin at fmin, where the rail's spread moves the figure most.
 
-- **Supply rejection near full scale set by the buffer on the regulated rail.** With the rings on vring, the psr bench at +0.36 V still read 29.7 to 32.5 dB at slow_cold (2.1 to 2.9 mV input-referred over three samples) against 33.7 to 44.6 dB elsewhere. A short deck at slow_cold, sample 3 (+0.36 V from the start, 300 ns windows) gave 2.39 mV, and 1.34 mV with the buffer on its own fixed supply while the rest saw the step, so the buffer carries about half of it. A DC run of the buffer bench at slow_cold with +-0.18 V on the pins moved both control currents by about 9 uA (3.6% and 8.5%) for 1.62 to 1.71 V, and vcm by 16.5 mV. Cause: the common control current follows vdd through vcm, and the rings' tuning curves (frequency rising about as the 0.8th power of the current) turn a common current shift into a difference at +0.36 V. Attempts, none of which is in the design: current sources of twice the width (Ics 60/1) halved the common ring shift but left the difference at 2.4 mV; a cascode on the replica's current source, biased from an lvt diode so that both devices saturate, left vcm moving 14.6 mV; a replica source four times longer (30/4) moved vcm 9.4 mV but shifted vcm itself to 0.21 V, off the ratio to the main sources. Not fixed: the row supply_rejection_fs stays open at slow_cold; the next step is to find what else in the replica and the bias turnaround moves vcm with vdd.
+- **Supply rejection near full scale set by the buffer on the regulated rail.** With the rings on vring, a psr run at +0.36 V with shorter windows read 29.7 to 32.5 dB at slow_cold (2.1 to 2.9 mV input-referred over three samples) against 33.7 to 44.6 dB elsewhere. A short deck at slow_cold, sample 3 (+0.36 V from the start, 300 ns windows) gave 2.39 mV, and 1.34 mV with the buffer on its own fixed supply while the rest saw the step, so the buffer carries about half of it. A DC run of the buffer bench at slow_cold with +-0.18 V on the pins moved both control currents by about 9 uA (3.6% and 8.5%) for 1.62 to 1.71 V, and vcm by 16.5 mV. Cause: the common control current follows vdd through vcm, and the rings' tuning curves (frequency rising about as the 0.8th power of the current) turn a common current shift into a difference at +0.36 V. Attempts, none of which is in the design: current sources of twice the width (Ics 60/1) halved the common ring shift but left the difference at 2.4 mV; a cascode on the replica's current source, biased from an lvt diode so that both devices saturate, left vcm moving 14.6 mV; a replica source four times longer (30/4) moved vcm 9.4 mV but shifted vcm itself to 0.21 V, off the ratio to the main sources. Not fixed in the buffer: with psr windows long enough for the rail to settle, the CI run of cbc84b7 reads 31.0 to 35.4 dB at slow_cold, so the row is met with 1 dB to spare, and what else in the replica and the bias turnaround moves vcm with vdd is still to be found.
 
 ## Ring pair
 
