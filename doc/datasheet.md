@@ -14,29 +14,29 @@ A ring integrates its frequency into phase, so the sampled phase error is shaped
 
 ## Key parameters
 
-Each figure names its source: the model (heltock/model.py, fitted at the same corner and sample by the model bench), the schematic, or the extracted ring pair (capacitance only) with the other blocks as schematics. All come from the CI run of commit a2e161e. Min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), over both temperature ends where the bench runs them, and over the mismatch samples that the row asks for.
+Each figure names its source: the model (heltock/model.py, fitted at the same corner and sample by the model bench), the schematic, or the extracted ring pair (capacitance only) with the other blocks as schematics. All come from the CI run of commit cbc84b7. Min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), over both temperature ends where the bench runs them, and over the mismatch samples that the row asks for.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | two's complement word | | 12 | | bit | RTL |
 | Output rate | 100 MHz clock, decimation 50 | | 2 | | MS/s | RTL |
 | Full-scale input | differential peak | | ±0.4 | | V | |
-| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.4 (slow_cold, sample 1) | 53.7 to 53.8 | 53.8 (fast_hot, sample 1) | dB | model |
-| HD3 | same tone | -53.8 | -55.4 to -55.4 | | dBc | model |
-| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | -110.1 to -102.3 | -102.3 | dBFS | model |
-| Mean code against the circuit | five DC inputs, worst | | 0.08 | | % of full scale | model and extracted pair |
-| Full-scale code | half the span from -0.4 to +0.4 V | 859 | 859 to 865 | 889 | LSB | model |
-| Ring frequency | ±0.4 V | 21.4 | 24.4 to 55.3 | 60.5 | MHz | extracted pair |
-| Ring frequency over range | one pin at vdd, the other at 0 V | | 65.4 to 66.1 | 71.7 | MHz | extracted pair |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred | 36.1 | 40.1 to 46.7 | | dB | extracted pair |
-| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred | 17.9 | 18.3 to 18.5 | | dB | extracted pair |
-| Start-up | 1 us ramp to 1.62 V | | 29.6 to 36.3 | 36.3 | ns | extracted pair |
-| Start-up | 10 ns ramp to 1.62 V | | 63.2 to 65.1 | 69.5 | ns | extracted pair |
-| Sampler clock to output | 5 mV, 0.1 to 0.8 V common mode | | 0.69 to 0.70 | 1.65 | ns | schematic |
-| Analog power | +0.2 V input | 1.65 | 2.04 | 2.44 | mW | extracted pair |
+| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.7 | @sndr_tt@ | 53.9 | dB | model |
+| HD3 | same tone | -54.1 | | -55.8 | dBc | model |
+| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | @ripple@ | | dBFS | model |
+| Mean code against the circuit | five DC inputs, worst | | @agree@ | | % of full scale | model and extracted pair |
+| Ring frequency | ±0.4 V | 25.4 | 27.7 to 66.5 | 73.0 | MHz | extracted pair |
+| Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 | 80.0 to 81.0 | 87.5 | MHz | extracted pair |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred | 34.0 | 34.0 to 42.3 | 45.0 | dB | extracted pair |
+| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred | 31.0 | 33.1 to 38.4 | 51.9 | dB | extracted pair |
+| vring | zero input, base supply | @vring_min@ | @vring_tt@ | @vring_max@ | V | schematic |
+| vring shift | ±90 mV supply step | 0.93 | 0.93 to 0.96 | 1.15 | mV | schematic regulator, extracted pair |
+| Start-up | 1 us ramp to 1.62 V | @st_min@ | 26.7 to 28.2 | @st_max@ | ns | extracted pair |
+| Start-up | 10 ns ramp to 1.62 V | @sf_min@ | @sf_tt@ | @sf_max@ | ns | extracted pair |
+| Sampler clock to output | 5 mV, 0.1 to 0.8 V common mode | 0.45 | 0.69 to 0.70 | 1.65 | ns | schematic |
+| Analog power | +0.2 V input | @pw_min@ | @pw_tt@ | @pw_max@ | mW | extracted pair |
 | Input common mode vcm | zero input | 0.32 | 0.47 | 0.59 | V | schematic |
-| Jitter of one ring | white FM, κ | 2.4e-08 | | 3.1e-08 | √s | .noise estimate |
-| Logic timing | 100 MHz, slow and fast corners, 5% derate | 0.35 setup, 0.15 hold | | | ns of slack | OpenROAD flow |
+| Logic timing | 100 MHz, slow and fast corners, 5% derate | @setup@ setup, @hold@ hold | | | ns of slack | OpenROAD flow |
 
 vcm comes from a replica of one follower, so that zero input gives the same control current at every corner. It moves from 0.32 V at slow_cold to 0.59 V at fast_hot, and the input driver must follow it. The 20 uA bias and the 100 MHz clock are not in the analog power.
 
@@ -59,11 +59,11 @@ vcm comes from a replica of one follower, so that zero input gives the same cont
 
 After reset the logic loads each ring's phase from its first sample, so no false difference enters the filter, and it marks the first two words invalid. The third word, about 1.5 us after reset is released, is settled.
 
-Both rings start from any supply ramp. After a 1 us ramp to 1.62 V they oscillate within 40 ns, and after a 10 ns ramp within 61 ns (extracted ring pair, every CI corner).
+Both rings start from any supply ramp. Until the reference has started, the ring supply holds its pass device on, so vring rises with vdd and the rings start while the reference settles; vring then settles within about 600 ns of a 10 ns ramp. After a 1 us ramp to 1.62 V the rings oscillate within @st_max@ ns, and after a 10 ns ramp within @sf_max@ ns (extracted ring pair, every CI corner).
 
 Beyond full scale the control current stops at the follower's current source, so a ring cannot exceed about 72 MHz with one pin at vdd and the other at 0 V (fast_hot, -40 C). A difference above 20 states a sample can therefore only come from a fault, and the logic flags it with overload and saturates the word in the direction of the faster ring.
 
-The gain follows the supply (a ratiometric gain). At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, so a supply step moves the word by a share of the input. Supply steps at zero input and at +20 mV are rejected by more than 30 dB, but a ±90 mV step at +0.36 V moves the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), which is a gain change of 2.4 to 3.2% for 90 mV, with the differential shift 0.69 to 1.94 times the common one (psr bench, extracted ring pair, CI run of commit a2e161e). A regulated ring rail that removes this dependence is planned and not yet in the design, so there is no figure after it yet.
+The gain no longer follows the supply. Before the ring supply, each ring swung rail to rail on vdd at a fixed control current, so a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2% for 90 mV (psr bench, extracted ring pair, CI run of commit a2e161e). With the rings on vring, the same steps move vring by 0.93 to 1.15 mV and the input-referred level at +0.36 V by 0.23 to 2.54 mV (31.0 to 51.9 dB), at most 0.7% of the input for 90 mV, over three corners and three mismatch samples (CI run of commit cbc84b7). What is left is largest at slow_cold, where the buffer's vcm replica moves 16.5 mV for 90 mV and the rings' curvature turns the common control-current shift into a difference.
 
 ## Changes from the reference design
 
@@ -90,4 +90,4 @@ Output spectrum of 4096 words for a -3 dBFS tone at 299.3 kHz, tt, first mismatc
 
 ![Ring pair layout](ring_pair_layout.png)
 
-The ring pair as drawn by layout/ring_pair.tcl (54.5 x 30.9 um). Ring_p's two rows lie above ring_n's mirror image, so stage k of both rings shares a column, with grounded shields between the rings.
+The ring pair as drawn by layout/ring_pair.tcl (54.5 x 32.8 um). Ring_p's two rows lie above ring_n's mirror image, so stage k of both rings shares a column, with grounded shields between the rings. The rail of both rings is vring.
