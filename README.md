@@ -50,7 +50,7 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 | Hold slack, routed logic | as above | | @hold@ | | at least 0 ns | OpenROAD flow | flow |
 | Route and design-rule violations | routed logic | | @viol@ | | 0 | OpenROAD flow | flow |
 
-@ringalone@
+The ring pair alone (`signoff run signoff/ring_pair.toml` on the final commit: DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS) runs at 71.4 MHz at tt (68.5 at slow_cold, 75.9 at fast_hot) on a 1.44 V rail with 195 uA into a control diode of 16 units of its own.
 
 What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -54.1 to -55.8 dBc), which the pseudo-differential pair does not cancel, so the stretch row for 56 dB is not met. The supply rejection near full scale is lowest at slow_cold, where the buffer's vcm replica moves with vdd and the rings' curvature turns the common control-current shift into a difference (design notes, Input buffer). Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels, the plan's three-sigma target for supply rejection, and the stretch row.
 
@@ -101,22 +101,30 @@ All meet their rows. The supply and buffer benches run at each corner's own temp
 
 ### Input buffer
 
-The buffer bench (project rows for at least 0.15 V of auxiliary overdrive and 0.1 V across every current source) gives, in the same CI run:
+The buffer bench (project rows for at least 0.15 V of auxiliary overdrive, 0.1 V across every current source and 0.15 V across the mirror outputs) runs the buffer with ring_supply for its vring and gives, in the same CI run:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | vcm (V) | 0.471 | 0.324 | 0.587 |
-| Ictl at zero input (uA) | 210 | 197 | 214 |
-| Ictl at -0.2 V / +0.2 V on the pin (uA) | 107 / 306 | 99 / 286 | 106 / 317 |
-| Ictl slope (uA/V) | 497 | 468 | 528 |
-| Ictl with the pin at vdd / at 0 V (uA) | 374 / 6.9 | 335 / 43 | 392 / 0.8 |
-| Smallest auxiliary overdrive at ±full scale (V) | 0.514 | 0.421 | 0.581 |
-| Smallest current-source drain-source voltage at ±full scale (V) | 0.471 | 0.211 | 0.587 |
-| Buffer power (mW, with the 20 uA bias and both control diodes) | 1.06 | 0.90 | 1.19 |
+| vring (V) | 1.452 | 1.456 | 1.447 |
+| Ictl at zero input (uA) | 195 | 185 | 197 |
+| Ictl at -0.2 V / +0.2 V on the pin (uA) | 99 / 285 | 92 / 270 | 96 / 292 |
+| Ictl slope (uA/V) | 464 | 443 | 490 |
+| Ictl with the pin at vdd / at 0 V (uA) | 348 / 6.1 | 322 / 40 | 362 / 0.6 |
+| Smallest auxiliary overdrive at ±full scale (V) | 0.382 | 0.285 | 0.458 |
+| Smallest current-source drain-source voltage at ±full scale (V) | 0.412 | 0.288 | 0.529 |
+| Smallest mirror-output drain-source voltage at ±full scale (V) | 0.412 | 0.293 | 0.529 |
+| Power (mW, with the 20 uA bias, both control diodes and ring_supply) | 1.26 | 1.13 | 1.37 |
 
-Ictl is the control diode's current, 7.8 times the transfer resistor's, and every auxiliary carries Ictl/16. Note that vcm comes from a replica of one side, so that zero input gives the same Ictl at every corner, and it moves from 0.32 to 0.59 V over the corners. The input driver must follow it. The mirror output keeps 0.21 V across it at +full scale at slow_cold, where 0.14 V in an earlier cut compressed the tuning curves and took the model's SNDR to 45 dB there (doc/design_notes.md).
+Ictl is the control diode's current, 7.2 times the transfer resistor's, and every auxiliary carries Ictl/16. Note that vcm comes from a replica of one side, so that zero input gives the same Ictl at every corner, and it moves from 0.32 to 0.59 V over the corners. The input driver must follow it. The control diodes sit on vring, so the mirror output keeps 0.29 V at +full scale at slow_cold with the 0.96/0.5 units.
 
-The converter's gain follows the supply. At a fixed control current each ring's frequency falls as its rail-to-rail swing grows with vdd, so a supply step moves the word by a share of the input (a ratiometric gain). The psr bench steps the supply at zero input, at +20 mV and at +0.36 V. At +0.36 V a ±90 mV step moves the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2%, and the differential shift is 0.69 to 1.94 times the common one (CI run of commit a2e161e). On commit 413bb82 the same deck at tt, mismatch sample 1, gave 18.3 dB, 10.9 mV and 1.94, against 17.9 dB, 11.5 mV and 1.9 from the review's own run, which checks the new steps. The plan moves the rings and their control diodes to a regulated rail, vring, from a new block. That rail is not in the design yet (signoff/pending, ring_supply), and its first cuts are in doc/design_notes.md.
+The gain no longer follows the supply. On vdd, each ring swung rail to rail at a fixed control current, and a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB, CI run of commit a2e161e). On vring the same steps move vring by 0.93 to 1.15 mV and the level at +0.36 V by 0.23 to 2.54 mV (31.0 to 51.9 dB), with the differential shift printed beside the common one. What is left is largest at slow_cold, where vcm moves 16.5 mV for 90 mV (design notes, Input buffer).
+
+### Ring supply
+
+The rings and the buffer's control diodes run from vring, which ring_supply regulates from vdd. Its reference is a current-mode bandgap of the kit's PNP: an amplifier holds the emitter nodes of a one-unit and an eight-unit branch equal, so each branch carries delta VBE over 25 kOhm plus VBE over 264 kOhm, and twice that current in 104 kOhm gives vref, about 0.98 V. The error amplifier compares vref with a divider of vring and drives the gate of an lvt diode at vdd, a tenth of the 1200/0.5 pass device, through a mirror of 16, so the pass gate is a low impedance that follows vdd. Its lead-lag capacitor returns to a diode copy of the drive transistor, which also follows vdd, and 92 pF of MOS capacitance decouples vring. Until the reference carries current, one signal pulls the reference's source gate down and holds the pass gate on, so vring rises with vdd and the rings start while the reference settles.
+
+The supply bench gives, in the same CI run, the figures in the results table above; the loop crosses near 6 MHz, and the load is about 0.72 to 0.80 mA at zero input and less with one pin over range.
 
 ### Layout
 
