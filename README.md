@@ -16,39 +16,39 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.7 (slow_cold, sample 1) | @sndr_tt@ | 53.9 (fast_hot, sample 1) | at least 50 dB | model | model |
-| SNDR, stretch row | as above | 52.7 (slow_cold, sample 1) | @sndr_tt@ | 53.9 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
-| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | @ripple@ | | | at most -40 dBFS | model | model |
-| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | @agree@ | | at most 2% of full scale | model and extracted pair | agreement |
+| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.7 (slow_cold, sample 1) | 53.3 to 53.3 | 53.9 (fast_hot, sample 1) | at least 50 dB | model | model |
+| SNDR, stretch row | as above | 52.7 (slow_cold, sample 1) | 53.3 to 53.3 | 53.9 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
+| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | -105.9 to -105.9 | | | at most -40 dBFS | model | model |
+| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | 0.05% of full scale | | at most 2% of full scale | model and extracted pair | agreement |
 | Ring frequency | either ring, ±0.4 V, -40 and 85 C | 25.4 (slow_cold, -40 C) | 27.7 to 66.5 | 73.0 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 (slow_cold, -40 C) | 80.0 to 81.0 | 87.5 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | @rej_min@ | 34.0 to 42.3 | @rej_max@ | at least 30 dB | extracted pair | psr |
-| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 31.0 (slow_cold, sample 3) | 33.1 to 38.4 | @fs_max@ | at least 30 dB (project row) | extracted pair | psr |
-| vring shift | ±90 mV supply step, 3 mismatch samples | 0.93 (tt, sample 2) | 0.93 to 0.96 | @shift_max@ | at most 4 mV (project row) | schematic regulator, extracted pair | psr |
-| vring | base supply, zero input, 3 mismatch samples | @vring_min@ | @vring_tt@ | @vring_max@ | 1.40 to 1.48 V (project row) | schematic | supply |
-| Regulator phase margin | loop gain at zero input and with one pin over range, worse of both | @pm_min@ | @pm_tt@ | @pm_max@ | at least 45 degrees (project row) | schematic | supply |
-| Regulator kick | ±90 mV supply step, 1 ns edges | @kick_min@ | @kick_tt@ | @kick_max@ | at most 30 mV (project row) | schematic | supply |
-| Regulator error 300 ns after a step | as above | @settle_min@ | @settle_tt@ | @settle_max@ | at most 1 mV (project row) | schematic | supply |
-| Regulator error 300 ns after a load step | 0.3 mA on vring and back, 1 ns edges | @load_min@ | @load_tt@ | @load_max@ | at most 1 mV (project row) | schematic | supply |
-| Decoupling on vring | from the impedance at 200 MHz | @dec_min@ | @dec_tt@ | @dec_max@ | at least 80 pF (project row) | schematic | supply |
-| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | @st_min@ | 26.7 to 28.2 | @st_max@ | at most 200 ns | extracted pair | startup |
-| vring after start-up | 1 us ramp, at the end of the run | @stv_min@ | 1.443 to 1.447 | @stv_max@ | 1.40 to 1.48 V (project row) | extracted pair | startup |
-| Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | @sf_min@ | @sf_tt@ | @sf_max@ | at most 200 ns (project row) | extracted pair | startup_fast |
-| vring after start-up | 10 ns ramp, 700 ns after it | @sfv_min@ | @sfv_tt@ | @sfv_max@ | 1.40 to 1.48 V (project row) | extracted pair | startup_fast |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 34.0 (tt, sample 1) | 34.0 to 42.3 | 45.0 (slow_cold, sample 2) | at least 30 dB | extracted pair | psr |
+| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 31.0 (slow_cold, sample 3) | 33.1 to 38.4 | 51.9 (fast_hot, sample 1) | at least 30 dB (project row) | extracted pair | psr |
+| vring shift | ±90 mV supply step, 3 mismatch samples | 0.93 (tt, sample 2) | 0.93 to 0.96 | 1.15 (slow_cold, sample 3) | at most 4 mV (project row) | schematic regulator, extracted pair | psr |
+| vring | base supply, zero input, 3 mismatch samples | 1.407 (fast_hot, sample 1) | 1.414 to 1.425 | 1.425 (tt, sample 3) | 1.40 to 1.48 V (project row) | schematic | supply |
+| Regulator phase margin | loop gain at zero input and with one pin over range, worse of both | 54.0 (fast_hot, sample 3) | 56.6 to 57.0 | 68.9 (slow_cold, sample 3) | at least 45 degrees (project row) | schematic | supply |
+| Regulator kick | ±90 mV supply step, 1 ns edges | 14.8 (fast_hot, sample 1) | 16.8 to 17.2 | 18.0 (slow_cold, sample 3) | at most 30 mV (project row) | schematic | supply |
+| Regulator error 300 ns after a step | as above | 0.05 (tt, sample 1) | 0.05 to 0.09 | 0.24 (slow_cold, sample 2) | at most 1 mV (project row) | schematic | supply |
+| Regulator error 300 ns after a load step | 0.3 mA on vring and back, 1 ns edges | 0.02 (fast_hot, sample 3) | 0.03 to 0.09 | 0.37 (slow_cold, sample 1) | at most 1 mV (project row) | schematic | supply |
+| Decoupling on vring | from the impedance at 200 MHz | 91.7 (fast_hot, sample 2) | 92.4 to 92.5 | 93.3 (slow_cold, sample 3) | at least 80 pF (project row) | schematic | supply |
+| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 21.1 (fast_hot, 85 C) | 26.7 to 28.2 | 28.2 (tt, -40 C) | at most 200 ns | extracted pair | startup |
+| vring after start-up | 1 us ramp, at the end of the run | 1.433 (fast_hot, 85 C) | 1.443 to 1.447 | 1.456 (slow_cold, -40 C) | 1.40 to 1.48 V (project row) | extracted pair | startup |
+| Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | 74.8 (fast_hot, -40 C) | 78.5 to 83.4 | 88.2 (slow_cold, 85 C) | at most 200 ns (project row) | extracted pair | startup_fast |
+| vring after start-up | 10 ns ramp, 700 ns after it | 1.433 (fast_hot, 85 C) | 1.447 to 1.448 | 1.467 (slow_cold, 85 C) | 1.40 to 1.48 V (project row) | extracted pair | startup_fast |
 | Sampler clock to output | 5 mV at 0.1 and 0.8 V common mode, D-pin load, -40 and 85 C | 0.45 (fast_hot, -40 C) | 0.69 to 0.70 | 1.65 (slow_cold, -40 C) | at most 2 ns | schematic | sampler |
-| Analog power | whole circuit, +0.2 V input | @pw_min@ | @pw_tt@ | @pw_max@ | at most 2.5 mW at tt | extracted pair | whole |
-| Word error against edge count | +0.2 V, RTL in d_cosim | @we_min@ | @we_tt@ | @we_max@ | at most 4 LSB | extracted pair | whole |
-| Mean word | +0.2 V | @w_min@ | @w_tt@ | @w_max@ | 300 to 1000 LSB (project row) | extracted pair | whole |
+| Analog power | whole circuit, +0.2 V input | 1.94 (slow_cold) | 2.24 | 2.55 (fast_hot) | at most 2.5 mW at tt | extracted pair | whole |
+| Word error against edge count | +0.2 V, RTL in d_cosim | 0.04 (slow_cold) | 0.44 | 0.61 (fast_hot) | at most 4 LSB | extracted pair | whole |
+| Mean word | +0.2 V | 524 (slow_cold) | 556 | 602 (fast_hot) | 300 to 1000 LSB (project row) | extracted pair | whole |
 | Tap crossing levels | 22 taps, ±0.4 V, -40 and 85 C | 0.34 (fast_hot, 85 C) | 0.39 to 0.66 | 0.67 (slow_cold, -40 C) | 0.1 to 0.8 V (project rows) | extracted pair | ring |
 | Spread of tap crossing levels | within a ring, ±0.4 V | 0.051 (fast_hot, 85 C) | 0.056 to 0.065 | 0.069 (slow_cold, -40 C) | at most 0.05 V (project row, open) | extracted pair | ring |
-| Lock dead band | worst deviation from the line through ±20 mV, input-referred | @db_min@ | @db_tt@ | @db_max@ | at most 4 mV (project row) | extracted pair | deadband |
-| Buffer mirror headroom | mirror outputs at ±full scale | @mh_min@ | @mh_tt@ | @mh_max@ | at least 0.15 V (project row) | schematic | buffer |
+| Lock dead band | worst deviation from the line through ±20 mV, input-referred | 0.59 (slow_cold) | 1.45 | 1.45 (tt) | at most 4 mV (project row) | extracted pair | deadband |
+| Buffer mirror headroom | mirror outputs at ±full scale | 0.293 (slow_cold) | 0.412 | 0.529 (fast_hot) | at least 0.15 V (project row) | schematic | buffer |
 | Logic against its model | every output after every clock edge, 26,204 edges | | 0 | | 0 mismatches | RTL, cocotb | logic |
 | Unknown output bits after reset | Icarus | | 0 | | 0 | RTL | logic |
 | Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | RTL | logic |
-| Setup slack, routed logic | 100 MHz, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | | @setup@ | | at least 0 ns | OpenROAD flow | flow |
-| Hold slack, routed logic | as above | | @hold@ | | at least 0 ns | OpenROAD flow | flow |
-| Route and design-rule violations | routed logic | | @viol@ | | 0 | OpenROAD flow | flow |
+| Setup slack, routed logic | 100 MHz, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | | 0.35 | | at least 0 ns | OpenROAD flow | flow |
+| Hold slack, routed logic | as above | | 0.15 | | at least 0 ns | OpenROAD flow | flow |
+| Route and design-rule violations | routed logic | | 0 | | 0 | OpenROAD flow | flow |
 
 The ring pair alone (`signoff run signoff/ring_pair.toml` on the final commit: DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS) runs at 71.4 MHz at tt (68.5 at slow_cold, 75.9 at fast_hot) on a 1.44 V rail with 195 uA into a control diode of 16 units of its own.
 
@@ -56,17 +56,17 @@ What limits the model's SNDR is the third harmonic of each ring's own tuning cur
 
 ### Agreement of the model with the circuit
 
-The agreement bench runs the whole circuit (extracted ring pair, RTL in d_cosim) for 1.65 us at each of five DC inputs, side by side, and takes the mean code as 2500 x 7/128 times the mean first difference read from the logic's test outputs over the 115 clocks after 0.5 us. Each run also gives one valid word. The model's mean code comes from its curves fitted at the same corner. In the same CI run, in LSB:
+The agreement bench runs the whole circuit (extracted ring pair, RTL in d_cosim) for 1.3 us at each of five DC inputs, side by side, and takes the mean code as 2500 x 7/128 times the mean first difference read from the logic's test outputs over the 100 or so clocks after 0.25 us. The model's mean code comes from its curves fitted at the same corner. In the same CI run, in LSB:
 
-| Input (V) | Circuit, mean code | Model | Valid word of the circuit |
-|---|---|---|---|
-| -0.36 | -784.6 | -783.3 | -784 |
-| -0.18 | -397.1 | -397.6 | -398 |
-| +0.00 | 0.0 | 0.0 | 0 |
-| +0.18 | 397.1 | 397.7 | 398 |
-| +0.36 | 784.6 | 783.8 | 784 |
+| Input (V) | Circuit, mean code | Model |
+|---|---|---|
+| -0.36 | -985.7 | -986.2 |
+| -0.18 | -500.0 | -499.9 |
+| +0.00 | 0.0 | 0.5 |
+| +0.18 | 500.0 | 500.7 |
+| +0.36 | 985.7 | 986.7 |
 
-The worst difference is 0.08% of the model's full-scale span (1733 LSB from -0.4 to +0.4 V), against 2%.
+The worst difference is 0.05% of the model's full-scale span (2182 LSB from -0.4 to +0.4 V), against 2%.
 
 ### Supply rejection over 20 samples
 
@@ -163,22 +163,22 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 
 | Bench | Deck | What it prints | Corners | Minutes a run |
 |---|---|---|---|---|
-| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 26.7 to 28.2 |
-| agreement | heltock/agreement.py (benches/whole.sp at five inputs for 1.3 us, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model | tt | 27.3 |
-| model | heltock/modelbench.py (benches/model/sweep.sp, offsets.sp, noise.sp) | sndr_db, ripple_dbfs, hd2_dbc, hd3_dbc, each ring's f0, Kvco, kdd (from a 5 MHz, 50 mV supply ripple, its magnitude signed by its in-phase part, and the quadrature part) and threshold errors, the rail's ripple, kappa_noise_estimate, the SNDR with each error added in turn | 3 corners x 2 samples | 13.8 to 14.7 |
-| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 2.4 to 3.7 |
-| startup | benches/startup.sp | delay_ns after a 1 us ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 5.6 to 6.8 |
-| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 2.2 to 2.8 |
-| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v, and at +0.36 V rejection_fs_db, input_referred_fs_mv, common_shift_fs_mhz, with the ratio of differential to common shift at each input; vring_v, vring_shift_mv, vring_settle_ns and window_margin_ns (time from the rail's settling within 0.5 mV to each window's opening) | 3 corners x 3 samples | 11.6 to 15.2 |
-| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 14.5 to 15.7 |
-| supply | benches/supply.sp (ring_supply on the buffer and the extracted ring pair, sampler gates and routes on the taps) | phase margin and crossing at zero input and with one pin over range, decoupling_pf from the impedance at 200 MHz, vring_v, kick_mv, settle_mv and settle_ns after +-90 mV steps, the DC shift, and a 0.3 mA load step's kick and error | 3 corners x 3 samples | @supply@ |
-| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.9 to 1.1 |
+| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | about 13 |
+| agreement | heltock/agreement.py (benches/whole.sp at five inputs for 1.3 us, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model | tt | about 12.5 (each input) |
+| model | heltock/modelbench.py (benches/model/sweep.sp, offsets.sp, noise.sp) | sndr_db, ripple_dbfs, hd2_dbc, hd3_dbc, each ring's f0, Kvco, kdd (from a 5 MHz, 50 mV supply ripple, its magnitude signed by its in-phase part, and the quadrature part) and threshold errors, the rail's ripple, kappa_noise_estimate, the SNDR with each error added in turn | 3 corners x 2 samples | 13.4 to 16.1 |
+| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 1.8 to 2.5 |
+| startup | benches/startup.sp | delay_ns after a 1 us ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 5.9 to 8.2 |
+| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 4 to 7 |
+| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v, and at +0.36 V rejection_fs_db, input_referred_fs_mv, common_shift_fs_mhz, with the ratio of differential to common shift at each input; vring_v, vring_shift_mv, vring_settle_ns and window_margin_ns (time from the rail's settling within 0.5 mV to each window's opening) | 3 corners x 3 samples | 15 to 20 |
+| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 6.5 to 11 |
+| supply | benches/supply.sp (ring_supply on the buffer and the extracted ring pair, sampler gates and routes on the taps) | phase margin and crossing at zero input and with one pin over range, decoupling_pf from the impedance at 200 MHz, vring_v, kick_mv, settle_mv and settle_ns after +-90 mV steps, the DC shift, and a 0.3 mA load step's kick and error | 3 corners x 3 samples | about 2.5 |
+| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.7 to 1.4 |
 | buffer | benches/buffer.sp (with ring_supply for vring) | Ictl, vcm, vring, auxiliary overdrive, current-source and mirror headroom, power | 3 corners | under 0.1 |
 | logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.3 |
-| flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 11.0 |
+| flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 8.0 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
 
-Minutes are wall minutes of one run, from the first deck and the last file of each run's folder in the CI run of commit a2e161e, on an 8-core machine on which signoff ran up to twelve simulations at once, so they are an upper bound on each run's CPU time and well above the minutes of the earlier run of commit 214abc2 (whole 16, model 7 to 8). The agreement bench runs its five whole-circuit transients side by side, one ngspice thread each. The planted faults reran their rows in 1758 s, and the whole CI run took about 91 minutes, against the 30 minutes the plan now asks for, so the shorter deadband, agreement and start-up runs and the re-timed psr segments have not been enough, and the whole and agreement benches at 1.65 us each remain the longest path. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run, for which the whole bench's went from 40 to 60 and the model bench's from 15 to 30 after this run.
+Minutes are the CPU minutes of each run's ngspice process in the CI run of commit cbc84b7, read while it ran on this 8-core machine with signoff running eight simulations at once, so they include the slowing of a full machine (a psr run takes about 13 CPU-minutes on an idle one). The agreement bench runs its five whole-circuit transients side by side, one ngspice thread each. That CI run had been running for more than 80 minutes, with the planted faults still to run, when the session that started it had to stop; the longest items are the psr bench (3.27 us, nine runs) and the model bench with its planted fault (twelve runs), so the next cut belongs there. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run; the psr bench's went from 30 to 60 for its longer run.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay), one latch gate of the layout on the wrong net (caught by the ring pair's LVS), one of ctrln's 16 control-diode units at ten times its width (caught by the model's sndr row), and the logic's modulo-22 wrap at 21 (caught by the cocotb bench's logic_bench row).
 

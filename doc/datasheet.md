@@ -21,22 +21,22 @@ Each figure names its source: the model (heltock/model.py, fitted at the same co
 | Resolution | two's complement word | | 12 | | bit | RTL |
 | Output rate | 100 MHz clock, decimation 50 | | 2 | | MS/s | RTL |
 | Full-scale input | differential peak | | ±0.4 | | V | |
-| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.7 | @sndr_tt@ | 53.9 | dB | model |
+| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.7 | 53.3 to 53.3 | 53.9 | dB | model |
 | HD3 | same tone | -54.1 | | -55.8 | dBc | model |
-| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | @ripple@ | | dBFS | model |
-| Mean code against the circuit | five DC inputs, worst | | @agree@ | | % of full scale | model and extracted pair |
+| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | -105.9 to -105.9 | | dBFS | model |
+| Mean code against the circuit | five DC inputs, worst | | 0.05% of full scale | | % of full scale | model and extracted pair |
 | Ring frequency | ±0.4 V | 25.4 | 27.7 to 66.5 | 73.0 | MHz | extracted pair |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 | 80.0 to 81.0 | 87.5 | MHz | extracted pair |
 | DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred | 34.0 | 34.0 to 42.3 | 45.0 | dB | extracted pair |
 | DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred | 31.0 | 33.1 to 38.4 | 51.9 | dB | extracted pair |
-| vring | zero input, base supply | @vring_min@ | @vring_tt@ | @vring_max@ | V | schematic |
+| vring | zero input, base supply | 1.407 (fast_hot, sample 1) | 1.414 to 1.425 | 1.425 (tt, sample 3) | V | schematic |
 | vring shift | ±90 mV supply step | 0.93 | 0.93 to 0.96 | 1.15 | mV | schematic regulator, extracted pair |
-| Start-up | 1 us ramp to 1.62 V | @st_min@ | 26.7 to 28.2 | @st_max@ | ns | extracted pair |
-| Start-up | 10 ns ramp to 1.62 V | @sf_min@ | @sf_tt@ | @sf_max@ | ns | extracted pair |
+| Start-up | 1 us ramp to 1.62 V | 21.1 (fast_hot, 85 C) | 26.7 to 28.2 | 28.2 (tt, -40 C) | ns | extracted pair |
+| Start-up | 10 ns ramp to 1.62 V | 74.8 (fast_hot, -40 C) | 78.5 to 83.4 | 88.2 (slow_cold, 85 C) | ns | extracted pair |
 | Sampler clock to output | 5 mV, 0.1 to 0.8 V common mode | 0.45 | 0.69 to 0.70 | 1.65 | ns | schematic |
-| Analog power | +0.2 V input | @pw_min@ | @pw_tt@ | @pw_max@ | mW | extracted pair |
+| Analog power | +0.2 V input | 1.94 (slow_cold) | 2.24 | 2.55 (fast_hot) | mW | extracted pair |
 | Input common mode vcm | zero input | 0.32 | 0.47 | 0.59 | V | schematic |
-| Logic timing | 100 MHz, slow and fast corners, 5% derate | @setup@ setup, @hold@ hold | | | ns of slack | OpenROAD flow |
+| Logic timing | 100 MHz, slow and fast corners, 5% derate | 0.35 setup, 0.15 hold | | | ns of slack | OpenROAD flow |
 
 vcm comes from a replica of one follower, so that zero input gives the same control current at every corner. It moves from 0.32 V at slow_cold to 0.59 V at fast_hot, and the input driver must follow it. The 20 uA bias and the 100 MHz clock are not in the analog power.
 
@@ -59,7 +59,7 @@ vcm comes from a replica of one follower, so that zero input gives the same cont
 
 After reset the logic loads each ring's phase from its first sample, so no false difference enters the filter, and it marks the first two words invalid. The third word, about 1.5 us after reset is released, is settled.
 
-Both rings start from any supply ramp. Until the reference has started, the ring supply holds its pass device on, so vring rises with vdd and the rings start while the reference settles; vring then settles within about 600 ns of a 10 ns ramp. After a 1 us ramp to 1.62 V the rings oscillate within @st_max@ ns, and after a 10 ns ramp within @sf_max@ ns (extracted ring pair, every CI corner).
+Both rings start from any supply ramp. Until the reference has started, the ring supply holds its pass device on, so vring rises with vdd and the rings start while the reference settles; vring then settles within about 600 ns of a 10 ns ramp. After a 1 us ramp to 1.62 V the rings oscillate within 28.2 (tt, -40 C) ns, and after a 10 ns ramp within 88.2 (slow_cold, 85 C) ns (extracted ring pair, every CI corner).
 
 Beyond full scale the control current stops at the follower's current source, so a ring cannot exceed about 72 MHz with one pin at vdd and the other at 0 V (fast_hot, -40 C). A difference above 20 states a sample can therefore only come from a fault, and the logic flags it with overload and saturates the word in the direction of the faster ring.
 
