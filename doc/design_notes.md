@@ -129,7 +129,7 @@ The supply bench (benches/supply.sp) runs the regulator on the buffer and the ex
 - **Reference offset from mismatch.** A first core whose amplifier sensed taps of a resistor string above the emitters (pair 4/1, load 2/2, sources 4/2) put vring at 1.53 to 1.57 V with the kit's mismatch (psr deck, tt, sample 1), because the amplifier's offset reached vref about 11 times. In the current-mode core the offset reaches vref about four times (the ratio of the output resistor to the delta-VBE resistor). With a pair of 64 um2 and sources of 25 um2, twelve mismatch draws of the regulator alone at tt spread vring by 2% rms; sources of 100 um2 gave 1% rms (1.41 to 1.46 V). Note that m = 8 on the kit's PNP is one mismatch draw for all eight, so the eight units are separate instances.
 - **Cascodes in triode moved the reference with vdd.** Cascoded sources biased from a narrow diode left 0.04 to 0.06 V across the cascodes at 1.62 V, and the reference moved 1 to 2 mV at DC and settled over about 1 us after a 90 mV step, which set the settling of vring. Fix: long sources (l = 10) without cascodes. The DC sweep of the regulator alone then gives vref within 0.5 mV and vring within 1 mV for 90 mV at every corner.
 - **Slow and overshooting reference start.** After a 10 ns ramp the first start-up paths either left pg near vdd for hundreds of nanoseconds (a weak pull-up on the start node, an nfet switch with its source near 0.8 V) or pulled pg far past its working point, so that vref overshot to 1.3 to 1.5 V and vring followed to 1.58 V. Causes: the gate charge of the long sources on pg; the emitter nodes, held back by the amplifier's input gates, lag the core's current by about 70 ns, so the amplifier keeps pulling pg down after the core already carries its current; and the amplifier's mirror had no current while its tail was off. Fix: a copy of a source detects the core's current directly and stops a 30 uA pull on pg at a threshold (2 uA at first, 3.3 uA after the entry below); the amplifier's main tail comes on about 60 ns later through a slow inverter, and a 2.5 uA tail keeps its mirror biased. Until the reference starts, the same signal holds the pass gate down, so vring rises with vdd and the rings start while the reference settles.
-- **Reference held in a low-current state.** In the 20-sample psr run at tt (`make mismatch`, commit cbc84b7), sample 20 began with vref at 0.40 V, both emitter nodes at 0.50 V and vring near 0.4 V, and stayed there until the supply step at 1.03 us lifted it; its supply rejection at zero input read 1.9 dB. Cause: with the PNPs barely conducting, both branches are the same 264 kOhm resistor, so the amplifier balances them at any low current, and at about 1.9 uA the start-up detector's 2 uA threshold already counted the core as running. Fix: a 3.3 uA threshold, above that state and three quarters of the core's current at its lowest corner; the same sample's operating point then starts at vref 0.954 V and vring 1.41 V.
+- **Reference held in a low-current state.** In the 20-sample psr run at tt (`make mismatch`, commit cbc84b7), sample 20 began with vref at 0.40 V, both emitter nodes at 0.50 V and vring near 0.4 V, and stayed there until the supply step at 1.03 us lifted it; its supply rejection at zero input read 1.9 dB. Cause: with the PNPs barely conducting, both branches are the same 264 kOhm resistor, so the amplifier balances them at any low current, and at about 1.9 uA the start-up detector's 2 uA threshold already counted the core as running. Fix: a 3.3 uA threshold, above that state and three quarters of the core's current at its lowest corner; the same sample's operating point then starts at vref 0.954 V and vring 1.41 V. The CI run of cbc84b7 met the same state in the model bench at tt, sample 1 (vring 0.84 V at the start of its sweep, falling to 0.28 V, so the sweep's first window held no crossings and the run gave no SNDR).
 - **Lead-lag capacitor to vdd slewed at start-up.** With the lag capacitor on vdd, the error amplifier's 10 uA tail needed about 450 ns to bring the drive node down to its working level. Fix: the capacitor returns to a diode copy of the drive transistor, so it starts charged near that level and keeps following vdd.
 - **Lead-lag zero too low.** With 23 pF in the lead-lag (zero near 0.4 MHz) vring was still 10 to 13 mV off 300 to 400 ns after a load step at tt. Fix: 5 pF, zero near 2 MHz; the margin stayed above 55 degrees once the pass gate's diode took a tenth of the pass device's width (gate pole near 40 MHz), where a twentieth gave 42 degrees.
 - **A filter on one tap of the first bandgap.** An RC on vref alone made vref wander from 1.04 to 1.65 V. Cause: above the filter's corner the loaded tap had the lower impedance, so the core's feedback turned positive. The current-mode core has no filter.
