@@ -16,9 +16,9 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.7 (slow_cold, sample 1) | 53.3 to 53.3 | 53.9 (fast_hot, sample 1) | at least 50 dB | model | model |
-| SNDR, stretch row | as above | 52.7 (slow_cold, sample 1) | 53.3 to 53.3 | 53.9 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
-| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | -105.9 to -105.9 | | | at most -40 dBFS | model | model |
+| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.7 (slow_cold, sample 1) | 53.2 to 53.3 (rerun at tt, see below) | 53.9 (fast_hot, sample 1) | at least 50 dB | model | model |
+| SNDR, stretch row | as above | 52.7 (slow_cold, sample 1) | 53.2 to 53.3 (rerun at tt, see below) | 53.9 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
+| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | -108.5 to -100.3 (rerun at tt) | | | at most -40 dBFS | model | model |
 | Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | 0.05% of full scale | | at most 2% of full scale | model and extracted pair | agreement |
 | Ring frequency | either ring, ±0.4 V, -40 and 85 C | 25.4 (slow_cold, -40 C) | 27.7 to 66.5 | 73.0 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 (slow_cold, -40 C) | 80.0 to 81.0 | 87.5 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
@@ -52,7 +52,7 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 
 The ring pair alone (`signoff run signoff/ring_pair.toml` on the final commit: DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS) runs at 71.4 MHz at tt (68.5 at slow_cold, 75.9 at fast_hot) on a 1.44 V rail with 195 uA into a control diode of 16 units of its own.
 
-What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -54.1 to -55.8 dBc), which the pseudo-differential pair does not cancel, so the stretch row for 56 dB is not met. The supply rejection near full scale is lowest at slow_cold, where the buffer's vcm replica moves with vdd and the rings' curvature turns the common control-current shift into a difference (design notes, Input buffer). Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels, the plan's three-sigma target for supply rejection, and the stretch row.
+In that CI run the model bench at tt, sample 1 gave no figure, because the ring supply's reference started its sweep in a low-current state (design notes, Ring supply); the typical SNDR and ripple above come from `signoff sim signoff/heltock.toml model --corner tt` on the final commit, after the fix of the start-up threshold, which gives 53.3 dB (sample 1) and 53.2 dB (sample 2). What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -54.1 to -55.8 dBc), which the pseudo-differential pair does not cancel, so the stretch row for 56 dB is not met. The supply rejection near full scale is lowest at slow_cold, where the buffer's vcm replica moves with vdd and the rings' curvature turns the common control-current shift into a difference (design notes, Input buffer). Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels, the plan's three-sigma target for supply rejection, and the stretch row.
 
 ### Agreement of the model with the circuit
 

@@ -21,9 +21,9 @@ Each figure names its source: the model (heltock/model.py, fitted at the same co
 | Resolution | two's complement word | | 12 | | bit | RTL |
 | Output rate | 100 MHz clock, decimation 50 | | 2 | | MS/s | RTL |
 | Full-scale input | differential peak | | ±0.4 | | V | |
-| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.7 | 53.3 to 53.3 | 53.9 | dB | model |
+| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.7 | 53.2 to 53.3 | 53.9 | dB | model |
 | HD3 | same tone | -54.1 | | -55.8 | dBc | model |
-| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | -105.9 to -105.9 | | dBFS | model |
+| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | -108.5 to -100.3 | | dBFS | model |
 | Mean code against the circuit | five DC inputs, worst | | 0.05% of full scale | | % of full scale | model and extracted pair |
 | Ring frequency | ±0.4 V | 25.4 | 27.7 to 66.5 | 73.0 | MHz | extracted pair |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 | 80.0 to 81.0 | 87.5 | MHz | extracted pair |
