@@ -12,7 +12,7 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
 
 ## Results
 
-All figures come from `signoff run signoff/heltock.toml` in the CI run of commit cbc84b7 (`bash .ci/run` on a fresh clone, with a copy of the shared documents beside it). Later commits raise the reference's start-up threshold, drop a row on the psr windows' margin, and change documents; the start-up threshold's effect was checked with the startup and startup_fast benches at every corner, not with a whole CI run. The ring pair is simulated from its extracted layout (capacitance only); the ring supply, input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
+All figures come from `signoff run signoff/heltock.toml` in the CI run of commit cbc84b7 (`bash .ci/run` on a fresh clone, with a copy of the shared documents beside it). Its spec check failed on two rows that later commits address: the model bench at tt, sample 1 gave no SNDR (the reference's low-current state, below), and a row on the psr windows' margin missed by 0.4 and 2.5 ns in two windows. Later commits raise the reference's start-up threshold, drop that row (the margin is still printed), and change documents; the start-up threshold's effect was checked with the startup and startup_fast benches at every corner, not with a whole CI run. The ring pair is simulated from its extracted layout (capacitance only); the ring supply, input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -178,7 +178,7 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 | flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 8.0 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
 
-Minutes are the CPU minutes of each run's ngspice process in the CI run of commit cbc84b7, read while it ran on this 8-core machine with signoff running eight simulations at once, so they include the slowing of a full machine (a psr run takes about 13 CPU-minutes on an idle one). The agreement bench runs its five whole-circuit transients side by side, one ngspice thread each. That CI run had been running for more than 80 minutes, with the planted faults still to run, when the session that started it had to stop; the longest items are the psr bench (3.27 us, nine runs) and the model bench with its planted fault (twelve runs), so the next cut belongs there. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run; the psr bench's went from 30 to 60 for its longer run.
+Minutes are the CPU minutes of each run's ngspice process in the CI run of commit cbc84b7, read while it ran on this 8-core machine with signoff running eight simulations at once, so they include the slowing of a full machine (a psr run takes about 13 CPU-minutes on an idle one). The agreement bench runs its five whole-circuit transients side by side, one ngspice thread each. That CI run had been running for 79 minutes, its spec check done after 4346 s and its planted faults still running, when the session that started it had to stop, so it gives no verdict and no total time; the longest items are the psr bench (3.27 us, nine runs) and the model bench with its planted fault (twelve runs), so the next cut belongs there. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run; the psr bench's went from 30 to 60 for its longer run.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay), one latch gate of the layout on the wrong net (caught by the ring pair's LVS), one of ctrln's 16 control-diode units at ten times its width (caught by the model's sndr row), and the logic's modulo-22 wrap at 21 (caught by the cocotb bench's logic_bench row).
 
