@@ -5,7 +5,7 @@ Heltock supply rejection with the rings running
 * heltock.psr holds the same lengths and reads the last 100 ns of each.
 * Every segment that starts with a supply step lasts until the rings' rail
 * has settled within 0.5 mV (up to about 240 ns at slow_cold, where the
-* first Kdiff segment returns to 1.62 V), which the post checks; the first
+* first Kdiff segment returns to 1.62 V), and the post prints each window's margin; the first
 * one also waits for the rings and the rail to settle from the start.
 .param base_zero = 320n
 .param stepped = 320n
