@@ -1,4 +1,9 @@
 * Core with its clock and logic inputs
+
+* KLU as the linear solver: about a quarter faster on the core's
+* transients, same figures; no deck that includes this runs .noise.
+.option klu
+
 .include ../../spice/heltock_core.spice
 .include logic_pin.spice
 
