@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from heltock import RATIO, SAMPLE_RATE, dsp, word_from_counts
-from heltock.waves import MeasureError, read_wrdata, rising_crossings, words_at_valid
+from heltock.waves import MeasureError, read_wrdata, rising_crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = (-0.36, -0.18, 0.0, 0.18, 0.36)   # V differential
@@ -15,7 +15,6 @@ FULL_SCALE = 0.4                            # V differential peak
 STOP = "1.3u"                               # about 100 clocks after SETTLED
 SETTLED = 0.25e-6                           # first clock of the mean
 TESTS = [f"test_p{k}" for k in range(dsp.TAPS)] + [f"test_n{k}" for k in range(dsp.TAPS)]
-CODE_BITS = [f"c{k}" for k in range(11, -1, -1)]
 
 
 def tag(vin):
@@ -69,18 +68,16 @@ def phases(time, wave, clock, vdd):
     return edges, result[0], result[1]
 
 
-def mean_counts(path, vdd, start=SETTLED):
-    """Mean differential count d a sample from the logic's test outputs,
-    and the valid words."""
-    time, wave = read_wrdata(path, ["clk_logic", *CODE_BITS, "valid", *TESTS])
+def mean_count(path, vdd, start=SETTLED):
+    """Mean differential count d a sample from the logic's test outputs."""
+    time, wave = read_wrdata(path, ["clk_logic", *TESTS])
     edges, phase_p, phase_n = phases(time, wave, wave["clk_logic"], vdd)
     keep = edges[1:] >= start
     step_p = np.mod(np.diff(phase_p), dsp.STATES)[keep]
     step_n = np.mod(np.diff(phase_n), dsp.STATES)[keep]
     if len(step_p) < 2 * RATIO:
         raise MeasureError(f"only {len(step_p)} settled clocks")
-    words = [word for _, word in words_at_valid(time, [wave[b] for b in CODE_BITS], wave["valid"])]
-    return float(np.mean(step_p - step_n)), words
+    return float(np.mean(step_p - step_n))
 
 
 def worst_error(circuit, model, span):
@@ -131,7 +128,7 @@ def run(folder, header, netlist, vdd):
 
     figures, circuit, model = {}, [], []
     for vin in INPUTS:
-        counts, _ = mean_counts(Path(folder) / f"vin_{tag(vin)}" / "whole.txt", vdd)
+        counts = mean_count(Path(folder) / f"vin_{tag(vin)}" / "whole.txt", vdd)
         circuit.append(word_from_counts(counts))
         model.append(float(converter.mean_code(vin)))
         figures[f"code_{tag(vin)}_lsb"] = circuit[-1]

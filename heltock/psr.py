@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from heltock.waves import MeasureError, frequency, read_wrdata, run_post
+from heltock.waves import MeasureError, frequency, read_wrdata, run_post, centred_mean
 
 # SEGMENTS
 # In the order of the psr bench, each with its length in seconds: the base
@@ -26,11 +26,11 @@ KDIFF_INPUT = 0.1  # V between the two Kdiff segments
 CEILING_DB = 120.0
 
 # A window is read once the rings' rail has settled within SETTLED of its
-# mean over that window. The rail is first averaged over SMOOTHING, which
-# takes out the rings' own switching ripple and the sampling clock's.
+# mean over that window. The rail is first averaged over a centred
+# SMOOTHING, which takes out the rings' own switching ripple and the
+# sampling clock's.
 SETTLED = 0.5e-3    # V
 SMOOTHING = 20e-9   # s
-GRID = 0.1e-9       # s
 
 
 def segment_edges(segments=SEGMENTS):
@@ -64,15 +64,6 @@ def rejection(base, stepped, plus, minus):
     return worst
 
 
-def smoothed(time, value, span=SMOOTHING, grid=GRID):
-    """value on a uniform grid, averaged over a centred span."""
-    uniform = np.arange(time[0], time[-1], grid)
-    sampled = np.interp(uniform, time, value)
-    width = max(1, int(round(span / grid)))
-    kernel = np.ones(width) / width
-    return uniform, np.convolve(sampled, kernel, mode="same")
-
-
 def settling(time, rail, start, stop, final, tolerance=SETTLED):
     """Last time in [start, stop] at which the smoothed rail is outside final +- tolerance.
 
@@ -87,12 +78,12 @@ def settling(time, rail, start, stop, final, tolerance=SETTLED):
 
 def rail_figures(time, rail, edges):
     """The rail's level in every window, its settling and the windows' margin."""
-    grid, smooth = smoothed(time, rail)
+    smooth = centred_mean(time, rail, SMOOTHING)
     levels, settle, margin = [], [], []
     for start, stop in edges:
         window = (time >= stop - WINDOW) & (time <= stop)
         level = float(np.mean(rail[window]))
-        settled = settling(grid, smooth, start, stop, level)
+        settled = settling(time, smooth, start, stop, level)
         levels.append(level)
         settle.append(settled - start)
         margin.append(stop - WINDOW - settled)

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from heltock.waves import MeasureError, read_wrdata
+from heltock.waves import MeasureError, read_wrdata, run_post, centred_mean
 
 # Edges of the supply bench, in seconds: the supply steps up, back, down and
 # back, then a bench source adds 0.3 mA to the rail and removes it. Every segment
@@ -12,7 +12,7 @@ SUPPLY_EDGES = [300e-9, 800e-9, 1300e-9, 1800e-9]
 LOAD_EDGES = [2300e-9, 2800e-9]
 STOP = 3400e-9
 LATE = 300e-9      # settling is judged this long after an edge
-SMOOTH = 10e-9     # moving mean against the rings' ripple
+SMOOTH = 10e-9     # centred mean against the rings' ripple
 FINAL = 50e-9      # last part of a segment taken as its final value
 BAND = 0.5e-3      # V, settling band
 
@@ -58,16 +58,6 @@ def loop_figures(low, high):
 
 
 # STEP RESPONSES
-def smoothed(time, value, width=SMOOTH):
-    """Mean of value over the last width before every sample."""
-    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
-    start = np.interp(time - width, time, area)
-    span = np.maximum(time - np.maximum(time - width, time[0]), 1e-18)
-    mean = (area - start) / span
-    mean[0] = value[0]
-    return mean
-
-
 def window_mean(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
@@ -88,9 +78,10 @@ def step(time, value, edge, stop):
     final = window_mean(time, value, stop - FINAL, stop)
     inside = (time >= edge) & (time < stop)
     kick = float(np.max(np.abs(value[inside] - before)))
-    mean = smoothed(time, value)
+    mean = centred_mean(time, value, SMOOTH)
     late = float(abs(np.interp(edge + LATE, time, mean) - final))
-    outside = np.nonzero(inside & (np.abs(mean - final) > BAND))[0]
+    judged = inside & (time <= stop - SMOOTH / 2)   # the mean stays inside the segment
+    outside = np.nonzero(judged & (np.abs(mean - final) > BAND))[0]
     settle = float(time[outside[-1]] - edge) if len(outside) else 0.0
     return {"kick": kick, "late": late, "settle": settle, "final": final}
 
@@ -135,17 +126,5 @@ def measure(folder):
     return figures
 
 
-def main(argv):
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"supply: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run_post("supply", measure, None, sys.argv[1:], whole_folder=True))

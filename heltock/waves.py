@@ -55,6 +55,19 @@ def frequency(time, value, start, stop, least=3):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def centred_mean(time, value, width):
+    """Mean of value over the width centred on every sample, from the
+    cumulative area, so the grid need not be uniform; cut short at the ends."""
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    early = np.maximum(time - width / 2, time[0])
+    late = np.minimum(time + width / 2, time[-1])
+    span = late - early
+    mean = value.astype(float).copy()
+    some = span > 0
+    mean[some] = (np.interp(late[some], time, area) - np.interp(early[some], time, area)) / span[some]
+    return mean
+
+
 # DIGITAL WORDS
 def words_at_valid(time, bits, valid, threshold=0.5):
     """Signed words read at the middle of every valid pulse.
@@ -101,11 +114,12 @@ def parse_window(text):
     return start, stop
 
 
-def run_post(bench, measure, names, argv):
-    """Shared main of the post scripts: figures from SIGNOFF_DIR/BENCH.txt."""
+def run_post(bench, measure, names, argv, whole_folder=False):
+    """Shared main of the post scripts: figures from SIGNOFF_DIR/BENCH.txt,
+    or from the folder itself where the bench writes several files."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = measure(os.path.join(folder, f"{bench}.txt"), *argv)
+        figures = measure(folder if whole_folder else os.path.join(folder, f"{bench}.txt"), *argv)
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

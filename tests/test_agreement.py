@@ -6,9 +6,9 @@ from heltock import agreement, dsp
 from heltock.waves import MeasureError
 
 
-def logic_waves(path, rate_p, rate_n, clocks=260, word=321):
+def logic_waves(path, rate_p, rate_n, clocks=260):
     """Test outputs of the logic: phases move on the falling edge, sampled
-    by the rising one; one valid pulse with a known word."""
+    by the rising one."""
     step = 0.1e-9
     time = np.arange(int(clocks * 10e-9 / step)) * step
     clock = np.where(np.mod(time, 10e-9) < 5e-9, 1.8, 0.0)
@@ -18,41 +18,35 @@ def logic_waves(path, rate_p, rate_n, clocks=260, word=321):
         taps = np.array([dsp.taps_of(int(rate * f) % 22) for f in falls])
         for k in range(11):
             columns[f"test_{ring}{k}"] = ((taps >> k) & 1).astype(float)
-    valid = ((time > 2.0e-6) & (time < 2.01e-6)).astype(float)
-    for k, bit in enumerate(range(11, -1, -1)):
-        columns[f"c{bit}"] = np.full_like(time, float((word >> bit) & 1))
-    columns["valid"] = valid
-    columns["overload"] = np.zeros_like(time)
     return write_wrdata(path, time, **columns)
 
 
 def test_mean_count_from_test_outputs(tmp_path):
-    counts, words = agreement.mean_counts(logic_waves(tmp_path / "w.txt", 13, 8), 1.8)
+    counts = agreement.mean_count(logic_waves(tmp_path / "w.txt", 13, 8), 1.8)
     assert counts == pytest.approx(5.0, abs=1e-9)
-    assert words == [321]
 
 
 def test_sign_of_the_count(tmp_path):
-    counts, _ = agreement.mean_counts(logic_waves(tmp_path / "w.txt", 7, 16), 1.8)
+    counts = agreement.mean_count(logic_waves(tmp_path / "w.txt", 7, 16), 1.8)
     assert counts == pytest.approx(-9.0, abs=1e-9)
 
 
 def test_too_short_fails(tmp_path):
     with pytest.raises(MeasureError):
-        agreement.mean_counts(logic_waves(tmp_path / "w.txt", 13, 8, clocks=80), 1.8)
+        agreement.mean_count(logic_waves(tmp_path / "w.txt", 13, 8, clocks=80), 1.8)
 
 
 def test_missing_test_output_fails(tmp_path):
     path = tmp_path / "w.txt"
     time = np.arange(100) * 1e-9
-    write_wrdata(path, time, clk_logic=np.zeros(100), valid=np.zeros(100))
+    write_wrdata(path, time, clk_logic=np.zeros(100), test_p0=np.zeros(100))
     with pytest.raises(MeasureError):
-        agreement.mean_counts(path, 1.8)
+        agreement.mean_count(path, 1.8)
 
 
 def test_garbled_file_fails():
     with pytest.raises(MeasureError):
-        agreement.mean_counts(CASES / "garbled_wrdata.txt", 1.8)
+        agreement.mean_count(CASES / "garbled_wrdata.txt", 1.8)
 
 
 def test_worst_error_either_order():

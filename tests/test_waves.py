@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 from conftest import CASES, tone, write_wrdata
 
-from heltock.waves import MeasureError, frequency, read_wrdata, rising_crossings, words_at_valid
+from heltock.waves import (MeasureError, centred_mean, frequency, read_wrdata, rising_crossings,
+                           words_at_valid)
 
 
 def test_frequency_of_known_tone(uneven_time):
@@ -55,3 +56,17 @@ def test_missing_column_fails(tmp_path):
     path = write_wrdata(tmp_path / "w.txt", time, tap_p=np.sin(time))
     with pytest.raises(MeasureError):
         read_wrdata(path, ["tap_p", "tap_n"])
+
+
+def test_centred_mean_on_an_uneven_grid():
+    # A ramp keeps its value under a centred mean (a trailing one would lag
+    # by half the width); a step reads half way at its own instant.
+    time = np.sort(np.concatenate([np.linspace(0, 100e-9, 301), np.linspace(40e-9, 60e-9, 97)]))
+    ramp = 2e6 * time
+    mean = centred_mean(time, ramp, 10e-9)
+    inner = (time > 6e-9) & (time < 94e-9)
+    assert np.max(np.abs(mean[inner] - ramp[inner])) < 1e-4   # a lag would be 0.01
+    step = (time >= 50e-9).astype(float)
+    assert np.interp(50e-9, time, centred_mean(time, step, 10e-9)) == pytest.approx(0.5, abs=0.02)
+    assert np.interp(44e-9, time, centred_mean(time, step, 10e-9)) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(53e-9, time, centred_mean(time, step, 10e-9)) == pytest.approx(0.8, abs=0.02)
