@@ -4,11 +4,13 @@ Heltock supply rejection with the rings running
 * SEGMENTS
 * heltock.psr holds the same lengths and reads the last 100 ns of each.
 * Every segment that starts with a supply step lasts until the rings' rail
-* has settled within 0.5 mV (up to about 240 ns at slow_cold, where the
-* first Kdiff segment returns to 1.62 V), and the post prints each window's margin; the first
-* one also waits for the rings and the rail to settle from the start.
+* has settled within 0.5 mV, with about 15 ns to spare: 219 to 224 ns after
+* a step over 20 samples at tt, and up to about 240 ns at slow_cold, where
+* the first Kdiff segment returns to 1.62 V. The post prints the smallest
+* margin. The first one also waits for the rings and the rail to settle
+* from the start.
 .param base_zero = 320n
-.param stepped = 320n
+.param stepped = 340n
 .param kdiff_plus = 350n
 .param kdiff_minus = 150n
 .param base_offset = 200n
@@ -61,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 xcore.vring
 * t11
-tran 100p 3270n
+tran 100p 3390n
 let tap_p = v(xcore.tp0) - v(xcore.tpb0)
 let tap_n = v(xcore.tn0) - v(xcore.tnb0)
 let rail = v(xcore.vring)

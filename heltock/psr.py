@@ -12,7 +12,7 @@ from heltock.waves import MeasureError, frequency, read_wrdata, run_post, centre
 # at +20 mV and at +0.36 V. benches/psr.sp holds the same lengths as its
 # parameters, and every segment is read over its last WINDOW.
 BASE_ZERO = 320e-9
-STEPPED = 320e-9
+STEPPED = 340e-9
 KDIFF_PLUS = 350e-9
 KDIFF_MINUS = 150e-9
 BASE_OFFSET = 200e-9

@@ -70,22 +70,22 @@ The worst difference is 0.05% of the model's full-scale span (2182 LSB from -0.4
 
 ### Supply rejection over 20 samples
 
-`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its run on commit cbc84b7, the design of the CI run below except for the start-up threshold of the reference (see the design notes, Ring supply), gave, in dB and in mV input-referred, at zero input and +20 mV (the worse of the two) and at +0.36 V:
+`make mismatch` runs the psr bench at tt over 20 fixed-seed samples. Its run on commit 0b31add (the design of the CI run below; the psr bench's supply segments were 320 ns then and 340 ns since, which moves only the opening of its windows) gave, in dB and in mV input-referred, at zero input and +20 mV (the worse of the two) and at +0.36 V:
 
 | Sample | dB | mV | dB at +0.36 V | mV at +0.36 V | Sample | dB | mV | dB at +0.36 V | mV at +0.36 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 34.00 | 1.795 | 33.59 | 1.883 | 11 | 39.18 | 0.989 | 40.68 | 0.832 |
-| 2 | 42.30 | 0.691 | 38.37 | 1.086 | 12 | 38.16 | 1.112 | 37.10 | 1.257 |
-| 3 | 42.09 | 0.708 | 33.08 | 1.996 | 13 | 36.63 | 1.327 | 44.86 | 0.514 |
-| 4 | 41.40 | 0.766 | 30.82 | 2.589 | 14 | 38.76 | 1.038 | 64.61 | 0.053 |
-| 5 | 48.76 | 0.328 | 35.44 | 1.521 | 15 | 36.57 | 1.336 | 35.93 | 1.437 |
-| 6 | 40.26 | 0.874 | 42.30 | 0.691 | 16 | 47.43 | 0.382 | 40.74 | 0.826 |
-| 7 | 42.57 | 0.669 | 46.47 | 0.427 | 17 | 34.13 | 1.768 | 48.55 | 0.336 |
-| 8 | 40.91 | 0.810 | 37.23 | 1.238 | 18 | 40.96 | 0.806 | 40.59 | 0.841 |
-| 9 | 41.98 | 0.716 | 33.96 | 1.804 | 19 | 37.30 | 1.228 | 38.04 | 1.128 |
-| 10 | 48.26 | 0.348 | 47.92 | 0.362 | 20 | 1.87 | 72.570 | 45.17 | 0.496 |
+| 1 | 34.04 | 1.788 | 33.60 | 1.880 | 11 | 38.96 | 1.015 | 42.54 | 0.672 |
+| 2 | 42.10 | 0.707 | 38.29 | 1.096 | 12 | 37.90 | 1.147 | 36.96 | 1.277 |
+| 3 | 39.05 | 1.004 | 33.50 | 1.903 | 13 | 36.57 | 1.335 | 44.49 | 0.537 |
+| 4 | 41.44 | 0.763 | 31.40 | 2.422 | 14 | 38.75 | 1.039 | 60.95 | 0.081 |
+| 5 | 44.53 | 0.534 | 36.31 | 1.376 | 15 | 35.56 | 1.500 | 35.72 | 1.473 |
+| 6 | 40.71 | 0.830 | 43.10 | 0.630 | 16 | 45.51 | 0.477 | 38.71 | 1.044 |
+| 7 | 37.87 | 1.150 | 36.51 | 1.344 | 17 | 34.29 | 1.736 | 48.85 | 0.325 |
+| 8 | 40.44 | 0.855 | 37.50 | 1.201 | 18 | 40.60 | 0.840 | 41.86 | 0.727 |
+| 9 | 41.98 | 0.717 | 33.90 | 1.817 | 19 | 37.33 | 1.224 | 38.00 | 1.134 |
+| 10 | 47.79 | 0.367 | 48.50 | 0.338 | 20 | 35.39 | 1.530 | 33.48 | 1.906 |
 
-Sample 20 began its run with the reference in a low-current state, vring near 0.4 V, until the first supply step lifted it, so its zero-input figure (1.87 dB) reads that fault and not the rails' mismatch. The start-up threshold was raised to take the reference out of that state, and with it the same sample's operating point starts at vring 1.41 V; the 20-sample run has not been repeated on that design. Over samples 1 to 19 the input-referred error has a mean of 0.93 mV, a standard deviation of 0.42 mV and an rms of 1.02 mV (worst 34.0 dB), so the plan's target of 0.95 mV for its sigma is still missed. At +0.36 V every sample meets 30 dB (worst 30.8 dB, rms 1.24 mV).
+Every sample meets 30 dB at both inputs (worst 34.04 dB, and 31.40 dB at +0.36 V). The input-referred error is a magnitude, so its rms stands for the sigma of the plan's three-sigma target: 1.10 mV over the 20 samples (mean 1.03 mV, standard deviation 0.40 mV), against 0.95 mV, so that target is still missed; at +0.36 V the rms is 1.31 mV. vring in the same runs spans 1.411 to 1.481 V; sample 17 lies 1 mV above the 1.48 V bound of the supply_level row, which CI checks on three samples a corner, and signoff/pending lists it. The earlier run on commit cbc84b7 had sample 20 start with the reference in its low-current state (design notes, Ring supply); with the raised start-up threshold that sample reads 35.39 dB.
 
 ### Crossings
 

@@ -106,6 +106,9 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Slow ring gave too few edges at +20 mV.** The psr bench's 100 ns windows held only two rising edges of a 21 MHz ring, and the measurement asked for three. Fix: two edges are enough for an interpolated period, as in the ring bench.
 - **A post read windows that had moved.** A deadband run made while its windows were being shortened printed 11.97 mV, because its post read the new windows on the old deck's waveform; the same waveform read with its own windows gave 0.71 mV. Fix: a deck and the windows in its post change in one commit.
 
+- **CI past its time with the ring supply.** The CI run of commit cbc84b7 had run 79 minutes on this 8-core machine, its planted faults still to come, against the 80 that a CI run may take here, and the landing's run took 92 minutes on the submitting machine. Cause: the psr bench grew to 3.27 us for its settled windows, nine runs of 15 to 20 CPU-minutes on a full machine, and the model bench runs twelve times with its planted fault. Fix: KLU as the linear solver in every deck on the core (benches/common/harness.spice): the psr run at tt, sample 1 took 6.1 minutes in place of 8.2 with its rejection within 0.002 dB, and the whole run at tt gave the same word (556). The supply segments then grew from 320 to 340 ns (below), which costs 4% of that saving.
+- **psr windows opened before the rail had settled.** In the 20-sample run at tt (commit 0b31add) vring settled within 0.5 mV 219 to 224 ns after each step, and a window of a 320 ns segment opens 220 ns after it, so the smallest margin ran from -4.2 to +1.3 ns (and -2.5 ns at slow_cold in the CI run of cbc84b7). Fix: supply segments of 340 ns; the psr run at slow_cold then gives 12 to 20 ns of margin over its three samples.
+
 ## Model
 
 The figures below come from the model bench (`signoff sim signoff/heltock.toml model --corner CORNER -j 1`), whose coefficients are taken from its own runs of the extracted ring pair with the schematic buffer, samplers and clock tree. The jitter κ in them is a .noise estimate from one biased delay cell.
