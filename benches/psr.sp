@@ -8,13 +8,14 @@ Heltock supply rejection with the rings running
 * a step over 20 samples at tt, and up to about 240 ns at slow_cold, where
 * the first Kdiff segment returns to 1.62 V. The post prints the smallest
 * margin. The first one also waits for the rings and the rail to settle
-* from the start.
-.param base_zero = 320n
+* from the start, and the +0.36 V base segment for the buffer after its
+* input step (220 and 226 ns at fast_hot, sample 2).
+.param base_zero = 340n
 .param stepped = 340n
 .param kdiff_plus = 350n
 .param kdiff_minus = 150n
 .param base_offset = 200n
-.param base_full = 330n
+.param base_full = 350n
 .param t1 = {base_zero}
 .param t2 = {t1 + stepped}
 .param t3 = {t2 + stepped}
@@ -63,7 +64,7 @@ set wr_singlescale
 set wr_vecnames
 save xcore.tp0 xcore.tpb0 xcore.tn0 xcore.tnb0 xcore.vring
 * t11
-tran 100p 3390n
+tran 100p 3430n
 let tap_p = v(xcore.tp0) - v(xcore.tpb0)
 let tap_n = v(xcore.tn0) - v(xcore.tnb0)
 let rail = v(xcore.vring)

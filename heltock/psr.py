@@ -11,12 +11,12 @@ from heltock.waves import MeasureError, frequency, read_wrdata, run_post, centre
 # differential input at the base supply, then base and stepped supplies again
 # at +20 mV and at +0.36 V. benches/psr.sp holds the same lengths as its
 # parameters, and every segment is read over its last WINDOW.
-BASE_ZERO = 320e-9
+BASE_ZERO = 340e-9
 STEPPED = 340e-9
 KDIFF_PLUS = 350e-9
 KDIFF_MINUS = 150e-9
 BASE_OFFSET = 200e-9
-BASE_FULL = 330e-9
+BASE_FULL = 350e-9
 SEGMENTS = [BASE_ZERO, STEPPED, STEPPED, KDIFF_PLUS, KDIFF_MINUS,
             BASE_OFFSET, STEPPED, STEPPED, BASE_FULL, STEPPED, STEPPED]
 WINDOW = 100e-9

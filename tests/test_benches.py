@@ -178,13 +178,13 @@ def test_psr_rail_shift_and_settling(tmp_path, psr_time, order):
 
 
 def test_psr_window_before_settling(tmp_path, psr_time):
-    # A 150 mV kick decaying with 45 ns on the +0.36 V base segment settles
-    # only inside its window (about 258 ns), and stays in the band to its end.
+    # A 150 mV kick decaying with 52 ns on the +0.36 V base segment settles
+    # only inside its window (about 259 ns), and stays in the band to its end.
     kicks = [0.0] * 11
     kicks[8] = 150e-3
-    rail = settling_rail(psr_time, [0.0] * 11, kicks, tau=45e-9)
+    rail = settling_rail(psr_time, [0.0] * 11, kicks, tau=52e-9)
     figures = psr.measure(psr_file(tmp_path / "psr.txt", psr_time, HALF + KDIFF + HALF + HALF, rail))
-    settle, _ = kick_settles(150e-3, psr.BASE_FULL, tau=45e-9)
+    settle, _ = kick_settles(150e-3, psr.BASE_FULL, tau=52e-9)
     assert settle > psr.BASE_FULL - psr.WINDOW
     assert figures["window_margin_ns"] == pytest.approx((psr.BASE_FULL - psr.WINDOW - settle) * 1e9,
                                                         abs=1.0)

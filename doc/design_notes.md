@@ -107,7 +107,7 @@ Each entry is a failure met while designing, its cause and its fix.
 - **A post read windows that had moved.** A deadband run made while its windows were being shortened printed 11.97 mV, because its post read the new windows on the old deck's waveform; the same waveform read with its own windows gave 0.71 mV. Fix: a deck and the windows in its post change in one commit.
 
 - **CI past its time with the ring supply.** The CI run of commit cbc84b7 had run 79 minutes on this 8-core machine, its planted faults still to come, against the 80 that a CI run may take here, and the landing's run took 92 minutes on the submitting machine. Cause: the psr bench grew to 3.27 us for its settled windows, nine runs of 15 to 20 CPU-minutes on a full machine, and the model bench runs twelve times with its planted fault. Fix: KLU as the linear solver in every deck on the core (benches/common/harness.spice): the psr run at tt, sample 1 took 6.1 minutes in place of 8.2 with its rejection within 0.002 dB, and the whole run at tt gave the same word (556). The supply segments then grew from 320 to 340 ns (below), which costs 4% of that saving.
-- **psr windows opened before the rail had settled.** In the 20-sample run at tt (commit 0b31add) vring settled within 0.5 mV 219 to 224 ns after each step, and a window of a 320 ns segment opens 220 ns after it, so the smallest margin ran from -4.2 to +1.3 ns (and -2.5 ns at slow_cold in the CI run of cbc84b7). Fix: supply segments of 340 ns; the psr run at slow_cold then gives 12 to 20 ns of margin over its three samples.
+- **psr windows opened before the rail had settled.** In the 20-sample run at tt (commit 0b31add) vring settled within 0.5 mV 219 to 224 ns after each step, and a window of a 320 ns segment opens 220 ns after it, so the smallest margin ran from -4.2 to +1.3 ns (and -2.5 ns at slow_cold in the CI run of cbc84b7). Fix: supply segments of 340 ns; the psr run at slow_cold then gives 12 to 20 ns of margin over its three samples. The CI run of commit 8717637 then showed the same at two segments without a supply step: at fast_hot, sample 2 the rail settled 220 ns into the first segment (start-up, 320 ns) and 226 ns after the input step to +0.36 V (330 ns), margins of -0.5 and 4 ns. Fix: 340 and 350 ns for those two.
 
 ## Model
 
@@ -133,6 +133,7 @@ The supply bench (benches/supply.sp) runs the regulator on the buffer and the ex
 - **Cascodes in triode moved the reference with vdd.** Cascoded sources biased from a narrow diode left 0.04 to 0.06 V across the cascodes at 1.62 V, and the reference moved 1 to 2 mV at DC and settled over about 1 us after a 90 mV step, which set the settling of vring. Fix: long sources (l = 10) without cascodes. The DC sweep of the regulator alone then gives vref within 0.5 mV and vring within 1 mV for 90 mV at every corner.
 - **Slow and overshooting reference start.** After a 10 ns ramp the first start-up paths either left pg near vdd for hundreds of nanoseconds (a weak pull-up on the start node, an nfet switch with its source near 0.8 V) or pulled pg far past its working point, so that vref overshot to 1.3 to 1.5 V and vring followed to 1.58 V. Causes: the gate charge of the long sources on pg; the emitter nodes, held back by the amplifier's input gates, lag the core's current by about 70 ns, so the amplifier keeps pulling pg down after the core already carries its current; and the amplifier's mirror had no current while its tail was off. Fix: a copy of a source detects the core's current directly and stops a 30 uA pull on pg at a threshold (2 uA at first, 3.3 uA after the entry below); the amplifier's main tail comes on about 60 ns later through a slow inverter, and a 2.5 uA tail keeps its mirror biased. Until the reference starts, the same signal holds the pass gate down, so vring rises with vdd and the rings start while the reference settles.
 - **Reference held in a low-current state.** In the 20-sample psr run at tt (`make mismatch`, commit cbc84b7), sample 20 began with vref at 0.40 V, both emitter nodes at 0.50 V and vring near 0.4 V, and stayed there until the supply step at 1.03 us lifted it; its supply rejection at zero input read 1.9 dB. Cause: with the PNPs barely conducting, both branches are the same 264 kOhm resistor, so the amplifier balances them at any low current, and at about 1.9 uA the start-up detector's 2 uA threshold already counted the core as running. Fix: a 3.3 uA threshold, above that state and three quarters of the core's current at its lowest corner; the same sample's operating point then starts at vref 0.954 V and vring 1.41 V. The CI run of cbc84b7 met the same state in the model bench at tt, sample 1 (vring 0.84 V at the start of its sweep, falling to 0.28 V, so the sweep's first window held no crossings and the run gave no SNDR).
+- **Low loop gain over range at fast_hot, sample 2 (open).** In the CI run of commit 8717637 the supply bench's over-range loop gain at fast_hot, sample 2 started at 24.6 against 120 in sample 1, and crossed at 4.4 MHz with 95 degrees, where the other samples cross near 5.6 MHz with 55 degrees; its over-range operating point converged only through ngspice's transient fallback. A hand rerun of that operating point has vref 0.939 V, vring 1.404 V, the start-up signal low and ctrln at 1.33 V (the ring nearly off), so the point is a working one, and the error amplifier's output at 1.49 V against 1.43 V at zero input. The cause of the lower gain is not found yet; signoff/pending lists it.
 - **Lead-lag capacitor to vdd slewed at start-up.** With the lag capacitor on vdd, the error amplifier's 10 uA tail needed about 450 ns to bring the drive node down to its working level. Fix: the capacitor returns to a diode copy of the drive transistor, so it starts charged near that level and keeps following vdd.
 - **Lead-lag zero too low.** With 23 pF in the lead-lag (zero near 0.4 MHz) vring was still 10 to 13 mV off 300 to 400 ns after a load step at tt. Fix: 5 pF, zero near 2 MHz; the margin stayed above 55 degrees once the pass gate's diode took a tenth of the pass device's width (gate pole near 40 MHz), where a twentieth gave 42 degrees.
 - **A filter on one tap of the first bandgap.** An RC on vref alone made vref wander from 1.04 to 1.65 V. Cause: above the filter's corner the loaded tap had the lower impedance, so the core's feedback turned positive. The current-mode core has no filter.
