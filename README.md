@@ -12,47 +12,47 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
 
 ## Results
 
-All figures come from `signoff run signoff/heltock.toml` in the CI run of commit cbc84b7 (`bash .ci/run` on a fresh clone, with a copy of the shared documents beside it). Its spec check failed on two rows that later commits address: the model bench at tt, sample 1 gave no SNDR (the reference's low-current state, below), and a row on the psr windows' margin missed by 0.4 and 2.5 ns in two windows. Later commits raise the reference's start-up threshold, drop that row (the margin is still printed), and change documents; the start-up threshold's effect was checked with the startup and startup_fast benches at every corner, not with a whole CI run. The ring pair is simulated from its extracted layout (capacitance only); the ring supply, input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
+All figures come from `signoff run signoff/heltock.toml` in the CI run of commit 8b2a76d (`bash .ci/run` on a fresh clone, with a copy of the shared documents beside it, 37 minutes on this 8-core machine). Its heltock configuration ended SIGNOFF OPEN with one failing row, the crossing spread that signoff/pending lists, and ring_pair.toml ended SIGNOFF PASS. The ring pair is simulated from its extracted layout (capacitance only); the ring supply, input buffer, samplers and clock tree are schematics with junction areas and estimated wire loads, and the 8 fF route from each tap to its sampler is an estimated load in heltock_core. The model's figures come from heltock/model.py with coefficients fitted by the model bench's own runs of that netlist at the same corner and mismatch sample, and its jitter is a .noise estimate on one biased delay cell. Typ is the tt corner; min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), and over both temperature ends or the mismatch samples where the row asks for them. The datasheet (doc/datasheet.md) gives the same figures with the pins and the channel's behaviour.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.7 (slow_cold, sample 1) | 53.2 to 53.3 (rerun at tt, see below) | 53.9 (fast_hot, sample 1) | at least 50 dB | model | model |
-| SNDR, stretch row | as above | 52.7 (slow_cold, sample 1) | 53.2 to 53.3 (rerun at tt, see below) | 53.9 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
-| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples | -108.5 to -100.3 (rerun at tt) | | | at most -40 dBFS | model | model |
-| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst | | 0.05% of full scale | | at most 2% of full scale | model and extracted pair | agreement |
+| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band, 2 mismatch samples | 52.9 (slow_cold, sample 1) | 53.4 | 53.9 (fast_hot, sample 1) | at least 50 dB | model | model |
+| SNDR, stretch row | as above | 52.9 (slow_cold, sample 1) | 53.4 | 53.9 (fast_hot, sample 1) | at least 56 dB (not met) | model | model |
+| Supply ripple, stretch row | 5 MHz, 50 mV peak, input-referred, tt, 2 mismatch samples |  | -96.2 to -94.2 (tt) |  | at most -40 dBFS | model | model |
+| Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst |  | 0.05% of full scale |  | at most 2% of full scale | model and extracted pair | agreement |
 | Ring frequency | either ring, ±0.4 V, -40 and 85 C | 25.4 (slow_cold, -40 C) | 27.7 to 66.5 | 73.0 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 (slow_cold, -40 C) | 80.0 to 81.0 | 87.5 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 34.0 (tt, sample 1) | 34.0 to 42.3 | 45.0 (slow_cold, sample 2) | at least 30 dB | extracted pair | psr |
-| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 31.0 (slow_cold, sample 3) | 33.1 to 38.4 | 51.9 (fast_hot, sample 1) | at least 30 dB (project row) | extracted pair | psr |
-| vring shift | ±90 mV supply step, 3 mismatch samples | 0.93 (tt, sample 2) | 0.93 to 0.96 | 1.15 (slow_cold, sample 3) | at most 4 mV (project row) | schematic regulator, extracted pair | psr |
-| vring | base supply, zero input, 3 mismatch samples | 1.407 (fast_hot, sample 1) | 1.414 to 1.425 | 1.425 (tt, sample 3) | 1.40 to 1.48 V (project row) | schematic | supply |
-| Regulator phase margin | loop gain at zero input and with one pin over range, worse of both | 54.0 (fast_hot, sample 3) | 56.6 to 57.0 | 68.9 (slow_cold, sample 3) | at least 45 degrees (project row) | schematic | supply |
-| Regulator kick | ±90 mV supply step, 1 ns edges | 14.8 (fast_hot, sample 1) | 16.8 to 17.2 | 18.0 (slow_cold, sample 3) | at most 30 mV (project row) | schematic | supply |
-| Regulator error 300 ns after a step | as above | 0.05 (tt, sample 1) | 0.05 to 0.09 | 0.24 (slow_cold, sample 2) | at most 1 mV (project row) | schematic | supply |
-| Regulator error 300 ns after a load step | 0.3 mA on vring and back, 1 ns edges | 0.02 (fast_hot, sample 3) | 0.03 to 0.09 | 0.37 (slow_cold, sample 1) | at most 1 mV (project row) | schematic | supply |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 35.5 (tt, sample 3) | 35.5 to 62.0 | 62.0 (tt, sample 2) | at least 30 dB | extracted pair | psr |
+| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 30.8 (slow_cold, sample 1) | 31.0 to 40.2 | 48.7 (fast_hot, sample 3) | at least 30 dB (project row) | extracted pair | psr |
+| vring shift | ±90 mV supply step, 3 mismatch samples | 0.82 (tt, sample 2) | 0.82 to 0.87 | 1.18 (slow_cold, sample 3) | at most 4 mV (project row) | schematic regulator, extracted pair | psr |
+| vring | base supply, zero input, 3 mismatch samples | 1.404 (fast_hot, sample 2) | 1.414 to 1.425 | 1.425 (tt, sample 3) | 1.40 to 1.48 V (project row) | schematic | supply |
+| Regulator phase margin | loop gain at zero input and with one pin over range, worse of both | 54.0 (fast_hot, sample 3) | 56.6 to 56.9 | 68.9 (slow_cold, sample 3) | at least 45 degrees (project row) | schematic | supply |
+| Regulator kick | ±90 mV supply step, 1 ns edges | 14.5 (fast_hot, sample 2) | 16.8 to 17.2 | 18.0 (slow_cold, sample 3) | at most 30 mV (project row) | schematic | supply |
+| Regulator error 300 ns after a step | as above | 0.05 (fast_hot, sample 1) | 0.07 to 0.09 | 0.22 (slow_cold, sample 2) | at most 1 mV (project row) | schematic | supply |
+| Regulator error 300 ns after a load step | 0.3 mA on vring and back, 1 ns edges | 0.01 (tt, sample 1) | 0.01 to 0.05 | 0.39 (slow_cold, sample 3) | at most 1 mV (project row) | schematic | supply |
 | Decoupling on vring | from the impedance at 200 MHz | 91.7 (fast_hot, sample 2) | 92.4 to 92.5 | 93.3 (slow_cold, sample 3) | at least 80 pF (project row) | schematic | supply |
-| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 21.1 (fast_hot, 85 C) | 26.7 to 28.2 | 28.2 (tt, -40 C) | at most 200 ns | extracted pair | startup |
-| vring after start-up | 1 us ramp, at the end of the run | 1.433 (fast_hot, 85 C) | 1.443 to 1.447 | 1.456 (slow_cold, -40 C) | 1.40 to 1.48 V (project row) | extracted pair | startup |
-| Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | 74.8 (fast_hot, -40 C) | 78.5 to 83.4 | 88.2 (slow_cold, 85 C) | at most 200 ns (project row) | extracted pair | startup_fast |
-| vring after start-up | 10 ns ramp, 700 ns after it | 1.433 (fast_hot, 85 C) | 1.447 to 1.448 | 1.467 (slow_cold, 85 C) | 1.40 to 1.48 V (project row) | extracted pair | startup_fast |
+| Start-up delay | 1 us ramp to 1.62 V, -40 and 85 C | 21.2 (tt, -40 C) | 21.2 to 28.0 | 29.9 (slow_cold, -40 C) | at most 200 ns | extracted pair | startup |
+| vring after start-up | 1 us ramp, at the end of the run | 1.433 (fast_hot, 85 C) | 1.444 to 1.447 | 1.460 (slow_cold, 85 C) | 1.40 to 1.48 V (project row) | extracted pair | startup |
+| Start-up delay | 10 ns ramp to 1.62 V, -40 and 85 C | 75.7 (fast_hot, -40 C) | 79.1 to 84.3 | 84.3 (tt, 85 C) | at most 200 ns (project row) | extracted pair | startup_fast |
+| vring after start-up | 10 ns ramp, 700 ns after it | 1.437 (fast_hot, -40 C) | 1.447 to 1.460 | 1.473 (slow_cold, 85 C) | 1.40 to 1.48 V (project row) | extracted pair | startup_fast |
 | Sampler clock to output | 5 mV at 0.1 and 0.8 V common mode, D-pin load, -40 and 85 C | 0.45 (fast_hot, -40 C) | 0.69 to 0.70 | 1.65 (slow_cold, -40 C) | at most 2 ns | schematic | sampler |
-| Analog power | whole circuit, +0.2 V input | 1.94 (slow_cold) | 2.24 | 2.55 (fast_hot) | at most 2.5 mW at tt | extracted pair | whole |
-| Word error against edge count | +0.2 V, RTL in d_cosim | 0.04 (slow_cold) | 0.44 | 0.61 (fast_hot) | at most 4 LSB | extracted pair | whole |
-| Mean word | +0.2 V | 524 (slow_cold) | 556 | 602 (fast_hot) | 300 to 1000 LSB (project row) | extracted pair | whole |
+| Analog power | whole circuit, +0.2 V input | 1.94 (slow_cold) | 2.25 | 2.55 (fast_hot) | at most 2.5 mW at tt | extracted pair | whole |
+| Word error against edge count | +0.2 V, RTL in d_cosim | 0.04 (slow_cold) | 0.47 | 0.47 (tt) | at most 4 LSB | extracted pair | whole |
+| Mean word | +0.2 V | 524 (slow_cold) | 556 | 603 (fast_hot) | 300 to 1000 LSB (project row) | extracted pair | whole |
 | Tap crossing levels | 22 taps, ±0.4 V, -40 and 85 C | 0.34 (fast_hot, 85 C) | 0.39 to 0.66 | 0.67 (slow_cold, -40 C) | 0.1 to 0.8 V (project rows) | extracted pair | ring |
 | Spread of tap crossing levels | within a ring, ±0.4 V | 0.051 (fast_hot, 85 C) | 0.056 to 0.065 | 0.069 (slow_cold, -40 C) | at most 0.05 V (project row, open) | extracted pair | ring |
-| Lock dead band | worst deviation from the line through ±20 mV, input-referred | 0.59 (slow_cold) | 1.45 | 1.45 (tt) | at most 4 mV (project row) | extracted pair | deadband |
+| Lock dead band | worst deviation from the line through ±20 mV, input-referred | 0.66 (slow_cold) | 1.45 | 1.45 (tt) | at most 4 mV (project row) | extracted pair | deadband |
 | Buffer mirror headroom | mirror outputs at ±full scale | 0.293 (slow_cold) | 0.412 | 0.529 (fast_hot) | at least 0.15 V (project row) | schematic | buffer |
-| Logic against its model | every output after every clock edge, 26,204 edges | | 0 | | 0 mismatches | RTL, cocotb | logic |
-| Unknown output bits after reset | Icarus | | 0 | | 0 | RTL | logic |
-| Word at the widest allowed ring span | 85 against 20 MHz | | 1955 | | at most 2046 LSB (project row) | RTL | logic |
-| Setup slack, routed logic | 100 MHz, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | | 0.35 | | at least 0 ns | OpenROAD flow | flow |
-| Hold slack, routed logic | as above | | 0.15 | | at least 0 ns | OpenROAD flow | flow |
-| Route and design-rule violations | routed logic | | 0 | | 0 | OpenROAD flow | flow |
+| Logic against its model | every output after every clock edge, 26,204 edges |  | 0 |  | 0 mismatches | RTL, cocotb | logic |
+| Unknown output bits after reset | Icarus |  | 0 |  | 0 | RTL | logic |
+| Word at the widest allowed ring span | 85 against 20 MHz |  | 1955 |  | at most 2046 LSB (project row) | RTL | logic |
+| Setup slack, routed logic | 100 MHz, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate |  | 0.35 |  | at least 0 ns | OpenROAD flow | flow |
+| Hold slack, routed logic | as above |  | 0.15 |  | at least 0 ns | OpenROAD flow | flow |
+| Route and design-rule violations | routed logic |  | 0 |  | 0 | OpenROAD flow | flow |
 
-The ring pair alone (`signoff run signoff/ring_pair.toml` on the final commit: DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS) runs at 71.4 MHz at tt (68.5 at slow_cold, 75.9 at fast_hot) on a 1.44 V rail with 195 uA into a control diode of 16 units of its own.
+The ring pair alone (`signoff run signoff/ring_pair.toml` in the same CI run: DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS) runs at 71.4 MHz at tt (68.5 at slow_cold, 75.9 at fast_hot) on a 1.44 V rail with 195 uA into a control diode of 16 units of its own.
 
-In that CI run the model bench at tt, sample 1 gave no figure, because the ring supply's reference started its sweep in a low-current state (design notes, Ring supply); the typical SNDR and ripple above come from `signoff sim signoff/heltock.toml model --corner tt` on the final commit, after the fix of the start-up threshold, which gives 53.3 dB (sample 1) and 53.2 dB (sample 2). What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -54.1 to -55.8 dBc), which the pseudo-differential pair does not cancel, so the stretch row for 56 dB is not met. The supply rejection near full scale is lowest at slow_cold, where the buffer's vcm replica moves with vdd and the rings' curvature turns the common control-current shift into a difference (design notes, Input buffer). Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels, the plan's three-sigma target for supply rejection, and the stretch row.
+What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -54.3 to -55.5 dBc), which the pseudo-differential pair does not cancel, so the stretch row for 56 dB is not met. The supply rejection near full scale is lowest at slow_cold, sample 1 (30.8 dB), where the buffer's vcm replica moves with vdd and the rings' curvature turns the common control-current shift into a difference (design notes, Input buffer). In the same run the supply bench's over-range operating point at fast_hot, sample 2 converged only through ngspice's transient fallback, which signoff notes, and its over-range loop gain reads a low gain and 95 degrees; the margin row takes the zero-input figure there (design notes, Ring supply). Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels, the plan's three-sigma target for supply rejection, vring over 20 samples, that over-range loop gain, and the stretch row.
 
 ### Agreement of the model with the circuit
 
@@ -62,7 +62,7 @@ The agreement bench runs the whole circuit (extracted ring pair, RTL in d_cosim)
 |---|---|---|
 | -0.36 | -985.7 | -986.2 |
 | -0.18 | -500.0 | -499.9 |
-| +0.00 | 0.0 | 0.5 |
+| +0.00 | 0.0 | 0.4 |
 | +0.18 | 500.0 | 500.7 |
 | +0.36 | 985.7 | 986.7 |
 
@@ -89,11 +89,11 @@ Every sample meets 30 dB at both inputs (worst 34.04 dB, and 31.40 dB at +0.36 V
 
 ### Crossings
 
-`make crossings` runs the ring, sampler, buffer and supply benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml), with the extracted ring pair. Its run on commit cbc84b7:
+`make crossings` runs the ring, sampler, buffer and supply benches once at the corners of the specification's ranges that CI leaves out (benches/crossings/crossings.toml), with the extracted ring pair. Its run on commit 8b2a76d:
 
 | Corner | fmin (MHz) | fmax (MHz) | Over range (MHz) | Sampler (ns) | vring (V) | Regulator margin (deg) | Mirror headroom (V) |
 |---|---|---|---|---|---|---|---|
-| sf, 1.62 V, -40 / 85 C | 27.2 / 29.8 | 67.2 / 65.9 | 79.2 / 81.8 | 1.55 / 0.98 | 1.463 | 77.4 | 0.305 |
+| sf, 1.62 V, -40 / 85 C | 27.2 / 29.8 | 67.2 / 65.9 | 79.2 / 81.8 | 1.55 / 0.98 | 1.450 | 77.4 | 0.305 |
 | fs, 1.62 V, -40 / 85 C | 26.1 / 29.4 | 62.9 / 61.4 | 74.6 / 74.8 | 0.93 / 0.87 | 1.443 | 75.2 | 0.522 |
 | ff, 1.62 V, -40 C | | | 82.1 | not run | 1.441 | 68.5 | 0.458 |
 
@@ -118,13 +118,13 @@ The buffer bench (project rows for at least 0.15 V of auxiliary overdrive, 0.1 V
 
 Ictl is the control diode's current, 7.2 times the transfer resistor's, and every auxiliary carries Ictl/16. Note that vcm comes from a replica of one side, so that zero input gives the same Ictl at every corner, and it moves from 0.32 to 0.59 V over the corners. The input driver must follow it. The control diodes sit on vring, so the mirror output keeps 0.29 V at +full scale at slow_cold with the 0.96/0.5 units.
 
-The gain no longer follows the supply. On vdd, each ring swung rail to rail at a fixed control current, and a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB, CI run of commit a2e161e). On vring the same steps move vring by 0.93 to 1.15 mV and the level at +0.36 V by 0.23 to 2.54 mV (31.0 to 51.9 dB), with the differential shift printed beside the common one. What is left is largest at slow_cold, where vcm moves 16.5 mV for 90 mV (design notes, Input buffer).
+The gain no longer follows the supply. On vdd, each ring swung rail to rail at a fixed control current, and a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB, CI run of commit a2e161e). On vring the same steps move vring by 0.82 to 1.18 mV and the level at +0.36 V by 0.33 to 2.59 mV (30.8 to 48.7 dB, CI run of commit 8b2a76d), with the differential shift printed beside the common one. What is left is largest at slow_cold, where vcm moves 16.5 mV for 90 mV (design notes, Input buffer).
 
 ### Ring supply
 
 The rings and the buffer's control diodes run from vring, which ring_supply regulates from vdd. Its reference is a current-mode bandgap of the kit's PNP: an amplifier holds the emitter nodes of a one-unit and an eight-unit branch equal, so each branch carries delta VBE over 25 kOhm plus VBE over 264 kOhm, and twice that current in 104 kOhm gives vref, about 0.98 V. The error amplifier compares vref with a divider of vring and drives the gate of an lvt diode at vdd, a tenth of the 1200/0.5 pass device, through a mirror of 16, so the pass gate is a low impedance that follows vdd. Its lead-lag capacitor returns to a diode copy of the drive transistor, which also follows vdd, and 92 pF of MOS capacitance decouples vring. Until the reference carries current, one signal pulls the reference's source gate down and holds the pass gate on, so vring rises with vdd and the rings start while the reference settles.
 
-The supply bench gives, in the same CI run, the figures in the results table above; the loop crosses near 6 MHz, and the load is about 0.72 to 0.80 mA at zero input and less with one pin over range.
+The supply bench gives, in the same CI run, the figures in the results table above; the loop crosses at 5.6 to 6.9 MHz at zero input, and the load is 0.67 to 0.77 mA at zero input and less with one pin over range.
 
 ### Layout
 
@@ -161,24 +161,24 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 
 ## Benches
 
-| Bench | Deck | What it prints | Corners | Minutes a run |
+| Bench | Deck | What it prints | Corners | Minutes a run (wall, in CI) |
 |---|---|---|---|---|
-| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | about 13 |
-| agreement | heltock/agreement.py (benches/whole.sp at five inputs for 1.3 us, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model | tt | about 12.5 (each input) |
-| model | heltock/modelbench.py (benches/model/sweep.sp, offsets.sp, noise.sp) | sndr_db, ripple_dbfs, hd2_dbc, hd3_dbc, each ring's f0, Kvco, kdd (from a 5 MHz, 50 mV supply ripple, its magnitude signed by its in-phase part, and the quadrature part) and threshold errors, the rail's ripple, kappa_noise_estimate, the SNDR with each error added in turn | 3 corners x 2 samples | 13.4 to 16.1 |
-| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 1.8 to 2.5 |
-| startup | benches/startup.sp | delay_ns after a 1 us ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 5.9 to 8.2 |
-| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 4 to 7 |
-| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v, and at +0.36 V rejection_fs_db, input_referred_fs_mv, common_shift_fs_mhz, with the ratio of differential to common shift at each input; vring_v, vring_shift_mv, vring_settle_ns and window_margin_ns (time from the rail's settling within 0.5 mV to each window's opening) | 3 corners x 3 samples | 15 to 20 |
-| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 6.5 to 11 |
-| supply | benches/supply.sp (ring_supply on the buffer and the extracted ring pair, sampler gates and routes on the taps) | phase margin and crossing at zero input and with one pin over range, decoupling_pf from the impedance at 200 MHz, vring_v, kick_mv, settle_mv and settle_ns after +-90 mV steps, the DC shift, and a 0.3 mA load step's kick and error | 3 corners x 3 samples | about 2.5 |
-| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.7 to 1.4 |
+| whole | benches/whole.sp | code_error_lsb, code_lsb, analog_power_mw, ring frequencies | 3 corners | 7.0 to 7.6 |
+| agreement | heltock/agreement.py (benches/whole.sp at five inputs for 1.3 us, and the model bench's decks) | error_pct_fs, and each input's mean code from the circuit and the model | tt | 6.6 (five inputs side by side, and the model's runs) |
+| model | heltock/modelbench.py (benches/model/sweep.sp, offsets.sp, noise.sp) | sndr_db, ripple_dbfs, hd2_dbc, hd3_dbc, each ring's f0, Kvco, kdd (from a 5 MHz, 50 mV supply ripple, its magnitude signed by its in-phase part, and the quadrature part) and threshold errors, the rail's ripple, kappa_noise_estimate, the SNDR with each error added in turn | 3 corners x 2 samples | about 4.2 a run at tt on an idle machine (the CI run's file times do not separate its runs) |
+| ring | benches/ring.sp | fmin_mhz, fmax_mhz, overrange_mhz, the taps' crossing levels and their spread | 3 corners x 2 temperatures | 0.9 to 1.1 |
+| startup | benches/startup.sp | delay_ns after a 1 us ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 1.8 to 3.4 |
+| startup_fast | benches/startup_fast.sp | delay_ns after a 10 ns ramp, counted against 80% of the settled vring, and vring_v | 3 corners x 2 temperatures at 1.62 V | 1.7 to 2.6 |
+| psr | benches/psr.sp | rejection_db (worst of zero input and +20 mV), common_shift_mhz, mismatch_pct, kdiff_mhz_per_v, and at +0.36 V rejection_fs_db, input_referred_fs_mv, common_shift_fs_mhz, with the ratio of differential to common shift at each input; vring_v, vring_shift_mv, vring_settle_ns and window_margin_ns (time from the rail's settling within 0.5 mV to each window's opening) | 3 corners x 3 samples | 5.3 to 5.7 |
+| deadband | benches/deadband.sp | error_mv, error_khz, kdiff_mhz_per_v at 0, ±2, ±5, ±10, ±20 mV | 3 corners | 2.2 to 2.8 |
+| supply | benches/supply.sp (ring_supply on the buffer and the extracted ring pair, sampler gates and routes on the taps) | phase margin and crossing at zero input and with one pin over range, decoupling_pf from the impedance at 200 MHz, vring_v, kick_mv, settle_mv and settle_ns after +-90 mV steps, the DC shift, and a 0.3 mA load step's kick and error | 3 corners x 3 samples | 1.2 to 6.8 |
+| sampler | benches/sampler.sp | delay_ns (worst of both common modes, polarities and edges) and each part | 3 corners x 2 temperatures | 0.3 to 0.6 |
 | buffer | benches/buffer.sp (with ring_supply for vring) | Ictl, vcm, vring, auxiliary overdrive, current-source and mirror headroom, power | 3 corners | under 0.1 |
-| logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.3 |
-| flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 8.0 |
+| logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.2 |
+| flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 5.2 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
 
-Minutes are the CPU minutes of each run's ngspice process in the CI run of commit cbc84b7, read while it ran on this 8-core machine with signoff running eight simulations at once, so they include the slowing of a full machine (a psr run takes about 13 CPU-minutes on an idle one). The agreement bench runs its five whole-circuit transients side by side, one ngspice thread each. That CI run had been running for 79 minutes, its spec check done after 4346 s and its planted faults still running, when the session that started it had to stop, so it gives no verdict and no total time; the longest items are the psr bench (3.27 us, nine runs) and the model bench with its planted fault (twelve runs), so the next cut belongs there. Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run; the psr bench's went from 30 to 60 for its longer run.
+Minutes are the wall minutes of each run in the CI run of commit 8b2a76d, read from its run folders' file times while signoff ran eight simulations at once on this 8-core machine, so they include the slowing of a full machine. That run took 37 minutes from set-up to the last verdict: the spec check 1579 s, the planted faults 586 s (the model bench's six runs under ring_control_width are most of it), the ring pair's configuration under a minute. The issue's aim of 30 minutes on an idle 8-core machine is not met. The cut from the 79 minutes and more of the CI run of commit cbc84b7 came from KLU as the linear solver in the decks on the core (about a quarter of each run), while the psr bench grew from 3.27 to 3.43 us so that every window opens after the rail has settled. The slowest runs are the whole bench (7.6 minutes), the agreement bench (6.6) and the supply bench at fast_hot, sample 2 (6.8, its over-range operating point through ngspice's transient fallback). Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay), one latch gate of the layout on the wrong net (caught by the ring pair's LVS), one of ctrln's 16 control-diode units at ten times its width (caught by the model's sndr row), and the logic's modulo-22 wrap at 21 (caught by the cocotb bench's logic_bench row).
 

@@ -14,28 +14,28 @@ A ring integrates its frequency into phase, so the sampled phase error is shaped
 
 ## Key parameters
 
-Each figure names its source: the model (heltock/model.py, fitted at the same corner and sample by the model bench), the schematic, or the extracted ring pair (capacitance only) with the other blocks as schematics. All come from the CI run of commit cbc84b7. Min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), over both temperature ends where the bench runs them, and over the mismatch samples that the row asks for.
+Each figure names its source: the model (heltock/model.py, fitted at the same corner and sample by the model bench), the schematic, or the extracted ring pair (capacitance only) with the other blocks as schematics. All come from the CI run of commit 8b2a76d. Min and max are over tt, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C), over both temperature ends where the bench runs them, and over the mismatch samples that the row asks for.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | two's complement word | | 12 | | bit | RTL |
 | Output rate | 100 MHz clock, decimation 50 | | 2 | | MS/s | RTL |
 | Full-scale input | differential peak | | ±0.4 | | V | |
-| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.7 | 53.2 to 53.3 | 53.9 | dB | model |
-| HD3 | same tone | -54.1 | | -55.8 | dBc | model |
-| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | -108.5 to -100.3 | | dBFS | model |
+| SNDR | -3 dBFS at 299.3 kHz, 1 MHz band | 52.9 (slow_cold, sample 1) | 53.4 | 53.9 (fast_hot, sample 1) | dB | model |
+| HD3 | same tone | -55.5 (fast_hot, sample 1) | -55.0 to -54.9 | -54.3 (slow_cold, sample 1) | dBc | model |
+| Supply ripple at the output | 5 MHz, 50 mV peak, input-referred, tt | | -96.2 to -94.2 | | dBFS | model |
 | Mean code against the circuit | five DC inputs, worst | | 0.05% of full scale | | % of full scale | model and extracted pair |
-| Ring frequency | ±0.4 V | 25.4 | 27.7 to 66.5 | 73.0 | MHz | extracted pair |
-| Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 | 80.0 to 81.0 | 87.5 | MHz | extracted pair |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred | 34.0 | 34.0 to 42.3 | 45.0 | dB | extracted pair |
-| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred | 31.0 | 33.1 to 38.4 | 51.9 | dB | extracted pair |
-| vring | zero input, base supply | 1.407 (fast_hot, sample 1) | 1.414 to 1.425 | 1.425 (tt, sample 3) | V | schematic |
-| vring shift | ±90 mV supply step | 0.93 | 0.93 to 0.96 | 1.15 | mV | schematic regulator, extracted pair |
-| Start-up | 1 us ramp to 1.62 V | 21.1 (fast_hot, 85 C) | 26.7 to 28.2 | 28.2 (tt, -40 C) | ns | extracted pair |
-| Start-up | 10 ns ramp to 1.62 V | 74.8 (fast_hot, -40 C) | 78.5 to 83.4 | 88.2 (slow_cold, 85 C) | ns | extracted pair |
-| Sampler clock to output | 5 mV, 0.1 to 0.8 V common mode | 0.45 | 0.69 to 0.70 | 1.65 | ns | schematic |
-| Analog power | +0.2 V input | 1.94 (slow_cold) | 2.24 | 2.55 (fast_hot) | mW | extracted pair |
-| Input common mode vcm | zero input | 0.32 | 0.47 | 0.59 | V | schematic |
+| Ring frequency | ±0.4 V | 25.4 (slow_cold, -40 C) | 27.7 to 66.5 | 73.0 (fast_hot, -40 C) | MHz | extracted pair |
+| Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 (slow_cold, -40 C) | 80.0 to 81.0 | 87.5 (fast_hot, -40 C) | MHz | extracted pair |
+| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred | 35.5 (tt, sample 3) | 35.5 to 62.0 | 62.0 (tt, sample 2) | dB | extracted pair |
+| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred | 30.8 (slow_cold, sample 1) | 31.0 to 40.2 | 48.7 (fast_hot, sample 3) | dB | extracted pair |
+| vring | zero input, base supply | 1.404 (fast_hot, sample 2) | 1.414 to 1.425 | 1.425 (tt, sample 3) | V | schematic |
+| vring shift | ±90 mV supply step | 0.82 (tt, sample 2) | 0.82 to 0.87 | 1.18 (slow_cold, sample 3) | mV | schematic regulator, extracted pair |
+| Start-up | 1 us ramp to 1.62 V | 21.2 (tt, -40 C) | 21.2 to 28.0 | 29.9 (slow_cold, -40 C) | ns | extracted pair |
+| Start-up | 10 ns ramp to 1.62 V | 75.7 (fast_hot, -40 C) | 79.1 to 84.3 | 84.3 (tt, 85 C) | ns | extracted pair |
+| Sampler clock to output | 5 mV, 0.1 to 0.8 V common mode | 0.45 (fast_hot, -40 C) | 0.69 to 0.70 | 1.65 (slow_cold, -40 C) | ns | schematic |
+| Analog power | +0.2 V input | 1.94 (slow_cold) | 2.25 | 2.55 (fast_hot) | mW | extracted pair |
+| Input common mode vcm | zero input | 0.32 (slow_cold) | 0.47 | 0.59 (fast_hot) | V | schematic |
 | Logic timing | 100 MHz, slow and fast corners, 5% derate | 0.35 setup, 0.15 hold | | | ns of slack | OpenROAD flow |
 
 vcm comes from a replica of one follower, so that zero input gives the same control current at every corner. It moves from 0.32 V at slow_cold to 0.59 V at fast_hot, and the input driver must follow it. The 20 uA bias and the 100 MHz clock are not in the analog power.
@@ -59,11 +59,11 @@ vcm comes from a replica of one follower, so that zero input gives the same cont
 
 After reset the logic loads each ring's phase from its first sample, so no false difference enters the filter, and it marks the first two words invalid. The third word, about 1.5 us after reset is released, is settled.
 
-Both rings start from any supply ramp. Until the reference has started, the ring supply holds its pass device on, so vring rises with vdd and the rings start while the reference settles; vring then settles within about 600 ns of a 10 ns ramp. After a 1 us ramp to 1.62 V the rings oscillate within 28.2 (tt, -40 C) ns, and after a 10 ns ramp within 88.2 (slow_cold, 85 C) ns (extracted ring pair, every CI corner).
+Both rings start from any supply ramp. Until the reference has started, the ring supply holds its pass device on, so vring rises with vdd and the rings start while the reference settles; vring then settles within about 600 ns of a 10 ns ramp. After a 1 us ramp to 1.62 V the rings oscillate within 29.9 ns (slow_cold, -40 C), and after a 10 ns ramp within 84.3 ns (tt, 85 C) (extracted ring pair, every CI corner).
 
-Beyond full scale the control current stops at the follower's current source, so a ring cannot exceed about 72 MHz with one pin at vdd and the other at 0 V (fast_hot, -40 C). A difference above 20 states a sample can therefore only come from a fault, and the logic flags it with overload and saturates the word in the direction of the faster ring.
+Beyond full scale the control current stops at the follower's current source, so a ring cannot exceed about 87.5 MHz with one pin at vdd and the other at 0 V (fast_hot, -40 C). A difference above 20 states a sample can therefore only come from a fault, and the logic flags it with overload and saturates the word in the direction of the faster ring.
 
-The gain no longer follows the supply. Before the ring supply, each ring swung rail to rail on vdd at a fixed control current, so a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2% for 90 mV (psr bench, extracted ring pair, CI run of commit a2e161e). With the rings on vring, the same steps move vring by 0.93 to 1.15 mV and the input-referred level at +0.36 V by 0.23 to 2.54 mV (31.0 to 51.9 dB), at most 0.7% of the input for 90 mV, over three corners and three mismatch samples (CI run of commit cbc84b7). What is left is largest at slow_cold, where the buffer's vcm replica moves 16.5 mV for 90 mV and the rings' curvature turns the common control-current shift into a difference.
+The gain no longer follows the supply. Before the ring supply, each ring swung rail to rail on vdd at a fixed control current, so a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2% for 90 mV (psr bench, extracted ring pair, CI run of commit a2e161e). With the rings on vring, the same steps move vring by 0.82 to 1.18 mV and the input-referred level at +0.36 V by 0.33 to 2.59 mV (30.8 to 48.7 dB), at most 0.72% of the input for 90 mV, over three corners and three mismatch samples (CI run of commit 8b2a76d). What is left is largest at slow_cold, where the buffer's vcm replica moves 16.5 mV for 90 mV and the rings' curvature turns the common control-current shift into a difference.
 
 ## Changes from the reference design
 
