@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heltock import RATIO, SAMPLE_RATE, dsp, word_from_counts
+from heltock import RATIO, dsp, word_from_counts
 from heltock.waves import MeasureError, read_wrdata, rising_crossings
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from heltock.waves import MeasureError, frequency, read_wrdata, run_post, centred_mean
+from heltock.waves import MeasureError, centred_mean, frequency, read_wrdata, run_post
 
 # SEGMENTS
 # In the order of the psr bench, each with its length in seconds: the base

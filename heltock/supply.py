@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from heltock.waves import MeasureError, read_wrdata, run_post, centred_mean
+from heltock.waves import MeasureError, centred_mean, read_wrdata, run_post
 
 # Edges of the supply bench, in seconds: the supply steps up, back, down and
 # back, then a bench source adds 0.3 mA to the rail and removes it. Every segment

@@ -62,7 +62,7 @@ def centred_mean(time, value, width):
     early = np.maximum(time - width / 2, time[0])
     late = np.minimum(time + width / 2, time[-1])
     span = late - early
-    mean = value.astype(float).copy()
+    mean = value.astype(float)
     some = span > 0
     mean[some] = (np.interp(late[some], time, area) - np.interp(early[some], time, area)) / span[some]
     return mean
