@@ -5,27 +5,34 @@ BENCH   ?= whole
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/heltock_dsp.sv
+RTL_CL  := rtl/heltock_cl_dsp.sv
 
-.PHONY: all rtl lint netlist layout layout-png plots test sim crossings mismatch signoff clean
+.PHONY: all rtl lint netlist layout layout-png plots transfer test sim crossings mismatch signoff clean
 
 all: lint rtl netlist layout
 
 # LOGIC
 lint: $(BUILD)/rtl/lint.ok
 
-$(BUILD)/rtl/lint.ok: $(RTL)
+$(BUILD)/rtl/lint.ok: $(RTL) $(RTL_CL)
 	mkdir -p $(@D)
 	verilator --lint-only -Wall $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top heltock_dsp; check -assert" -l $(BUILD)/rtl/synth.log
+	verilator --lint-only -Wall $(RTL_CL)
+	yosys -q -p "read_slang $(RTL_CL); synth -top heltock_cl_dsp; check -assert" -l $(BUILD)/rtl/synth_cl.log
 	touch $@
 
-rtl: $(BUILD)/rtl/heltock_cosim.vvp $(BUILD)/rtl/heltock_dsp_tb.vvp
+rtl: $(BUILD)/rtl/heltock_cosim.vvp $(BUILD)/rtl/heltock_dsp_tb.vvp $(BUILD)/rtl/heltock_cl_cosim.vvp
 
 $(BUILD)/rtl/heltock_cosim.vvp: benches/whole/heltock_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
 $(BUILD)/rtl/heltock_dsp_tb.vvp: $(RTL) benches/logic/heltock_dsp_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/rtl/heltock_cl_cosim.vvp: benches/whole_cl/heltock_cl_cosim.sv $(RTL_CL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -61,6 +68,10 @@ MODEL_RUNS ?= $(BUILD)/signoff/heltock/spec/model
 plots:
 	$(PYTHON) -m heltock.plots $(MODEL_RUNS) "$(RUN)"
 
+# Both modes' decimator transfer, from its equations alone.
+transfer:
+	$(PYTHON) -m heltock.transfer doc/signal_transfer.png
+
 # TESTS
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -68,6 +79,10 @@ test: rtl
 	grep -q "^failures = 0$$" $(BUILD)/logic/logic.log
 	grep -q "^unknown_outputs = 0$$" $(BUILD)/logic/logic.log
 	grep -q "^mismatches = 0$$" $(BUILD)/logic/logic.log
+	SIGNOFF_DIR=$(BUILD)/logic_cl sh benches/logic_cl/run_logic_cl.sh
+	grep -q "^failures = 0$$" $(BUILD)/logic_cl/logic_cl.log
+	grep -q "^unknown_outputs = 0$$" $(BUILD)/logic_cl/logic_cl.log
+	grep -q "^mismatches = 0$$" $(BUILD)/logic_cl/logic_cl.log
 
 sim: rtl
 	signoff sim signoff/heltock.toml $(BENCH) --corner $(CORNER)

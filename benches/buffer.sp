@@ -10,7 +10,7 @@ vdn nsource vcm dc 0
 rsp psource vinp 1k
 rsn nsource vinn 1k
 
-xsupply ibias vring vdd 0 ring_supply
+xsupply ibias vring vref vdd 0 ring_supply
 xdut vinp vinn ibias vcm ctrlp ctrln vring vdd 0 input_buffer
 
 * RING AUXILIARY LOAD

@@ -22,7 +22,7 @@ vstep vring_out step 0
 iload step 0 pwl(0 0 2300n 0 2301n 0.3m 2800n 0.3m 2801n 0)
 
 * REGULATOR AND ITS LOAD
-xsupply ibias vring_out vdd 0 ring_supply
+xsupply ibias vring_out vref vdd 0 ring_supply
 vload vring_out vring 0
 xbuffer vinp vinn ibias vcm ctrlp ctrln vring vdd 0 input_buffer
 xrings ctrlp ctrln

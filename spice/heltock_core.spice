@@ -4,7 +4,7 @@
 + clk_logic vdd vss
 
 * RING RAIL
-xsupply ibias vring vdd vss ring_supply
+xsupply ibias vring vref vdd vss ring_supply
 
 * SIGNAL PATH
 xbuffer vinp vinn ibias vcm ctrlp ctrln vring vdd vss input_buffer

@@ -1,4 +1,4 @@
-.subckt ring_supply ibias vring vdd vss
+.subckt ring_supply ibias vring vref vdd vss
 
 * REFERENCE CORE
 * Equal currents from xma and xmb reach the one-unit and the eight-unit PNP

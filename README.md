@@ -8,6 +8,13 @@ Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a d
  vinn ─┘  vcm, ibias      └─ ring_n (11 stages) ─ 11 taps ─┘        ▲
           ctrlp, ctrln        ▲ vring                          clock_tree ◄─ clk (100 MHz)
                          ring_supply ◄─ vdd, ibias
+
+ closed-loop mode (heltock_cl_core): the same rings, samplers, clock tree and ring supply
+ vinp ─ R_in ─┐ sp ┌───────────┐ v1         ┌─ ring_p ─┐
+              ├────┤ loop_node ├─ loop_gm ──┤          ├─ 22 samplers ─ retime ─ rp, rn ─┬─ heltock_cl_dsp ─ code[11:0], valid, overload, settle
+ vinn ─ R_in ─┘ sn │ R_z + C   │            └─ ring_n ─┘   (clk_logic + 3 ns)           │
+                   └─────▲─────┘                                                        │
+                         └── feedback_dac: unit k steered by rp[k] XOR rn[k] ◄──────────┘
 ```
 
 ## Results

@@ -149,3 +149,17 @@ The first cuts below were run on development copies, with the regulator alone or
 - **Decoupling capacitor a sixtieth of its size.** The decoupling device was written as one 20/10 nfet with mult=58, and the regulator's first AC and transient figures were taken with it. A second pass device written with mult=2 changed no figure, while the same device as a second instance did, so this ngspice ignores mult on the kit's devices and the rail had about 1.7 pF, not 100 pF. Fix: m = 58 on the kit's instance (one mismatch draw, harmless for a capacitor), and the supply bench reads 92 pF from the impedance at 200 MHz.
 - **Regulator relaxed at start-up.** After a 10 ns ramp to 1.8 V (tt, regulator alone with a 1 mA load), the start-up pulled the pass gate down, vring overshot to 1.75 V, the amplifier then shut the pass device, and vring fell through about 1.0 V, where the amplifier's input pair and tail stop working, and on to 0 V. The start-up caught it only 100 ns later, because its sense node recovered through 1 uA, and at ss -40 C, 1.62 V, vring was still at 0.21 V after 400 ns. Cause: the error reaches the amplifier through the bandgap core, which passes about 1/20 of a vring error, so the amplifier slews slowly against the pass gate and its zero capacitor (about 17 pF), and it dies below about 1.0 V. With a detector of two lvt thresholds, two inverters to the pull-down and an 80 uA tail, the collapse no longer occurred at tt, ss -40 C and ff 85 C, but vring still overshot to 1.6 to 1.9 V and took up to 600 ns to settle at ss -40 C, and the tail's phase margin fell to 36 to 47 degrees at ff. Not fixed in that cut; the design's error amplifier compares a divider of vring with the reference directly and works from 0 V (above).
 - **Supply steps kick vring.** With the regulator alone (1 mA load, 3 pF of ring load, 1.7 pF of decoupling), a 90 mV step with 1 ns edges kicked vring by 44 mV at tt and 66 mV at ss -40 C, 1.62 V, and the mean over 50 to 150 ns after the step was still 6 to 23 mV away, against the 4 mV that the planned vring shift row allows. Cause: the pass gate follows vdd, but the pass device's output conductance (gm/gds about 19, and far less in triode at 1.62 V) turns the step into a current step on a small capacitance, faster than the loop (1 to 5 MHz) corrects it. Not fixed in that cut; the design's 92 pF and its pass gate, a diode to vdd, bring the kick to 15 to 20 mV (above).
+
+## Closed-loop mode
+
+- **No bin for a long DAC unit.** nfet_01v8 at l = 25 has no model bin. Fix: l = 20, then two devices stacked a unit.
+- **DAC noise above the budget.** The first unit gave 2.67 pA/sqrt(Hz) of differential current noise at 1 MHz, its channel noise with an effective gamma near 2. Fix: two stacked devices at about 0.3 V of overdrive, 1.85 pA/sqrt(Hz).
+- **Cascode node dipped on every switching.** The XNOR fell one inverter delay before the XOR rose, so both switches of a unit were briefly off and the cascode node fell 0.15 V. Fix: longer pull-downs and pass gates that match the input inverters' delay; the dip is 0.06 V.
+- **Settle switch off at slow_cold.** A standard-threshold PMOS at 0.74 V gave 5.9 kOhm. Fix: an lvt transmission gate of W = 10 (417 Ohm at slow_cold).
+- **Leak pole over 0.3 MHz at fast_hot.** With 22 pF a side it read 0.324 MHz. Fix: 26 pF (m = 13 on the kit's MIM capacitor), 0.274 MHz at fast_hot; the zero falls to about 0.28 of the crossing.
+- **One pair cannot give both Kv and the limit.** A degenerated pair is linear over about 2nUt (70 mV) while 480 MHz/V with a ±10 MHz limit needs about 21 mV, and the first tt run gave Kv 252 MHz/V, f0 39.5 MHz and a ±7.7 MHz limit. Fix: a gain stage of about 5 into an lvt limiting pair with a 60 µA tail, and 16 × 10 µA of centre current (Kv 521 MHz/V, ±10.5 MHz at tt).
+- **Limiting pair short of headroom at slow_cold.** It kept 0.129 V. Fix: 20 kOhm loads and more degeneration in the gain stage, limiting pair at l = 0.25 (0.180 V).
+- **loop_gm's lag at the crossing.** With an l = 0.5 limiting pair and 0.35 pF holding capacitors, v1 to the control lines lagged 12.3 degrees at 12 MHz. Fix: l = 0.25 and 0.14 pF (8.0 to 8.7 degrees over the corners).
+- **Retiming edge too late.** A chain of l = 2 inverters put the registers' edge 5.95 ns after sampling. Fix: l = 1.35, 3.17 ns at tt.
+- **d_cosim stopped the closed-loop runs.** The start-up run with heltock_cl_dsp in d_cosim (Icarus) ended with "time reversal in Icarus Shim VPI" at 1.28 and 1.88 µs, errors that void a run. Not fixed: the transistor runs hold settle low and the logic is judged by the model with its copy.
+- **The loop does not acquire after the supply ramp without settle.** During the 1 µs ramp the DAC holds one state, v1 charges to about 0.18 V and, once the rings run, they beat at loop_gm's limit (start-up run at tt, settle held low). This is the over-range case that settle ends in the logic; it is open while the logic is not co-simulated.
