@@ -296,3 +296,74 @@ and the kit's model files. Nothing was simulated in those two readings.
      - Latch 0.42/1.5, ring pair redrawn.
      - Rows ring_crossing_low and ring_crossing_high; sndr at every corner
        and sample.
+
+Closed-loop mode plan and the converter's second pass
+-----------------------------------------------------
+
+The closed-loop plan was reviewed by reading it against the landed netlists,
+the measured results, the lock's corners and the kit's model files, with the
+plan's own loop equations for the phase margins; nothing was simulated in that
+reading. The landed converter was then run again from a fresh clone and its
+model at a tone and level that no bench uses. The last case came from a
+behavioural run of the plan's loop after the review. The mode is built and
+judged at tt; the corners named below as covering a case are open where
+signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The mode's rings had no control diodes: they sat in input_buffer,
+       which the mode does not use, and on vdd a supply step would reach
+       their gates one for one.
+     - Serious
+     - loop_gm holds both diode arrays (16 units a side) and their holding
+       capacitors on vring, and the bench current's NMOS diode.
+     - The cl_gm bench (Kv, limit and headroom at both ends of the swing),
+       run inside cl_model at tt; headroom 0.180 V at slow_cold was read
+       once while designing, and the other corners are open.
+   * - Full scale left no room for the resistor corner: with I_u a copy of
+       the bench current, fast_hot asks c = 5.5 ± 4.87.
+     - Serious
+     - I_u from vref across the same poly as R_in (R_in·I_u = 54.9 mV at
+       tt), full scale at 66% of the triangle.
+     - Project rows cl_triangle_dc and cl_triangle_tone (largest phase
+       difference from 5.5 at most 5 states, model), at tt.
+   * - No clock edge fitted the loop-delay budget.
+     - Serious
+     - The 22 sampler outputs are registered on a branch about 3.2 ns after
+       the sampling edge at tt, and the DAC and the logic take the same bits.
+     - The cl_retime and cl_dac benches give the loop delay (3.81 ns at
+       tt) to the model, which prints the crossing and phase margin.
+   * - Over range folded to mid-scale without a flag.
+     - Serious
+     - Overload from the decoded phases, the word saturated toward the last
+       wrap, the flag held until three clean words, loop_gm limited to about
+       ±10 MHz.
+     - Project row cl_over_range (model with the logic's copy) and the
+       logic_cl bench.
+   * - The mode's transistor runs did not fit CI.
+     - Serious
+     - Every closed-loop deck but start-up starts from its operating point,
+       the five DC inputs run side by side for 1.2 µs and read the mean
+       count over 100 clocks, and start-up runs at tt only.
+     - The README's run table.
+   * - The datasheet omitted the decimators' signal transfer.
+     - Minor
+     - Each mode's droop, image rejection and latency from the decimator's
+       equations, with a plot.
+     - The datasheet's signal transfer section and doc/signal_transfer.png
+       (heltock/transfer.py, tested against the closed forms).
+   * - After an over-range burst the loop beat for good.
+     - Serious
+     - settle shorts the two integrating capacitors' top plates for 8 clocks
+       after each entry into a difference of 12 to 21, so the proportional
+       path carries the phase difference back onto the rising side.
+     - Project row cl_over_range (model with the logic's copy: no word lost
+       after ±1.5 V bursts, and no re-lock without the switch). The
+       transistor run is open, and so is start-up on transistors, because
+       the logic is not co-simulated there.

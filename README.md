@@ -1,6 +1,6 @@
 # Heltock
 
-Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a differential input of up to ±0.4 V peak about an on-chip common mode into 12-bit words at 2 MS/s, for a 1 MHz band, from a 1.62 to 1.98 V supply over -40 to 85 C. Two 11-stage rings of PMOS cross-coupled delay cells are driven pseudo-differentially by a PMOS source-follower buffer that works in current, 22 StrongARM samplers take every tap at 100 MHz, and the logic decodes each ring's phase, takes its first difference modulo 22, subtracts the rings and decimates by 50 with a sinc² filter. The rings and their control diodes run from vring, a 1.44 V rail that ring_supply regulates from vdd with a bandgap reference, so the gain does not follow the supply.
+Heltock is a VCO-based ADC channel for a SKY130 microcontroller. It converts a differential input of up to ±0.4 V peak about an on-chip common mode into 12-bit words at 2 MS/s, for a 1 MHz band, from a 1.62 to 1.98 V supply over -40 to 85 C. Two 11-stage rings of PMOS cross-coupled delay cells are driven pseudo-differentially by a PMOS source-follower buffer that works in current, 22 StrongARM samplers take every tap at 100 MHz, and the logic decodes each ring's phase, takes its first difference modulo 22, subtracts the rings and decimates by 50 with a sinc² filter. The rings and their control diodes run from vring, a 1.44 V rail that ring_supply regulates from vdd with a bandgap reference, so the gain does not follow the supply. A second core, heltock_cl_core, puts the same rings inside a phase-locked loop: the XOR of each tap pair steers one unit of an 11-unit current DAC between two summing nodes fed by input resistors, and the XOR count, decimated by sinc³, is the word, so the gain rests on a ratio of poly resistors and the bandgap rather than on the rings.
 
 ```
  vinp ─┐                  ┌─ ring_p (11 stages) ─ 11 taps ─┐
@@ -60,6 +60,26 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 The ring pair alone (`signoff run signoff/ring_pair.toml` in the same CI run: DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS) runs at 71.4 MHz at tt (68.5 at slow_cold, 75.9 at fast_hot) on a 1.44 V rail with 195 uA into a control diode of 16 units of its own.
 
 What limits the model's SNDR is the third harmonic of each ring's own tuning curve (HD3 -54.3 to -55.5 dBc), which the pseudo-differential pair does not cancel, so the stretch row for 56 dB is not met. The supply rejection near full scale is lowest at slow_cold, sample 1 (30.8 dB), where the buffer's vcm replica moves with vdd and the rings' curvature turns the common control-current shift into a difference (design notes, Input buffer). In the same run the supply bench's over-range operating point at fast_hot, sample 2 converged only through ngspice's transient fallback, which signoff notes, and its over-range loop gain reads a low gain and 95 degrees; the margin row takes the zero-input figure there (design notes, Ring supply). Open items stand in signoff/pending, which CI prints: the spread of the taps' crossing levels, the plan's three-sigma target for supply rejection, vring over 20 samples, that over-range loop gain, and the stretch row.
+
+### Closed-loop mode
+
+signoff/heltock_cl.toml judges the closed-loop mode at tt, with project rows only. The figures below come from runs of its benches at tt made while designing, on the design of commit d95e8e8: `signoff sim signoff/heltock_cl.toml cl_model --corner tt` for the model and the blocks, and two of cl_whole's decks (+0.18 and -0.36 V, 1.4 µs each) run by hand with the corner's header. The ring pair is the extracted layout; loop_node, feedback_dac, loop_gm and the retiming registers are schematics with junction areas and estimated wire loads.
+
+| Parameter | Condition | Value | Limit | Source | Bench |
+|---|---|---|---|---|---|
+| Loop locked | +0.18 and -0.36 V DC, from the operating point | no clock off the rising side from 0.2 µs on (120 clocks) | 0 clocks (project row) | transistors | cl_whole |
+| Mean XOR count | +0.18 V; -0.36 V | 7.13; 2.33 (7.14 and 2.22 by R_in·I_u alone) | model within 2% of full scale (project row) | transistors | cl_whole |
+| Analog power | +0.18 V | 2.30 | at most 2.5 mW (project row) | transistors | cl_whole |
+| SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band | 65.8 (68.3 without noise) | at least 66 dB (project row, open) | model | cl_model |
+| Largest phase-difference excursion | ±0.4 V DC; 0 dBFS tone | 4.52; 4.50 states | at most 5 states (project rows) | model | cl_model |
+| Words lost after ±1.5 V bursts | then +0.2 V, logic's copy | 0 (13 flagged) | 0 (project row) | model | cl_model |
+| Crossing and phase margin | measured Kv, node, delay, DAC hold | 11.8 MHz, 37.5 degrees | | model | cl_model |
+| Kv, f0 | loop_gm with the rings | 491 MHz/V, 43.3 MHz | | extracted pair | cl_model (cl_gm) |
+| R_in·I_u, leak pole, loop delay | | 54.9 mV, 0.217 MHz, 3.81 ns | | schematic | cl_model (cl_node, cl_dac, cl_retime) |
+| Start-up | 1 µs ramp to vdd, +0.18 V | not locked by 2.2 µs | lock within 600 ns of the ramp's end (project row, open) | transistors | startup_cl |
+| Logic against its model | every output, Icarus and cocotb | 0 failures, 0 unknown outputs, 0 mismatches | 0 | RTL, cocotb | logic_cl |
+
+The loop locks on transistors, and its mean count follows R_in·I_u. It does not lock after the supply ramp, because the transistor runs hold the logic's settle output low: d_cosim stopped the start-up run with a time reversal in its Icarus shim, and without settle the loop beats at loop_gm's limit, as the plan's over-range analysis predicts. The model's SNDR misses 66 dB by 0.2 dB, with the 12-bit word's rounding alone at about 70 dB and the DAC's and common-mode sources' channel noise leading the rest. The other corners, mismatch, the mode's supply rejection, over range on transistors, layout and the logic's flow are open (signoff/pending).
 
 ### Agreement of the model with the circuit
 
@@ -156,13 +176,19 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| ring_supply | spice/ring_supply.spice | ibias vring vdd vss | current-mode bandgap of the kit's PNP with its amplifier and start-up, error amplifier with a lead-lag network, pass gate driven as a diode at vdd through a mirror of 16, lvt pass device 1200/0.5, start-up hold on the pass gate, 92 pF of MOS decoupling |
+| ring_supply | spice/ring_supply.spice | ibias vring vref vdd vss | current-mode bandgap of the kit's PNP with its amplifier and start-up, error amplifier with a lead-lag network, pass gate driven as a diode at vdd through a mirror of 16, lvt pass device 1200/0.5, start-up hold on the pass gate, 92 pF of MOS decoupling |
 | input_buffer | spice/input_buffer.spice | vinp vinn ibias vcm ctrlp ctrln vring vdd vss | NMOS bias diode, replica vcm generator, PMOS followers in their own wells, poly resistors into degenerated NMOS mirrors of gain 7.2, control diodes of 16 auxiliary units on vring, each control line held by a 1.4 pF NMOS capacitor |
 | ring_pair | spice/ring_pair.spice, layout/ring_pair.tcl | ctrlp ctrln tp0..tp10 tpb0..tpb10 tn0..tn10 tnb0..tnb10 vring vss | two 11-stage rings of PMOS cross-coupled cells, auxiliary PMOS on the control lines |
 | sampler | spice/sampler.spice | inp inn clk q qb vdd vss | PMOS-input StrongARM latch that evaluates while clk is low, a dummy on each input against the tail's kick-back, one inverter a side, NAND SR latch |
 | clock_tree | spice/clock_tree.spice | clk ck0..ck21 clk_logic vdd vss | three inversions to each sampler clock (ck0..ck21 are clk inverted), four to clk_logic, balanced |
 | heltock_core | spice/heltock_core.spice | vinp vinn ibias vcm clk qp0..qp10 qn0..qn10 clk_logic vdd vss | the five blocks joined with the tap routes' estimated loads; included by the benches, never listed as a cell |
 | heltock_dsp | rtl/heltock_dsp.sv | clk rst_n phase_p[10:0] phase_n[10:0] code[11:0] valid overload test_phase_p[10:0] test_phase_n[10:0] | falling-edge capture, tap and decode registers, modulo-22 difference, subtraction, sinc² by 50, 12-bit word |
+| loop_node | spice/loop_node.spice | vinp vinn sp sn vcm_cl settle pbias vdd vss | R_in of 28 kΩ a side in five poly units, R_z of 1.8 kΩ and 26 pF of MIM capacitor from each summing node, an lvt transmission gate between the capacitors' top plates for settle, two 11 µA common-mode sources copied from the DAC's reference, vcm_cl of about 0.8 V from a replica and a source follower |
+| feedback_dac | spice/feedback_dac.spice | sp sn rp0..rp10 rn0..rn10 vref ibias pbias vdd vss | amplifier that holds vref across 18 poly units of the same kind as R_in, 11 cascoded units of two stacked NMOS (1.96 µA each), each steered by its own XOR and XNOR gates with delay-matching pass gates |
+| loop_gm | spice/loop_gm.spice | sp sn ibias ctrlp ctrln vring vdd vss | NMOS diode for the bench current, degenerated lvt gain stage of about 5, lvt limiting pair with a 60 µA tail (±10.5 MHz of ring difference), 16 × 10 µA cascoded centre current, control diodes of 16 auxiliary units a side on vring with 0.14 pF holding capacitors |
+| retime | spice/retime.spice | clk_in qp0..qp10 qn0..qn10 rp0..rp10 rn0..rn10 clk_retime vdd vss | four inverters of l = 1.35 that delay the clock tree's logic leaf by about 3 ns, 22 static master-slave flip-flops |
+| heltock_cl_core | spice/heltock_cl_core.spice | vinp vinn ibias vcm_cl clk settle rp0..rp10 rn0..rn10 clk_logic vdd vss | ring_supply, loop_node, feedback_dac, loop_gm, ring_pair, clock_tree, 22 samplers and retime with the tap routes' estimated loads; included by the closed-loop benches |
+| heltock_cl_dsp | rtl/heltock_cl_dsp.sv | clk rst_n rp[10:0] rn[10:0] code[11:0] valid overload settle | XOR count, decoded phase difference, sinc³ by 50 in 21 bits, offset 5.5 counts and scale 279/2^16 (about ±1900 LSB at full scale), overload for a difference of 12 to 21 held until three clean words, word saturated toward the last wrap, settle for 8 clocks after each entry |
 
 The samplers evaluate while clk is high and reset from its falling edge, on which the logic registers the latch outputs. The logic registers them again on the rising edge and decodes them in a stage of its own, because half a period was too short for the decode and the difference at the slow corner; a sample reaches the word 6 clocks later. The word is the sinc² output (DC gain 2500) times 7/128, rounded and saturated, so the widest ring span that the rows allow (85 against 20 MHz) still fits in 12 bits.
 
@@ -184,6 +210,10 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 | logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.2 |
 | flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 5.2 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
+| cl_whole | heltock/cl_whole.py (benches/whole_cl.sp at five inputs for 1.2 µs from the operating point, and the block benches of cl_model) | error_pct_fs, unlocked_clocks, analog_power_mw, each input's mean count and code from the circuit and the model | tt | about 12 by hand for one 1.4 µs deck with one other beside it |
+| startup_cl | benches/startup_cl.sp | lock_ns after a 1 µs ramp, locked_clocks, mean_count | tt | 12 (signoff sim, 2.2 µs) |
+| cl_model | heltock/cl_modelbench.py (benches/cl_gm.sp, cl_dac.sp, cl_node.sp, cl_retime.sp, cl_dac_noise.sp, cl_gm_noise.sp side by side) | sndr_db, sndr_quiet_db, excursion_dc_states, excursion_tone_states, over_range_words, crossing and phase margin, Kv, f0, leak pole, R_in·I_u, loop delay, SNDR at f0 ±5% | tt | 4 (signoff sim) |
+| logic_cl | benches/logic_cl/run_logic_cl.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, mismatches | once | under 1 |
 
 Minutes are the wall minutes of each run in the CI run of commit 8b2a76d, read from its run folders' file times while signoff ran eight simulations at once on this 8-core machine, so they include the slowing of a full machine. That run took 37 minutes from set-up to the last verdict: the spec check 1579 s, the planted faults 586 s (the model bench's six runs under ring_control_width are most of it), the ring pair's configuration under a minute. The issue's aim of 30 minutes on an idle 8-core machine is not met. The cut from the 79 minutes and more of the CI run of commit cbc84b7 came from KLU as the linear solver in the decks on the core (about a quarter of each run), while the psr bench grew from 3.27 to 3.43 us so that every window opens after the rail has settled. The slowest runs are the whole bench (7.6 minutes), the agreement bench (6.6) and the supply bench at fast_hot, sample 2 (6.8, its over-range operating point through ngspice's transient fallback). Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
 

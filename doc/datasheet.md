@@ -65,6 +65,29 @@ Beyond full scale the control current stops at the follower's current source, so
 
 The gain no longer follows the supply. Before the ring supply, each ring swung rail to rail on vdd at a fixed control current, so a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2% for 90 mV (psr bench, extracted ring pair, CI run of commit a2e161e). With the rings on vring, the same steps move vring by 0.82 to 1.18 mV and the input-referred level at +0.36 V by 0.33 to 2.59 mV (30.8 to 48.7 dB), at most 0.72% of the input for 90 mV, over three corners and three mismatch samples (CI run of commit 8b2a76d). What is left is largest at slow_cold, where the buffer's vcm replica moves 16.5 mV for 90 mV and the rings' curvature turns the common control-current shift into a difference.
 
+## Signal transfer
+
+The word follows the input through the decimator and, in the open-loop mode, through the first difference, which averages the rings' frequency over one sample (a sinc of the 100 MHz rate, 0.01 dB at 1 MHz). Inside the closed loop the XOR count follows the input up to near the loop's 12 MHz crossing, so the decimator alone shapes the band. The figures below are from the decimators' equations (heltock/transfer.py, `make transfer`), not from a simulation.
+
+| Mode | Decimator | Droop at 0.5 MHz | Droop at 1 MHz | Image of 0.3 MHz (1.7 MHz) | Image of 0.5 MHz (1.5 MHz) |
+|---|---|---|---|---|---|
+| open loop | sinc² by 50 | 1.82 dB | 7.84 dB | -30.8 dB | -20.9 dB |
+| closed loop | sinc³ by 50 | 2.74 dB | 11.76 dB | -46.2 dB | -31.4 dB |
+
+An input at 2 MHz - f folds onto f at the 2 MS/s word rate, so the band from 1 to 3 MHz must be kept out by the input's own filter. Near 1 MHz the image is attenuated only as much as the tone itself. A droop-correcting FIR belongs after the decimator, at 2 MS/s in the MCU, where a few taps flatten the band to 0.5 MHz.
+
+Latency from the input to its word is the logic's pipeline plus the decimator's group delay. The open-loop logic takes 6 clocks from sample to word, and sinc² by 50 delays by 49 clocks, so about 555 ns including half a sample for the first difference. The closed loop adds the retiming (about 3.4 ns at tt) and a few clocks of the logic's registers to the 73.5 clocks of sinc³ by 50, so about 0.75 µs; the logic's exact pipeline depth is not yet stated here.
+
+![Decimator transfer](signal_transfer.png)
+
+Decimator gain of both modes against input frequency, from the equations (heltock/transfer.py). The shaded band from 1 to 3 MHz folds onto the 1 MHz passband.
+
+## Closed-loop mode
+
+heltock_cl_core uses the same rings, samplers, clock tree and ring supply. The two input pins drive the summing nodes through 28 kΩ of poly each, and an 11-unit DAC of 1.96 µA units, set by the ring supply's bandgap across the same poly, removes I_u·(2c - 11) of differential current, where c is the XOR count of the registered taps. Each node holds R_z and C to ground, and loop_gm turns their difference into opposite control currents of the rings. In lock the mean count is 5.5 + vd/(2·R_in·I_u), so full scale (±0.4 V) is 5.5 ± 3.64, 66% of the detector's range, and the gain does not depend on the rings. The pins sit at vcm_cl, about 0.8 V.
+
+The mode is judged at tt so far (signoff/heltock_cl.toml). On transistors at tt the loop locks from its operating point at +0.18 and -0.36 V with mean counts of 7.13 and 2.33, and draws 2.30 mW. The model, with the blocks' own figures at tt, gives 65.8 dB SNDR at -3 dBFS (the target is 66 dB), a crossing of 11.8 MHz with 37.5 degrees of margin, and recovers from ±1.5 V bursts with every word flagged or correct. After a supply ramp the loop does not yet lock on transistors, because the logic's settle output is not co-simulated there. The README lists the runs that made these figures and the open items.
+
 ## Changes from the reference design
 
 Heltock carries the all-digital VCO-based ADC of the 65 nm thesis (The design of an all-digital VCO-based ADC in a 65 nm CMOS technology, Linköping University, 2013; sections 5.1, 7.2.1 and 8.1) to SKY130 at 1.8 V. The reference samples one multiphase ring of PMOS cross-coupled cells with flip-flops and counts tap transitions with XOR gates, at 1 V and 572 MS/s. We changed the following, each for the reason given.
