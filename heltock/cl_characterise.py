@@ -21,10 +21,7 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 # DECKS
 def deck(bench, header, netlist):
     """A block bench with the corner's header and netlist, one thread."""
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    body = "\n".join(inline(ROOT / "benches" / match.group(1))
-                     if (match := re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)) else line
-                     for line in body.splitlines())
+    title, body = inline(ROOT / "benches" / f"{bench}.sp").split("\n", 1)
     if ".control" not in body:
         raise MeasureError(f"{bench}.sp has no .control section")
     body = body.replace(".control", ".control\nset num_threads=1", 1).replace("$ROOT", str(ROOT))

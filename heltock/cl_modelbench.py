@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -23,7 +24,7 @@ def measure(folder, header, netlist):
         "phase_margin_deg": margin,
         "kv_mhz_per_v": blocks.kv / 1e6,
         "f0_mhz": blocks.f0 / 1e6,
-        "leak_mhz": 1 / (2 * 3.141592653589793 * blocks.r_in * blocks.c) / 1e6,
+        "leak_mhz": 1 / (2 * math.pi * blocks.r_in * blocks.c) / 1e6,
         "rin_iu_mv": blocks.r_in * blocks.i_u * 1e3,
         "delay_ns": blocks.delay * 1e9,
         "unit_error_max_pct": float(abs(blocks.unit_error).max() * 100),

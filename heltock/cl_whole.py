@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from heltock import STATES, dsp
-from heltock.agreement import inline, substitute, tag
+from heltock import STATES, cl_dsp, dsp
+from heltock.agreement import inline, substitute, tag, worst_error  # noqa: F401
+from heltock.cl_characterise import figures_of
 from heltock.waves import MeasureError, read_wrdata, rising_crossings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,12 +36,12 @@ def registered(time, wave, vdd, names=REGISTERS, clock="clk_logic"):
 
 def counts(taps_p, taps_n):
     """XOR count c a clock: the taps in which exactly one ring is high."""
-    return np.array([bin(int(p) ^ int(n)).count("1") for p, n in zip(taps_p, taps_n)])
+    return np.array([cl_dsp.popcount(int(p) ^ int(n)) for p, n in zip(taps_p, taps_n)])
 
 
 def differences(taps_p, taps_n):
     """Phase difference (phase_p - phase_n) mod 22 a clock, from the decoded taps."""
-    return np.array([(dsp.decode(p) - dsp.decode(n)) % STATES for p, n in zip(taps_p, taps_n)])
+    return np.array([cl_dsp.separation(dsp.decode(p), dsp.decode(n)) for p, n in zip(taps_p, taps_n)])
 
 
 def settled_window(edges, start=SETTLED, least=LEAST_CLOCKS):
@@ -79,16 +80,6 @@ def code_of_count(count, word_per_count):
     return (count - STATES / 4) * word_per_count
 
 
-def worst_error(circuit, model, span):
-    """Worst absolute difference of the mean codes, % of the model's span."""
-    circuit, model = np.asarray(circuit, float), np.asarray(model, float)
-    if circuit.shape != model.shape or circuit.size == 0 or not np.all(np.isfinite(circuit - model)):
-        raise MeasureError("mean codes do not pair up")
-    if not span > 0:
-        raise MeasureError("model span is not positive")
-    return float(np.max(np.abs(circuit - model)) / span * 100)
-
-
 # DECK
 def deck(vin, header, netlist):
     """The closed-loop whole bench at another input, with the corner's header
@@ -110,15 +101,15 @@ def start(folder, vin, header, netlist):
 
 
 def power(log):
-    for line in Path(log).read_text().splitlines():
-        if line.startswith("analog_power_mw = "):
-            return float(line.split("=")[1])
-    raise MeasureError(f"no analog_power_mw line in {log}")
+    try:
+        return figures_of(log)["analog_power_mw"]
+    except KeyError as error:
+        raise MeasureError(f"no analog_power_mw line in {log}") from error
 
 
 # BENCH
 def run(folder, header, netlist, vdd):
-    from heltock import cl_characterise, cl_dsp, loop
+    from heltock import cl_characterise, loop
     from heltock.characterise import run_failure
 
     jobs = {}
