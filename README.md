@@ -63,23 +63,23 @@ What limits the model's SNDR is the third harmonic of each ring's own tuning cur
 
 ### Closed-loop mode
 
-signoff/heltock_cl.toml judges the closed-loop mode at tt, with project rows only. The figures below come from runs of its benches at tt made while designing, on the design of commit d95e8e8: `signoff sim signoff/heltock_cl.toml cl_model --corner tt` for the model and the blocks, and two of cl_whole's decks (+0.18 and -0.36 V, 1.4 µs each) run by hand with the corner's header. The ring pair is the extracted layout; loop_node, feedback_dac, loop_gm and the retiming registers are schematics with junction areas and estimated wire loads.
+signoff/heltock_cl.toml judges the closed-loop mode at tt, with project rows only. The figures below come from its run in the CI run of commit d95e8e8 (`bash .ci/run` on a fresh clone), which ended SIGNOFF FAIL for this configuration: cl_dc_agreement and cl_lock failed at +0.36 V, and both are now listed in signoff/pending with cl_sndr and cl_startup_lock. The ring pair is the extracted layout; loop_node, feedback_dac, loop_gm and the retiming registers are schematics with junction areas and estimated wire loads.
 
 | Parameter | Condition | Value | Limit | Source | Bench |
 |---|---|---|---|---|---|
-| Loop locked | +0.18 and -0.36 V DC, from the operating point | no clock off the rising side from 0.2 µs on (120 clocks) | 0 clocks (project row) | transistors | cl_whole |
-| Mean XOR count | +0.18 V; -0.36 V | 7.13; 2.33 (7.14 and 2.22 by R_in·I_u alone) | model within 2% of full scale (project row) | transistors | cl_whole |
-| Analog power | +0.18 V | 2.30 | at most 2.5 mW (project row) | transistors | cl_whole |
+| Loop locked | five DC inputs from the operating point, 100 clocks each from 0.2 µs | locked at -0.36, -0.18, 0 and +0.18 V; at +0.36 V the rings beat (52 clocks off the rising side) | 0 clocks (project row, open) | transistors | cl_whole |
+| Mean code against the model | -0.36, -0.18, 0 V | -1692 against -1744, -830 against -872, 21 against 0 LSB; worst 43.8% of full scale with +0.36 V | at most 2% of full scale (project row, open) | transistors and model | cl_whole |
+| Analog power | zero input | 2.30 | at most 2.5 mW (project row) | transistors | cl_whole |
 | SNDR | -3 dBFS at 299.3 kHz, 4096 words, 1 MHz band | 65.8 (68.3 without noise) | at least 66 dB (project row, open) | model | cl_model |
 | Largest phase-difference excursion | ±0.4 V DC; 0 dBFS tone | 4.52; 4.50 states | at most 5 states (project rows) | model | cl_model |
 | Words lost after ±1.5 V bursts | then +0.2 V, logic's copy | 0 (13 flagged) | 0 (project row) | model | cl_model |
 | Crossing and phase margin | measured Kv, node, delay, DAC hold | 11.8 MHz, 37.5 degrees | | model | cl_model |
 | Kv, f0 | loop_gm with the rings | 491 MHz/V, 43.3 MHz | | extracted pair | cl_model (cl_gm) |
 | R_in·I_u, leak pole, loop delay | | 54.9 mV, 0.217 MHz, 3.81 ns | | schematic | cl_model (cl_node, cl_dac, cl_retime) |
-| Start-up | 1 µs ramp to vdd, +0.18 V | not locked by 2.2 µs | lock within 600 ns of the ramp's end (project row, open) | transistors | startup_cl |
+| Start-up | 1 µs ramp to vdd, +0.18 V | not locked by 2.2 µs (3 clocks in lock at the end) | lock within 600 ns of the ramp's end (project row, open) | transistors | startup_cl |
 | Logic against its model | every output, Icarus and cocotb | 0 failures, 0 unknown outputs, 0 mismatches | 0 | RTL, cocotb | logic_cl |
 
-The loop locks on transistors, and its mean count follows R_in·I_u. It does not lock after the supply ramp, because the transistor runs hold the logic's settle output low: d_cosim stopped the start-up run with a time reversal in its Icarus shim, and without settle the loop beats at loop_gm's limit, as the plan's over-range analysis predicts. The model's SNDR misses 66 dB by 0.2 dB, with the 12-bit word's rounding alone at about 70 dB and the DAC's and common-mode sources' channel noise leading the rest. The other corners, mismatch, the mode's supply rejection, over range on transistors, layout and the logic's flow are open (signoff/pending).
+The loop locks on transistors at four of the five inputs, and there its mean count follows R_in·I_u to within about 1.3% of full scale of the model, an offset not yet explained. At +0.36 V, whose lock point (count 8.8) lies near loop_gm's limit, it did not pull in from an operating point with v1 at zero. After the supply ramp it does not lock either. The transistor runs hold the logic's settle output low, because d_cosim stopped the start-up run with a time reversal in its Icarus shim, and without settle a beating loop stays at loop_gm's limit, as the plan's over-range analysis predicts. The model's SNDR misses 66 dB by 0.2 dB. The 12-bit word's rounding alone leaves about 70 dB, and the DAC's and common-mode sources' channel noise lead the rest. The other corners, mismatch, the mode's supply rejection, over range on transistors, layout and the logic's flow are open (signoff/pending).
 
 ### Agreement of the model with the circuit
 
@@ -210,12 +210,14 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 | logic | benches/logic/run_logic.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, span_word, mismatches | once | 0.2 |
 | flow | flow/run_flow.sh (stock OpenROAD flow, sky130hd, 2 threads) | setup_slack_ns, hold_slack_ns, violations | once | 5.2 |
 | ring_alone | benches/ring_pair_alone.sp (signoff/ring_pair.toml) | fp_mhz, fn_mhz | 3 corners | under 0.1 |
-| cl_whole | heltock/cl_whole.py (benches/whole_cl.sp at five inputs for 1.2 µs from the operating point, and the block benches of cl_model) | error_pct_fs, unlocked_clocks, analog_power_mw, each input's mean count and code from the circuit and the model | tt | about 12 by hand for one 1.4 µs deck with one other beside it |
+| cl_whole | heltock/cl_whole.py (benches/whole_cl.sp at five inputs for 1.2 µs from the operating point, and the block benches of cl_model) | error_pct_fs, unlocked_clocks, analog_power_mw, each input's mean count and code from the circuit and the model | tt | 8.2 (five inputs and six block benches side by side) |
 | startup_cl | benches/startup_cl.sp | lock_ns after a 1 µs ramp, locked_clocks, mean_count | tt | 12 (signoff sim, 2.2 µs) |
-| cl_model | heltock/cl_modelbench.py (benches/cl_gm.sp, cl_dac.sp, cl_node.sp, cl_retime.sp, cl_dac_noise.sp, cl_gm_noise.sp side by side) | sndr_db, sndr_quiet_db, excursion_dc_states, excursion_tone_states, over_range_words, crossing and phase margin, Kv, f0, leak pole, R_in·I_u, loop delay, SNDR at f0 ±5% | tt | 4 (signoff sim) |
-| logic_cl | benches/logic_cl/run_logic_cl.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, mismatches | once | under 1 |
+| cl_model | heltock/cl_modelbench.py (benches/cl_gm.sp, cl_dac.sp, cl_node.sp, cl_retime.sp, cl_dac_noise.sp, cl_gm_noise.sp side by side) | sndr_db, sndr_quiet_db, excursion_dc_states, excursion_tone_states, over_range_words, crossing and phase margin, Kv, f0, leak pole, R_in·I_u, loop delay, SNDR at f0 ±5% | tt | 4.9 |
+| logic_cl | benches/logic_cl/run_logic_cl.sh (Icarus testbench, then the cocotb bench) | failures, unknown_outputs, mismatches | once | under 0.1 |
 
 Minutes are the wall minutes of each run in the CI run of commit 8b2a76d, read from its run folders' file times while signoff ran eight simulations at once on this 8-core machine, so they include the slowing of a full machine. That run took 37 minutes from set-up to the last verdict: the spec check 1579 s, the planted faults 586 s (the model bench's six runs under ring_control_width are most of it), the ring pair's configuration under a minute. The issue's aim of 30 minutes on an idle 8-core machine is not met. The cut from the 79 minutes and more of the CI run of commit cbc84b7 came from KLU as the linear solver in the decks on the core (about a quarter of each run), while the psr bench grew from 3.27 to 3.43 us so that every window opens after the rail has settled. The slowest runs are the whole bench (7.6 minutes), the agreement bench (6.6) and the supply bench at fast_hot, sample 2 (6.8, its over-range operating point through ngspice's transient fallback). Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
+
+The closed-loop benches' minutes come from the CI run of commit d95e8e8 (file times of its run folders). That run took 68 minutes (4097 s) from set-up to the last verdict on this 8-core machine, under the 80 minutes allowed: the heltock spec check 2478 s and its faults 801 s, heltock_cl's spec check 723 s, the ring pair's configuration under a minute. It exited 1, because heltock_cl ended SIGNOFF FAIL on the two rows at +0.36 V that signoff/pending now lists. The minutes of the open-loop benches above are from the run of 8b2a76d, and the heltock check took 2478 s here against 1579 s there, on the same benches.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay), one latch gate of the layout on the wrong net (caught by the ring pair's LVS), one of ctrln's 16 control-diode units at ten times its width (caught by the model's sndr row), and the logic's modulo-22 wrap at 21 (caught by the cocotb bench's logic_bench row).
 

@@ -86,7 +86,7 @@ Decimator gain of both modes against input frequency, from the equations (heltoc
 
 heltock_cl_core uses the same rings, samplers, clock tree and ring supply. The two input pins drive the summing nodes through 28 kΩ of poly each, and an 11-unit DAC of 1.96 µA units, set by the ring supply's bandgap across the same poly, removes I_u·(2c - 11) of differential current, where c is the XOR count of the registered taps. Each node holds R_z and C to ground, and loop_gm turns their difference into opposite control currents of the rings. In lock the mean count is 5.5 + vd/(2·R_in·I_u), so full scale (±0.4 V) is 5.5 ± 3.64, 66% of the detector's range, and the gain does not depend on the rings. The pins sit at vcm_cl, about 0.8 V.
 
-The mode is judged at tt so far (signoff/heltock_cl.toml). On transistors at tt the loop locks from its operating point at +0.18 and -0.36 V with mean counts of 7.13 and 2.33, and draws 2.30 mW. The model, with the blocks' own figures at tt, gives 65.8 dB SNDR at -3 dBFS (the target is 66 dB), a crossing of 11.8 MHz with 37.5 degrees of margin, and recovers from ±1.5 V bursts with every word flagged or correct. After a supply ramp the loop does not yet lock on transistors, because the logic's settle output is not co-simulated there. The README lists the runs that made these figures and the open items.
+The mode is judged at tt so far (signoff/heltock_cl.toml, CI run of commit d95e8e8). On transistors at tt (extracted ring pair, other blocks schematic) the loop locks from its operating point at -0.36, -0.18, 0 and +0.18 V and draws 2.30 mW, but not at +0.36 V. The model, with the blocks' own figures at tt, gives 65.8 dB SNDR at -3 dBFS (the target is 66 dB), a crossing of 11.8 MHz with 37.5 degrees of margin, and recovers from ±1.5 V bursts with every word flagged or correct. After a supply ramp the loop does not yet lock on transistors, because the logic's settle output is not co-simulated there. The README lists the open items.
 
 ## Changes from the reference design
 

@@ -163,3 +163,4 @@ The first cuts below were run on development copies, with the regulator alone or
 - **Retiming edge too late.** A chain of l = 2 inverters put the registers' edge 5.95 ns after sampling. Fix: l = 1.35, 3.17 ns at tt.
 - **d_cosim stopped the closed-loop runs.** The start-up run with heltock_cl_dsp in d_cosim (Icarus) ended with "time reversal in Icarus Shim VPI" at 1.28 and 1.88 µs, errors that void a run. Not fixed: the transistor runs hold settle low and the logic is judged by the model with its copy.
 - **The loop does not acquire after the supply ramp without settle.** During the 1 µs ramp the DAC holds one state, v1 charges to about 0.18 V and, once the rings run, they beat at loop_gm's limit (start-up run at tt, settle held low). This is the over-range case that settle ends in the logic; it is open while the logic is not co-simulated.
+- **No lock at +0.36 V from the operating point.** In the CI run of d95e8e8 the five DC runs start with v1 at zero and the rings kicked. At -0.36 to +0.18 V the loop locked within the first 0.2 µs. At +0.36 V, whose lock point (count 8.8) lies near loop_gm's limit, the rings beat for the whole run (mean count 5.59). Cause not confirmed: it is the over-range beat, which settle would end, starting from an operating point far from the lock. Not fixed; start the capacitors nearer the lock, or co-simulate the logic.
