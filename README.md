@@ -29,8 +29,8 @@ All figures come from `signoff run signoff/heltock.toml` in the CI run of commit
 | Model against circuit | mean code at -0.36, -0.18, 0, +0.18, +0.36 V, worst |  | 0.05% of full scale |  | at most 2% of full scale | model and extracted pair | agreement |
 | Ring frequency | either ring, ±0.4 V, -40 and 85 C | 25.4 (slow_cold, -40 C) | 27.7 to 66.5 | 73.0 (fast_hot, -40 C) | 20 to 85 MHz | extracted pair | ring |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 (slow_cold, -40 C) | 80.0 to 81.0 | 87.5 (fast_hot, -40 C) | below 100 MHz | extracted pair | ring |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred, 3 mismatch samples | 35.5 (tt, sample 3) | 35.5 to 62.0 | 62.0 (tt, sample 2) | at least 30 dB | extracted pair | psr |
-| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred, 3 mismatch samples | 30.8 (slow_cold, sample 1) | 31.0 to 40.2 | 48.7 (fast_hot, sample 3) | at least 30 dB (project row) | extracted pair | psr |
+| DC supply rejection | 90 mV step each way inside 1.62 to 1.98 V (both +90 mV at slow_cold, both -90 mV at fast_hot) at 0 and +20 mV, input-referred, 3 mismatch samples | 35.5 (tt, sample 3) | 35.5 to 62.0 | 62.0 (tt, sample 2) | at least 30 dB | extracted pair | psr |
+| DC supply rejection near full scale | 90 mV step each way inside 1.62 to 1.98 V (both +90 mV at slow_cold, both -90 mV at fast_hot) at +0.36 V, input-referred, 3 mismatch samples | 30.8 (slow_cold, sample 1) | 31.0 to 40.2 | 48.7 (fast_hot, sample 3) | at least 30 dB (project row) | extracted pair | psr |
 | vring shift | ±90 mV supply step, 3 mismatch samples | 0.82 (tt, sample 2) | 0.82 to 0.87 | 1.18 (slow_cold, sample 3) | at most 4 mV (project row) | schematic regulator, extracted pair | psr |
 | vring | base supply, zero input, 3 mismatch samples | 1.404 (fast_hot, sample 2) | 1.414 to 1.425 | 1.425 (tt, sample 3) | 1.40 to 1.48 V (project row) | schematic | supply |
 | Regulator phase margin | loop gain at zero input and with one pin over range, worse of both | 54.0 (fast_hot, sample 3) | 56.6 to 56.9 | 68.9 (slow_cold, sample 3) | at least 45 degrees (project row) | schematic | supply |

@@ -27,8 +27,8 @@ Each figure names its source: the model (heltock/model.py, fitted at the same co
 | Mean code against the circuit | five DC inputs, worst | | 0.05% of full scale | | % of full scale | model and extracted pair |
 | Ring frequency | ±0.4 V | 25.4 (slow_cold, -40 C) | 27.7 to 66.5 | 73.0 (fast_hot, -40 C) | MHz | extracted pair |
 | Ring frequency over range | one pin at vdd, the other at 0 V | 71.7 (slow_cold, -40 C) | 80.0 to 81.0 | 87.5 (fast_hot, -40 C) | MHz | extracted pair |
-| DC supply rejection | ±90 mV step at 0 and +20 mV, input-referred | 35.5 (tt, sample 3) | 35.5 to 62.0 | 62.0 (tt, sample 2) | dB | extracted pair |
-| DC supply rejection near full scale | ±90 mV step at +0.36 V, input-referred | 30.8 (slow_cold, sample 1) | 31.0 to 40.2 | 48.7 (fast_hot, sample 3) | dB | extracted pair |
+| DC supply rejection | 90 mV step each way inside 1.62 to 1.98 V (both +90 mV at slow_cold, both -90 mV at fast_hot) at 0 and +20 mV, input-referred | 35.5 (tt, sample 3) | 35.5 to 62.0 | 62.0 (tt, sample 2) | dB | extracted pair |
+| DC supply rejection near full scale | 90 mV step each way inside 1.62 to 1.98 V (both +90 mV at slow_cold, both -90 mV at fast_hot) at +0.36 V, input-referred | 30.8 (slow_cold, sample 1) | 31.0 to 40.2 | 48.7 (fast_hot, sample 3) | dB | extracted pair |
 | vring | zero input, base supply | 1.404 (fast_hot, sample 2) | 1.414 to 1.425 | 1.425 (tt, sample 3) | V | schematic |
 | vring shift | ±90 mV supply step | 0.82 (tt, sample 2) | 0.82 to 0.87 | 1.18 (slow_cold, sample 3) | mV | schematic regulator, extracted pair |
 | Start-up | 1 us ramp to 1.62 V | 21.2 (tt, -40 C) | 21.2 to 28.0 | 29.9 (slow_cold, -40 C) | ns | extracted pair |
@@ -63,7 +63,7 @@ Both rings start from any supply ramp. Until the reference has started, the ring
 
 Beyond full scale the control current stops at the follower's current source, so a ring cannot exceed about 87.5 MHz with one pin at vdd and the other at 0 V (fast_hot, -40 C). A difference above 20 states a sample can therefore only come from a fault, and the logic flags it with overload and saturates the word in the direction of the faster ring.
 
-The gain no longer follows the supply. Before the ring supply, each ring swung rail to rail on vdd at a fixed control current, so a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2% for 90 mV (psr bench, extracted ring pair, CI run of commit a2e161e). With the rings on vring, the same steps move vring by 0.82 to 1.18 mV and the input-referred level at +0.36 V by 0.33 to 2.59 mV (30.8 to 48.7 dB), at most 0.72% of the input for 90 mV, over three corners and three mismatch samples (CI run of commit 8b2a76d). What is left is largest at slow_cold, where the buffer's vcm replica moves 16.5 mV for 90 mV and the rings' curvature turns the common control-current shift into a difference.
+The gain no longer follows the supply. Before the ring supply, each ring swung rail to rail on vdd at a fixed control current, so a ±90 mV step at +0.36 V moved the input-referred level by 8.7 to 11.4 mV (17.9 to 20.3 dB), a gain change of 2.4 to 3.2% for 90 mV (psr bench, extracted ring pair, CI run of commit a2e161e). With the rings on vring, the same steps move vring by 0.82 to 1.18 mV and the input-referred level at +0.36 V by 0.33 to 2.59 mV (30.8 to 48.7 dB), at most 0.72% of the input for 90 mV, over three corners and three mismatch samples (CI run of commit 8b2a76d). What is left is largest at slow_cold, where the buffer's vcm replica moves 16.5 mV for 90 mV and the rings' curvature turns the common control-current shift into a difference. The steps stay inside 1.62 to 1.98 V. A 90 mV dip below 1.62 V at slow_cold fails 30 dB.
 
 ## Signal transfer
 
