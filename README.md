@@ -217,7 +217,7 @@ The samplers evaluate while clk is high and reset from its falling edge, on whic
 
 Minutes are the wall minutes of each run in the CI run of commit 8b2a76d, read from its run folders' file times while signoff ran eight simulations at once on this 8-core machine, so they include the slowing of a full machine. That run took 37 minutes from set-up to the last verdict: the spec check 1579 s, the planted faults 586 s (the model bench's six runs under ring_control_width are most of it), the ring pair's configuration under a minute. The issue's aim of 30 minutes on an idle 8-core machine is not met. The cut from the 79 minutes and more of the CI run of commit cbc84b7 came from KLU as the linear solver in the decks on the core (about a quarter of each run), while the psr bench grew from 3.27 to 3.43 us so that every window opens after the rail has settled. The slowest runs are the whole bench (7.6 minutes), the agreement bench (6.6) and the supply bench at fast_hot, sample 2 (6.8, its over-range operating point through ngspice's transient fallback). Each bench's time-out (`minutes`) keeps at least a factor of two over its slowest run.
 
-The closed-loop benches' minutes come from the CI run of commit d95e8e8 (file times of its run folders). That run took 68 minutes (4097 s) from set-up to the last verdict on this 8-core machine, under the 80 minutes allowed: the heltock spec check 2478 s and its faults 801 s, heltock_cl's spec check 723 s, the ring pair's configuration under a minute. It exited 1, because heltock_cl ended SIGNOFF FAIL on the two rows at +0.36 V that signoff/pending now lists. The minutes of the open-loop benches above are from the run of 8b2a76d, and the heltock check took 2478 s here against 1579 s there, on the same benches.
+The closed-loop benches' minutes come from the CI run of commit d95e8e8 (file times of its run folders). That run took 68 minutes (4097 s) from set-up to the last verdict on this 8-core machine, under the 80 minutes allowed: the heltock spec check 2478 s and its faults 801 s, heltock_cl's spec check 723 s, the ring pair's configuration under a minute. It exited 1, because heltock_cl ended SIGNOFF FAIL on the two rows at +0.36 V that signoff/pending now lists. The minutes of the open-loop benches above are from the run of 8b2a76d, and the heltock check took 2478 s here against 1579 s there, on the same benches. The CI run of commit cf2dcea, which changed documents only, took 75 minutes (4476 s) on this machine, under the 80 allowed, and exited 0: heltock's spec check 2645 s (36 of 37 rows) and its faults 926 s (3 of 3), SIGNOFF OPEN; heltock_cl's spec check 808 s (5 of 9 rows), SIGNOFF OPEN; ring_pair SIGNOFF PASS. Every open row is in signoff/pending. With 5 minutes left under the bound, a change that adds runs must first cut others.
 
 Every bench loads a block with its real next stage. The rings carry the 22 samplers clocked through the clock tree, and each sampler output drives the D-pin gate pair of a sky130_fd_sc_hd__dfxtp_1 and its wire (benches/common/logic_pin.spice). The clock comes through 50 Ω with 100 ps edges, and the inputs through 1 kΩ from sources that float on vcm. The sampler bench drives its two samplers through 10 kΩ, about a tap's output resistance, at 0.1 and 0.8 V of common mode, which the project rows on the taps' crossing levels bound. In the whole bench the RTL runs in the same ngspice run through d_cosim with Icarus. Planted faults (signoff's [[fault]] entries, each a patch in tests/faults) put the StrongARM tail at the wrong length (caught by sampler_delay), one latch gate of the layout on the wrong net (caught by the ring pair's LVS), one of ctrln's 16 control-diode units at ten times its width (caught by the model's sndr row), and the logic's modulo-22 wrap at 21 (caught by the cocotb bench's logic_bench row).
 
